@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# Makefile
+# Layouts, netlists and sign-off of the coomcap library
+# ----------------------------------------------------------------------------
+
+PYTHON    ?= python3
+SPECIMENS := moscap_nvt moscap_lvt
+GDS       := $(SPECIMENS:%=build/gds/%.gds)
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SOURCES   := $(wildcard coomcap/*.py)
+
+.PHONY: all layouts signoff test clean
+
+all: signoff
+
+# ----------------------------------------------------------------------------
+# Layouts
+# ----------------------------------------------------------------------------
+
+layouts: $(GDS)
+
+build/gds/%.gds: schematics/%.spice $(SOURCES)
+	$(PYTHON) -m coomcap.build build/gds $*
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+
+# Every configuration runs whole, and any that ends in FAIL or ERROR fails make.
+signoff: layouts
+	@status=0; \
+	for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

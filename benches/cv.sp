@@ -1,0 +1,100 @@
+C-V sweep of the moscap_nvt and moscap_lvt arrays
+* ----------------------------------------------------------------------------
+* cv.sp
+* C-V sweep of the split MOS-capacitor arrays
+* ----------------------------------------------------------------------------
+*
+* Every group has its own instance, so one AC run at each S/D level gives
+* C1a, C1b and C2 of every array. The AC source of a group sits between
+* the shared S/D level and that group's S/D net, and its charge returns
+* through a 0 V ammeter in the gate line. The gates come from fixed
+* references and never from the corner's supply.
+
+* ----------------------------------------------------------------------------
+* References
+* ----------------------------------------------------------------------------
+
+vg13     g13  0    dc 1.30
+vg18     g18  0    dc 1.80
+vsd      sd   0    dc 0.60
+
+* ----------------------------------------------------------------------------
+* nfet_03v3_nvt array, gates at 1.30 V
+* ----------------------------------------------------------------------------
+
+xn_a     tn_a g13  an_a sd   sd   0  moscap_nvt
+van_a    an_a sd   dc 0 ac 1
+vmn_a    tn_a g13  dc 0
+
+xn_b     tn_b g13  sd   bn_b sd   0  moscap_nvt
+vbn_b    bn_b sd   dc 0 ac 1
+vmn_b    tn_b g13  dc 0
+
+xn_f     g13  xn_f sd   sd   fn_f 0  moscap_nvt
+vfn_f    fn_f sd   dc 0 ac 1
+vmn_f    xn_f g13  dc 0
+
+* ----------------------------------------------------------------------------
+* nfet_01v8_lvt array, gates at 1.30 V
+* ----------------------------------------------------------------------------
+
+xl_a     tl_a g13  al_a sd   sd   0  moscap_lvt
+val_a    al_a sd   dc 0 ac 1
+vml_a    tl_a g13  dc 0
+
+xl_b     tl_b g13  sd   bl_b sd   0  moscap_lvt
+vbl_b    bl_b sd   dc 0 ac 1
+vml_b    tl_b g13  dc 0
+
+xl_f     g13  xl_f sd   sd   fl_f 0  moscap_lvt
+vfl_f    fl_f sd   dc 0 ac 1
+vml_f    xl_f g13  dc 0
+
+* ----------------------------------------------------------------------------
+* nfet_01v8_lvt array, gates at 1.80 V
+* ----------------------------------------------------------------------------
+
+xi_a     ti_a g18  ai_a sd   sd   0  moscap_lvt
+vai_a    ai_a sd   dc 0 ac 1
+vmi_a    ti_a g18  dc 0
+
+xi_b     ti_b g18  sd   bi_b sd   0  moscap_lvt
+vbi_b    bi_b sd   dc 0 ac 1
+vmi_b    ti_b g18  dc 0
+
+xi_f     g18  xi_f sd   sd   fi_f 0  moscap_lvt
+vfi_f    fi_f sd   dc 0 ac 1
+vmi_f    xi_f g18  dc 0
+
+* ----------------------------------------------------------------------------
+* Sweep
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+
+* The rows are echoed without an equals sign, so signoff does not read
+* them as figures. cv_post.py reads them from the log.
+foreach vp 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90
+  alter vsd dc = $vp
+  ac lin 1 1meg 1meg
+
+  let scale = 1e15 / (2 * pi * 1e6)
+  let c1a_n = imag(i(vmn_a)) * scale
+  let c1b_n = imag(i(vmn_b)) * scale
+  let c2_n  = imag(i(vmn_f)) * scale
+  let c1a_l = imag(i(vml_a)) * scale
+  let c1b_l = imag(i(vml_b)) * scale
+  let c2_l  = imag(i(vml_f)) * scale
+  let c1a_i = imag(i(vmi_a)) * scale
+  let c1b_i = imag(i(vmi_b)) * scale
+  let c2_i  = imag(i(vmi_f)) * scale
+
+  echo cvpoint nvt     $vp $&c1a_n $&c1b_n $&c2_n
+  echo cvpoint lvt     $vp $&c1a_l $&c1b_l $&c2_l
+  echo cvpoint lvt_inv $vp $&c1a_i $&c1b_i $&c2_i
+  destroy all
+end
+.endc
+
+.end

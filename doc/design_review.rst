@@ -1,0 +1,252 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst
+.. Findings of the plan reviews and what covers them
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Scope
+--------
+
+The plan of the 9-bit 1.5-bit/cycle cyclic ADC column with MOS capacitors
+(coomcap column ADC architecture) was reviewed before design work began. The
+reviewers had no part in the plan and were given only the requirements and the
+plan. They worked concrete cases through it by reading and hand calculation,
+and reported only faults that they could show with a failing case
+(Design review of the column ADC plan, Section 1).
+
+Each finding was checked against the plan, and the plan was changed for every
+one of them (coomcap column ADC architecture, Sections 2, 3, 4, 6 and 8). No
+requirement was eased. Two derived rows were added to the specification before
+design work started: carry_codes, and the wider 0.28 V to 0.92 V output range
+of amplifier_gain.
+
+At present only the MOS-capacitor arrays of the primitive library are being
+built. Where the part that will cover a finding does not exist yet, the table
+names that part and its row in the pending list. One LSB is 1.172 mV.
+
+2. Findings of the first review
+-------------------------------
+
+The findings, their fixes and the tests that cover them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 31 8 25 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. Comparator thresholds never reach DNL
+     - A lower comparator moved by +90 mV gives D1 = 0 at VIN = 0.600 V with a
+       residue near 0.91 V, and codes 256 to about 272 disappear. The planned
+       loop still decided at 0.525 V and 0.675 V, so dnl and dnl_mc stayed
+       clean.
+     - high
+     - The linearity command measures both trip points of the comparators in
+       the extracted column, at the same corner and sample, and the loop
+       decides at them.
+     - Not built yet. The threshold fault (pending row
+       unbuilt:fault:comparator_threshold) must fail dnl in the linearity
+       bench (unbuilt:bench:linearity). A unit test of the loop places
+       threshold errors just inside and just outside each window edge, in
+       both signs.
+   * - R2. Merged halves cannot move DNL
+     - With C1a and C1b merged and D = 1 taken from a 0.6 V reference, the
+       mid-point moves by (a1/2)(0.3 V)², about 4 mV or 1.7 LSB at the
+       first-stage transitions for a1 = 0.09/V. The loop built the D = 1
+       level from the two halves and could not see this.
+     - high
+     - The three DAC charge levels are taken from one transistor-level A-phase
+       run of the extracted column for each of D = 0, 1 and 2.
+     - Not built yet. The merged-halves fault for DNL
+       (unbuilt:fault:merged_halves_dnl) must fail dnl at three corners in
+       the linearity bench (unbuilt:bench:linearity), with the clean column
+       unchanged.
+   * - R3. A ramp at 0.6 V cannot see the split
+     - Sixty 1 LSB steps around 0.6 V span 0.565 V to 0.635 V, inside the D1
+       thresholds (0.525 V, 0.675 V) and the D2 thresholds (0.5625 V,
+       0.6375 V). C1a and C1b are never switched apart in the first two
+       cycles, and merged halves show only about 0.44 LSB.
+     - high
+     - Every ramp and the carry inputs of the conversion bench are centred
+       on 0.525 V and 0.675 V as well as on 0.6 V.
+     - Not built yet. The ramp study (unbuilt:study:ramp60) must give about
+       0.44 LSB at 0.6 V and 1.7 LSB at 0.675 V with merged halves, and under
+       0.1 LSB at both with the split array. The carry inputs belong to the
+       conversion bench (unbuilt:bench:conversion).
+   * - R4. Kit Monte Carlo leaves MOS capacitors matched
+     - nfet_03v3_nvt varies only its threshold, about 2.9 mV for a
+       9 um × 0.9 um unit, which slides a C–V curve held in inversion and
+       moves C1/C2 by about 0.01 %. The 30 samples of dnl_mc repeat the
+       nominal case, and no sample misses codes before calibration.
+     - high
+     - The cv and linearity commands add a capacitance error to each unit,
+       drawn from SIGNOFF_SEED with a sigma of 0.58 %/sqrt(W·L), the kit's
+       unused oxide-thickness mismatch constant for the 3.3 V oxide. If no
+       9-bit sample misses codes, the calibration test also runs at 12 bits
+       in the behavioural loop and the 9-bit miss is listed.
+     - Not built yet. The error per unit is part of the C–V fit
+       (unbuilt:study:cv_fit) and the linearity bench
+       (unbuilt:bench:linearity), which runs 30 seeds with calibration off
+       and prints the spread of C1/C2, the split error and the missing codes.
+       The calibration test is unbuilt:bench:calibration_test.
+   * - R5. Threshold budget did not close
+     - A comparator at the 60 mV limit, plus 1.1 times a 17 mV amplifier
+       offset, plus a few mV of kickback, reaches about 82 mV against a
+       ±75 mV window. With MOS capacitors the narrow side of the window is
+       only about 70 mV (R6).
+     - high
+     - The threshold error is budgeted at 50 mV at 3 sigma, with a comparator
+       design target of 25 mV inside the 60 mV comparator_offset limit.
+     - Not built yet. The linearity bench with measured thresholds and
+       offsets at 30 samples (unbuilt:bench:linearity), and the comparator
+       bench's 3 sigma figure held against 25 mV (unbuilt:block:comparator).
+   * - R6. Redundancy window not symmetric
+     - The conversion is linear in q, not in V. With a1 near 0.1/V the lower
+       threshold can move +70 mV or −79 mV before a residue runs past VRL or
+       VRH, so a fault planted at ±77 mV may pass, and a forced D1 = 0 at
+       0.6 V during calibration already leaves the window.
+     - medium
+     - The window edges are computed from the fitted a1 at each corner and
+       stated in the datasheet. The threshold fault is planted beyond the
+       wider edge, and the forced calibration input is held between about
+       0.45 V and 0.59 V.
+     - Not built yet. The behavioural loop (unbuilt:study:ramp60) steps each
+       threshold in 1 mV steps and records where missing codes begin, using
+       the a1 of the C–V fit (unbuilt:study:cv_fit). The edges go into the
+       datasheet (unbuilt:doc:datasheet).
+   * - R7. Amplifier offset moves the end codes
+     - An amplifier offset of about 6 mV at 1 sigma shifts the transfer curve
+       by about 1.7 times itself, about 29 mV or 25 LSB at 3 sigma. A ramp
+       over 0.3 V to 0.9 V then reports codes 0 to 24 missing, and residues
+       reach 0.28 V to 0.92 V, outside the range where gain was checked.
+     - medium
+     - amplifier_gain covers a 0.28 V to 0.92 V output. The linearity ramp
+       overdrives the range by the offset budget and judges DNL on the codes
+       reached, and the datasheet states the input range that all samples
+       reach.
+     - Not built yet. The offset and the codes at 0.300 V and 0.900 V for
+       each of 30 seeds in the linearity bench (unbuilt:bench:linearity),
+       and the amplifier bench at 0.28 V and 0.92 V at ss_hot
+       (unbuilt:block:amplifier).
+   * - R8. No row judged the transistor-level conversion
+     - A 150 ns settling time at ss_hot would have printed 370 kS/s although
+       no conversion ran at that speed. A transistor-level code 2 LSB away
+       from the loop would have left every row passing.
+     - medium
+     - The derived row carry_codes holds the largest code difference between
+       the transistor-level carry inputs and the behavioural loop to 1 LSB.
+       rate_ksps is the rate actually run, and is printed as 0 when
+       carry_codes fails.
+     - Not built yet. A run of the conversion bench (unbuilt:bench:conversion)
+       at ss_hot with the phase shortened until settling breaks must show a
+       code difference above 1 LSB and a rate of 0.
+   * - R9. Comparators strobed on the sampling edge
+     - Each comparator kicks about 0.8 fC (about 4 mV) into VOUT at the
+       strobe, and about 1 mV of that depends on the decision. Taken at the
+       instant C1 samples VOUT, this is about 0.2 LSB at each D2 transition.
+     - medium
+     - The comparators are strobed at mid-phase in H and S phases.
+     - Not built yet. A transistor-level conversion with VIN stepped by
+       0.25 LSB across 0.5625 V compares the charge sampled on C1 with the
+       strobe enabled and disabled (unbuilt:block:comparator,
+       unbuilt:bench:conversion).
+   * - R10. Shrunk input pair may still meet 60 dB
+     - The pair sits near moderate inversion at 10 uA. Shrinking it to
+       W = 0.42 um costs about 5 dB and a shorter L a few dB more, so an
+       amplifier with 75 dB clean gain would stay above the limit.
+     - medium
+     - The patch reduces W and L together. If the smallest legal pair still
+       meets 60 dB, the fault is listed as a miss with both gains, and the
+       clean design is not made weaker.
+     - Not built yet. The amplifier bench on the clean and the shrunk pair at
+       three corners (unbuilt:block:amplifier,
+       unbuilt:fault:shrunk_input_pair).
+   * - R11. MOS array not denser than MiM
+     - A 25 fF nfet_03v3_nvt unit at L = 0.9 um with contacted S/D takes
+       about 15.5 um² (1.6 fF/um²), against about 1.4 fF/um² for cap_mim_m3_1
+       at its minimum spacing. The area ratio is near 0.9, not 0.5, and the
+       lvt flavour is about 2.5 times denser, not 4.
+     - medium
+     - The plan states the expected ratio and keeps capacitor_area as a
+       printed stretch miss. The lvt factor is corrected, and caparea
+       compares arrays of equal capacitance, dummies and enclosures.
+     - Partly. The cv bench of the primitive library prints
+       density_nvt_ff_um2 and density_lvt_ff_um2 for the specimen arrays
+       moscap_nvt and moscap_lvt. The caparea bench on both arrays and a unit
+       test that holds the MiM unit pitch are not built yet
+       (unbuilt:bench:caparea).
+
+3. Second review
+----------------
+
+A second review of the plan was filed as an issue with four cases, found by
+reading the plan and the specification. None of them has been simulated yet,
+and each will be run on the part named below when that part is built. The Fix
+column gives the fix proposed with each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 31 8 25 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1. Nine decisions leave calibration too little resolution
+     - Nine 1.5-bit decisions give raw steps of 0.5 LSB, and calibration
+       changes the weights but not where those steps lie, so with fractional
+       weights a code can be about 0.5 or 1.5 LSB wide. The last decision
+       has no redundancy behind it, and opposite 25 mV comparator offsets
+       there add about 0.17 LSB, for \|DNL\| near 0.67 LSB against 0.5 LSB.
+     - high
+     - Two more amplify and sample pairs (11 decisions, 22 phases, a phase
+       clock of 4.4 MHz or more). Calibration acts on the unrounded sum,
+       which is rounded once at the end.
+     - Not built yet. The behavioural loop (unbuilt:study:ramp60) and the
+       calibration model (unbuilt:block:digital), then the linearity bench
+       (unbuilt:bench:linearity). The linearity bench will require the
+       calibrated loop to hold DNL with the two thresholds of the last
+       decision offset in opposite senses by the comparator budget.
+   * - C2. Amplifier offset clips the top of the range
+     - The plan's 3 sigma shift of +30 mV makes every input from 0.87 V to
+       0.90 V give the top code, so about 25 LSB of the required 0.3 V to
+       0.9 V range is lost, which correlated double sampling cannot recover.
+       The overdriven ramp judges only the codes reached, so dnl still
+       passes.
+     - high
+     - Trim the offset in the foreground calibration (for example through
+       VX), and make dnl_lsb fail when the output saturates more than 1 LSB
+       inside 0.3 V to 0.9 V.
+     - Not built yet. The calibration (unbuilt:block:digital) and the
+       linearity bench (unbuilt:bench:linearity).
+   * - C3. Slewing at a carry is hidden
+     - At ss_hot the larger output step at a carry can end 1 % short
+       (2.25 mV, about 1 LSB input-referred on one side of the carry), which
+       is a real DNL near 1 LSB. The loop uses the DC amplifier transfer,
+       carry_codes allows 1 code and rate still prints 222 kS/s, so every
+       row passes.
+     - high
+     - Record full-rate transient residues on both sides of each carry at
+       every corner, and feed their deviation from the static model into the
+       loop that computes dnl_lsb. carry_codes is kept as it is.
+     - Not built yet. The conversion bench (unbuilt:bench:conversion) and
+       the linearity bench (unbuilt:bench:linearity).
+   * - C4. Column load and pixel source unchecked
+     - With VIN driven by a voltage source, a collapsed load cascode at a
+       0.3 V line at ss_hot or a dead bias mirror changes no code, and
+       supply_ua even drops. Sampling through a working load is not checked
+       either. Taking 500 fF from 0.9 V to 0.3 V moves 0.3 pC, which uses
+       60 ns of the 250 ns S0 phase at 5 uA before any settling.
+     - medium
+     - Drive VIN in the conversion bench through a source follower with a
+       stated line capacitance, loaded by the column's current sink. Add a
+       row for the least load current over 0.3 V to 0.9 V.
+     - Not built yet. The column assembly (unbuilt:block:column) and the
+       conversion bench (unbuilt:bench:conversion).

@@ -1,0 +1,32 @@
+<!--
+  ----------------------------------------------------------------------------
+  DEVELOPERS.md
+  Working on coomcap
+  ----------------------------------------------------------------------------
+-->
+
+# Working on coomcap
+
+## 1. Locked limits
+
+The corners and rows of the specification are locked. The project keeps copies of the locked limits files under `signoff/`, and each configuration includes the file of its own name. The copies are refreshed from the shared lock with one command, run from the project's root:
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+The pending list is not copied. `signoff/pending` is the project's own, narrowed from the locked list as parts are built. `signoff lock` compares the copies with the lock.
+
+## 2. Layout generators
+
+Each generator in `coomcap` takes a `klayout.db` layout, a cell name and the device sizes, and returns a cell whose ports are labelled on metal in the top cell. Sizes are read from the SPICE schematic under `schematics/` by instance name, so a size is written once, in the schematic. `python3 -m coomcap.build build/gds` draws every specimen and writes no file when any of them fails.
+
+## 3. Sign-off while designing
+
+The commands below are the usual ones while a cell is being drawn.
+
+| Command | Use |
+|---|---|
+| `signoff run signoff/primitives.toml --only drc,lvs` | DRC and LVS of the specimens |
+| `signoff extract signoff/primitives.toml` | the extracted netlists, in `build/extracted/` |
+| `signoff sim signoff/primitives.toml cv --corner tt` | one bench at one corner |
+
+Start a whole run in the background, because it takes minutes. Two runs of one configuration must never overlap, because each run empties `build/signoff/NAME/` first.

@@ -1,0 +1,42 @@
+<!--
+  ----------------------------------------------------------------------------
+  README.md
+  coomcap: SKY130 MOS-capacitor primitives and cyclic ADC column
+  ----------------------------------------------------------------------------
+-->
+
+# coomcap
+
+coomcap is a library of SKY130 layout primitives, drawn in Python with `klayout.db`, and a 9-bit single-ended cyclic ADC column built from them. The column resolves 1.5 bits per cycle at a 1.5 V supply over a 0.3 V to 0.9 V input. Its sampling capacitor is split into two equal halves, C1a and C1b, which form the mid-point reference in the charge domain, so the voltage coefficient of the MOS capacitors appears as a smooth bow in the transfer curve and not as DNL. The first cells of the library are the split MOS-capacitor arrays, `moscap_nvt` in nfet_03v3_nvt and `moscap_lvt` in nfet_01v8_lvt. The column blocks are not built yet, and `signoff/pending` lists everything that is still open.
+
+## 1. Commands
+
+The project has two commands, run from its root.
+
+| Command | What it does |
+|---|---|
+| `make test` | runs the unit tests |
+| `make` | builds every layout and netlist from source into `build/`, then runs `signoff run` on every configuration in `signoff/`, whole |
+
+`.ci/run` installs what these need and runs both.
+
+## 2. Tools
+
+The project needs the tools below. They are found on the PATH, and the kit under `PDK_ROOT`.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the benches against the specification |
+| ngspice | benches and studies |
+| Magic, Netgen | extraction and LVS, run by `signoff` |
+| KLayout (`klayout.db` in Python) | the layout generators and the kit's DRC deck |
+| xschem | schematics of the column blocks |
+| Icarus Verilog, Verilator | the digital logic, alone and through `d_cosim` in ngspice |
+| sky130A under `PDK_ROOT` | devices, models and rule decks |
+| Python 3.11 with NumPy, klayout and pytest | generators, fits and tests |
+
+Every package that the requirements name is served on this machine, so no substitute is used.
+
+## 3. Sign-off
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason, and SIGNOFF FAIL or SIGNOFF ERROR fails `make` and CI. The specification's corners and rows are locked, and the project's copies under `signoff/` are included by `signoff/primitives.toml` and `signoff/column.toml`.
