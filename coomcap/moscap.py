@@ -199,18 +199,17 @@ def moscap_array(layout, name, model, w, l, fingers, groups, pattern,
                         d.via1(cell, strip.center().x, y0 + y)
                 continue
             result.units[group.name].append(device.diff.moved(x0, y0))
-            _land_gate(cell, x0 + centre_x, y0 + top_bar.center().y, +1, group.gate == channel["middle"]
-                       and group.gate != channel["low"])
-            _land_gate(cell, x0 + centre_x, y0 + bottom_bar.center().y, -1, group.gate == channel["middle"]
-                       and group.gate != channel["low"])
+            middle_track = group.gate != channel["low"]
+            _land_gate(cell, x0 + centre_x, y0 + top_bar.center().y, +1, middle_track)
+            _land_gate(cell, x0 + centre_x, y0 + bottom_bar.center().y, -1, middle_track)
             for strip in strips:
                 d.via1(cell, strip.center().x, y0 + plate_y[group.plate])
 
     array_box = cell.dbbox()
 
     # buses on each side, gates innermost
-    sides = {"left": [*gates, *left_plates, *(net for net in order if net not in left_plates + right_plates)],
-             "right": [*gates, *right_plates, *(net for net in order if net not in left_plates + right_plates)]}
+    shared = [net for net in order if net not in left_plates + right_plates]
+    sides = {"left": [*gates, *left_plates, *shared], "right": [*gates, *right_plates, *shared]}
     bus_x = {}
     for side, nets in sides.items():
         sign = -1 if side == "left" else 1
@@ -250,7 +249,7 @@ def moscap_array(layout, name, model, w, l, fingers, groups, pattern,
             continue
         for net in order:
             track(net, y0 + plate_y[net], bus_x[("left", sides["left"][-1])], bus_x[("right", sides["right"][-1])])
-        for low, edge in ((y0 + top_bar.center().y, "above"), (y0 + bottom_bar.center().y - 2 * CHANNEL_PITCH, "below")):
+        for low in (y0 + top_bar.center().y, y0 + bottom_bar.center().y - 2 * CHANNEL_PITCH):
             for offset, place in ((0, "low"), (CHANNEL_PITCH, "middle"), (2 * CHANNEL_PITCH, "high")):
                 net = channel[place]
                 y = low + offset

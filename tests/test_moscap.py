@@ -12,7 +12,7 @@ import pytest
 from coomcap import build, draw
 from coomcap.moscap import GROUP_PROPERTY, Group, centroid, check_pattern, moscap_array
 from coomcap.specimens import SPLIT_PATTERN, moscap_specimen
-from coomcap.tech import GRID, LABELS, LAYERS
+from coomcap.tech import GRID, LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECIMENS = ["moscap_nvt", "moscap_lvt"]
@@ -97,30 +97,23 @@ def test_pattern_with_wrong_count_fails():
 # ----------------------------------------------------------------------------
 
 
-def metal_under(layout, layer_name, point):
+def metal_under(layout, layer_name, x, y):
     number, datatype = LAYERS[layer_name]
     index = layout.find_layer(number, datatype)
     region = kdb.Region(layout.top_cell().begin_shapes_rec(index))
-    probe = kdb.Box(kdb.Point.from_dpoint(point * (1 / layout.dbu)), kdb.Point.from_dpoint(point * (1 / layout.dbu)))
-    return not region.interacting(kdb.Region(probe.enlarged(1, 1))).is_empty()
+    probe = kdb.Region(kdb.DBox(x - 0.001, y - 0.001, x + 0.001, y + 0.001).to_itype(layout.dbu))
+    return not region.interacting(probe).is_empty()
 
 
 @pytest.mark.parametrize("name", SPECIMENS)
 def test_every_port_is_on_metal(written, name):
     layout = written[name]
-    top = layout.top_cell()
-    found = {}
-    for layer_name, (number, datatype) in LABELS.items():
-        index = layout.find_layer(number, datatype)
-        if index is None:
-            continue
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                found[shape.dtext.string] = (layer_name, kdb.DPoint(shape.dtext.x, shape.dtext.y))
+    found = draw.labels(layout.top_cell())
     assert sorted(found) == sorted(PORTS)
-    for port, (layer_name, point) in found.items():
-        assert layer_name.startswith("met"), port
-        assert metal_under(layout, layer_name, point), port
+    for port, places in found.items():
+        for layer_name, x, y in places:
+            assert layer_name.startswith("met"), port
+            assert metal_under(layout, layer_name, x, y), port
 
 
 # ----------------------------------------------------------------------------
