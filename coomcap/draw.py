@@ -154,17 +154,6 @@ def via2(cell, x, y, lower="x", alone=True):
     return box(cell, "met3", x - side, y - side, x + side, y + side)
 
 
-def via_stack(cell, x, y, bottom, top):
-    """Vias from met1 up to met2 or met3 at one point."""
-    order = ["met1", "met2", "met3"]
-    if order.index(top) <= order.index(bottom):
-        raise ValueError(f"a via stack must climb: {bottom} to {top}")
-    if bottom == "met1":
-        via1(cell, x, y)
-    if top == "met3":
-        via2(cell, x, y)
-
-
 # ----------------------------------------------------------------------------
 # Pins and labels
 # ----------------------------------------------------------------------------

@@ -29,10 +29,6 @@ class Ring:
     outer:  kdb.DBox
     sides:  dict        # "bottom", "top", "left", "right": met1 box
 
-    @property
-    def met1(self):
-        return list(self.sides.values())
-
 
 def _sides(inner, width):
     """Four boxes of a ring: bottom and top run the full length."""

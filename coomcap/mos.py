@@ -40,17 +40,6 @@ class Device:
     def gate_bar(self):
         return self.bars.get("top") or self.bars["bottom"]
 
-    @property
-    def strip_x(self):
-        return [strip.center().x for strip in self.strips]
-
-    def extent(self):
-        """Bounding box of diffusion, poly and metal."""
-        whole = kdb.DBox(self.diff)
-        for part in [*self.gates, *self.strips, *self.bars.values(), *self.poly_bars.values()]:
-            whole += part
-        return whole
-
 
 def check(model, w, l, fingers):
     """Raise ValueError on a size that the flavour's model cannot take."""

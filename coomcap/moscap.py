@@ -10,7 +10,7 @@ import klayout.db as kdb
 
 from . import draw as d
 from . import guardring, mos
-from .tech import MARKER_ENC, RULES, flavour
+from .tech import MARKER_ENC, RULES
 
 DUMMY = "D"
 

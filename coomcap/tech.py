@@ -56,15 +56,6 @@ def snap(value):
     return round(round(value / GRID) * GRID, 6)
 
 
-def snap_up(value):
-    """Round a length in um up to the manufacturing grid."""
-    steps = value / GRID
-    whole = round(steps)
-    if abs(steps - whole) > 1e-6 and whole < steps:
-        whole += 1
-    return round(whole * GRID, 6)
-
-
 # ----------------------------------------------------------------------------
 # Rules
 # ----------------------------------------------------------------------------
