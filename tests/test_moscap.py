@@ -12,7 +12,8 @@ import pytest
 from coomcap import build, draw
 from coomcap.moscap import GROUP_PROPERTY, Group, centroid, check_pattern, moscap_array
 from coomcap.specimens import SPLIT_PATTERN, moscap_specimen
-from coomcap.tech import GRID, LAYERS
+from coomcap.tech import GRID
+from conftest import on_metal
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECIMENS = ["moscap_nvt", "moscap_lvt"]
@@ -97,14 +98,6 @@ def test_pattern_with_wrong_count_fails():
 # ----------------------------------------------------------------------------
 
 
-def metal_under(layout, layer_name, x, y):
-    number, datatype = LAYERS[layer_name]
-    index = layout.find_layer(number, datatype)
-    region = kdb.Region(layout.top_cell().begin_shapes_rec(index))
-    probe = kdb.Region(kdb.DBox(x - 0.001, y - 0.001, x + 0.001, y + 0.001).to_itype(layout.dbu))
-    return not region.interacting(probe).is_empty()
-
-
 @pytest.mark.parametrize("name", SPECIMENS)
 def test_every_port_is_on_metal(written, name):
     layout = written[name]
@@ -113,7 +106,7 @@ def test_every_port_is_on_metal(written, name):
     for port, places in found.items():
         for layer_name, x, y in places:
             assert layer_name.startswith("met"), port
-            assert metal_under(layout, layer_name, x, y), port
+            assert on_metal(layout.top_cell(), layer_name, x, y), port
 
 
 # ----------------------------------------------------------------------------

@@ -7,13 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from coomcap import draw, guardring, mos
-from coomcap.tech import LAYERS
-
-
-def region(cell, name):
-    number, datatype = LAYERS[name]
-    index = cell.layout().find_layer(number, datatype)
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+from conftest import on_metal, region
 
 
 @pytest.mark.parametrize("model, w, l, fingers", [
@@ -28,8 +22,7 @@ def test_transistor_ports_on_metal(model, w, l, fingers):
     assert sorted(found) == ["D", "G", "S"]
     for text, places in found.items():
         (name, x, y), = places
-        probe = kdb.Region(kdb.DBox(x - 0.001, y - 0.001, x + 0.001, y + 0.001).to_itype(layout.dbu))
-        assert not region(cell, name).interacting(probe).is_empty(), text
+        assert on_metal(cell, name, x, y), text
 
 
 def test_transistor_gates_and_strips():
