@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 PYTHON    ?= python3
-SPECIMENS := moscap_nvt moscap_lvt
+SPECIMENS := moscap_nvt moscap_lvt diffpair_cc mirror_n mirror_p
 GDS       := $(SPECIMENS:%=build/gds/%.gds)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES   := $(wildcard coomcap/*.py)

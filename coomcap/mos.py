@@ -89,37 +89,49 @@ def draw_device(cell, model, w, l, fingers, x0=0.0, y0=0.0, markers=True, ends=(
         device.gates.append(d.box(cell, "poly", left, bottom, left + l, top))
     bar_left = device.gates[0].left
     bar_right = device.gates[-1].right
-    least = RULES.licon + 2 * RULES.licon_poly_side
-    if bar_right - bar_left < least:
-        middle = (bar_left + bar_right) / 2
-        bar_left, bar_right = middle - least / 2, middle + least / 2
 
     # poly bars with contacts, li1 and met1
     for end in ends:
         low = y0 + height + BAR_GAP if end == "top" else bottom
-        device.poly_bars[end] = d.box(cell, "poly", bar_left, low, bar_right, low + BAR_HEIGHT)
-        contact_y = low + RULES.licon_poly_enc + RULES.licon / 2
-        row = kdb.DBox(bar_left + RULES.licon_poly_side, contact_y - RULES.licon / 2,
-                       bar_right - RULES.licon_poly_side, contact_y + RULES.licon / 2)
-        placed = d.cuts(cell, "licon", row, RULES.licon, RULES.licon_space)
-        npc = kdb.DBox(placed[0].left, placed[0].bottom, placed[-1].right, placed[-1].top)
-        d.draw(cell, "npc", d.grow(npc, RULES.npc_enc))
-        li_left = placed[0].left - RULES.li_enc
-        li_right = placed[-1].right + RULES.li_enc
-        device.bars[end] = d.li_met1_bar(cell, contact_y, li_left, li_right)
+        device.poly_bars[end], device.bars[end] = poly_bar(cell, bar_left, bar_right, low)
 
     # source and drain strips
     for index in range(fingers + 1):
         x = x0 + SD_LENGTH / 2 + index * (l + SD_LENGTH)
-        column = d.licon_column(cell, x, y0, y0 + height, RULES.licon_diff_enc)
-        if not column:
-            raise ValueError(f"{model}: W = {w} um leaves no room for a contact")
-        device.strips.append(d.li_met1_strip(cell, x, column[0].bottom - RULES.li_enc,
-                                             column[-1].top + RULES.li_enc))
+        device.strips.append(sd_strip(cell, model, x, y0, y0 + height))
 
     if markers:
         draw_markers(cell, kind, diff)
     return device
+
+
+def poly_bar(cell, left, right, low):
+    """A contacted poly bar from left to right, its lower edge at low.
+
+    A bar narrower than one contact and its enclosure is widened about its
+    centre. Returns the poly box and the met1 box over the contacts.
+    """
+    least = RULES.licon + 2 * RULES.licon_poly_side
+    if right - left < least:
+        middle = (left + right) / 2
+        left, right = snap(middle - least / 2), snap(middle + least / 2)
+    poly = d.box(cell, "poly", left, low, right, low + BAR_HEIGHT)
+    contact_y = low + RULES.licon_poly_enc + RULES.licon / 2
+    row = kdb.DBox(left + RULES.licon_poly_side, contact_y - RULES.licon / 2,
+                   right - RULES.licon_poly_side, contact_y + RULES.licon / 2)
+    placed = d.cuts(cell, "licon", row, RULES.licon, RULES.licon_space)
+    npc = kdb.DBox(placed[0].left, placed[0].bottom, placed[-1].right, placed[-1].top)
+    d.draw(cell, "npc", d.grow(npc, RULES.npc_enc))
+    metal = d.li_met1_bar(cell, contact_y, placed[0].left - RULES.li_enc, placed[-1].right + RULES.li_enc)
+    return poly, metal
+
+
+def sd_strip(cell, model, x, y0, y1):
+    """A contacted S/D strip centred on x over diffusion from y0 to y1; returns its met1."""
+    column = d.licon_column(cell, x, y0, y1, RULES.licon_diff_enc)
+    if not column:
+        raise ValueError(f"{model}: W = {y1 - y0:g} um leaves no room for a contact")
+    return d.li_met1_strip(cell, x, column[0].bottom - RULES.li_enc, column[-1].top + RULES.li_enc)
 
 
 def draw_markers(cell, kind, region):

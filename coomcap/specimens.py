@@ -8,6 +8,7 @@ import re
 from pathlib import Path
 
 from . import spice
+from .matched import current_mirror, diff_pair
 from .moscap import DUMMY, Group, moscap_array
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,15 +89,38 @@ def groups_of(subckt, ground="VSS"):
     return [Group(name, letter, gate, plate, units) for name, (letter, gate, plate, units) in found.items()]
 
 
-def moscap_specimen(layout, name, schematic=None, pattern=SPLIT_PATTERN):
-    """Draw a split MOS-capacitor array sized from its schematic."""
+def subcircuit(name, schematic, ports):
+    """The subcircuit of a specimen, with its ports in the order given."""
     path = Path(schematic) if schematic else SCHEMATICS / f"{name}.spice"
     circuits = spice.read(path)
     if name not in circuits:
         raise ValueError(f"{path} holds no subcircuit {name}")
     subckt = circuits[name]
-    if subckt.ports != ["T1", "X", "A", "B", "F", "VSS"]:
-        raise ValueError(f"{name}: ports must be T1 X A B F VSS, not {' '.join(subckt.ports)}")
+    if subckt.ports != ports:
+        raise ValueError(f"{name}: ports must be {' '.join(ports)}, not {' '.join(subckt.ports)}")
+    return subckt
+
+
+def device(subckt, name):
+    """Flavour, W, L and m of one kit transistor of a schematic."""
+    try:
+        instance = subckt.instance(name)
+    except KeyError as error:
+        raise ValueError(str(error)) from None
+    missing = [key for key in ("w", "l") if key not in instance.params]
+    if missing:
+        raise ValueError(f"{subckt.name}: {name} gives no {', '.join(missing)}")
+    if not instance.model.startswith(KIT_PREFIX):
+        raise ValueError(f"{subckt.name}: {instance.model} is not a device of the kit")
+    count = instance.params.get("m", 1)
+    if count != int(count) or count < 1:
+        raise ValueError(f"{subckt.name}: m = {count:g} of {name} is not a whole count of fingers")
+    return instance.model[len(KIT_PREFIX):], instance.params["w"], instance.params["l"], int(count)
+
+
+def moscap_specimen(layout, name, schematic=None, pattern=SPLIT_PATTERN):
+    """Draw a split MOS-capacitor array sized from its schematic."""
+    subckt = subcircuit(name, schematic, ["T1", "X", "A", "B", "F", "VSS"])
     model, w, l, fingers = unit_sizes(subckt)
     groups = groups_of(subckt)
     array = moscap_array(layout, name, model, w, l, fingers, groups, pattern)
@@ -113,7 +137,54 @@ def moscap_specimen(layout, name, schematic=None, pattern=SPLIT_PATTERN):
     return array
 
 
+# ----------------------------------------------------------------------------
+# Matched devices
+# ----------------------------------------------------------------------------
+
+PAIR_PATTERN = "ABBA"
+
+
+def _dummies(subckt, model, w, l, count):
+    """Raise ValueError unless the schematic's dummies are the two drawn."""
+    dummy = device(subckt, DUMMY_INSTANCE)
+    if dummy != (model, w, l, count):
+        raise ValueError(f"{subckt.name}: {DUMMY_INSTANCE} must be {count} fingers of "
+                         f"{model} W={w:g} L={l:g}, as drawn, not {dummy}")
+
+
+def pair_specimen(layout, name, schematic=None, pattern=PAIR_PATTERN):
+    """Draw a common-centroid pair sized from its schematic."""
+    subckt = subcircuit(name, schematic, ["D1", "G1", "D2", "G2", "S", "VSS"])
+    first, second = device(subckt, "XM1"), device(subckt, "XM2")
+    if first != second:
+        raise ValueError(f"{name}: XM1 and XM2 must have one size, not {first} and {second}")
+    model, w, l, count = first
+    units = pattern.count("A")
+    if count % units:
+        raise ValueError(f"{name}: m = {count} of XM1 does not split into {units} units")
+    _dummies(subckt, model, w, l, 2)
+    return diff_pair(layout, name, model, w, l, count // units, pattern)
+
+
+def mirror_specimen(layout, name, schematic=None, fingers=2):
+    """Draw a 1:N mirror sized from its schematic, in units of two fingers."""
+    polarity = "VSS" if name.endswith("_n") else "VDD"
+    subckt = subcircuit(name, schematic, ["IN", "OUT", polarity])
+    reference, output = device(subckt, "XREF"), device(subckt, "XOUT")
+    if reference[:3] != output[:3]:
+        raise ValueError(f"{name}: XREF and XOUT must share flavour, W and L, not {reference} and {output}")
+    model, w, l, count = reference
+    if count % fingers or output[3] % count:
+        raise ValueError(f"{name}: m = {count} and {output[3]} do not make units of {fingers} "
+                         f"fingers at a whole ratio")
+    _dummies(subckt, model, w, l, 2)
+    return current_mirror(layout, name, model, w, l, fingers, count // fingers, [output[3] // count], polarity)
+
+
 SPECIMENS = {
-    "moscap_nvt": moscap_specimen,
-    "moscap_lvt": moscap_specimen,
+    "moscap_nvt":  moscap_specimen,
+    "moscap_lvt":  moscap_specimen,
+    "diffpair_cc": pair_specimen,
+    "mirror_n":    mirror_specimen,
+    "mirror_p":    mirror_specimen,
 }

@@ -150,6 +150,11 @@ FLAVOURS = {
         l_min=0.15, l_max=100.0, w_min=0.42,
         diff_width=0.15, diff_space=0.27, diff_tap_space=0.27,
         markers=("nsdm",), thick_oxide=False),
+    "pfet_01v8": Flavour(
+        model="sky130_fd_pr__pfet_01v8", polarity="p",
+        l_min=0.15, l_max=100.0, w_min=0.42,
+        diff_width=0.15, diff_space=0.27, diff_tap_space=0.27,
+        markers=("psdm", "nwell"), thick_oxide=False),
     "pfet_01v8_lvt": Flavour(
         model="sky130_fd_pr__pfet_01v8_lvt", polarity="p",
         l_min=0.35, l_max=100.0, w_min=0.42,
