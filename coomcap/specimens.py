@@ -7,7 +7,7 @@ import math
 import re
 from pathlib import Path
 
-from . import spice
+from . import spice, switch
 from .matched import current_mirror, diff_pair
 from .moscap import DUMMY, Group, moscap_array
 
@@ -181,10 +181,37 @@ def mirror_specimen(layout, name, schematic=None, fingers=2):
     return current_mirror(layout, name, model, w, l, fingers, count // fingers, [output[3] // count], polarity)
 
 
+# ----------------------------------------------------------------------------
+# Switches
+# ----------------------------------------------------------------------------
+
+
+def switch_specimen(layout, name, schematic=None):
+    """Draw a switch and its driver sized from its schematic."""
+    kind = name.removeprefix("switch_")
+    subckt = subcircuit(name, schematic, switch.PORTS)
+    drawn = switch.instances(kind)
+    listed = [instance.name for instance in subckt.instances]
+    if sorted(listed) != sorted(drawn):
+        raise ValueError(f"{name}: the schematic holds {' '.join(listed)}, "
+                         f"but {' '.join(drawn)} are drawn")
+    sizes = {}
+    for instance in drawn:
+        nets = subckt.instance(instance).nets
+        if nets != list(switch.NETS[instance]):
+            raise ValueError(f"{name}: {instance} is wired {' '.join(nets)}, "
+                             f"not {' '.join(switch.NETS[instance])} as drawn")
+        sizes[instance] = device(subckt, instance)
+    return switch.switch_cell(layout, name, kind, sizes)
+
+
 SPECIMENS = {
     "moscap_nvt":  moscap_specimen,
     "moscap_lvt":  moscap_specimen,
     "diffpair_cc": pair_specimen,
     "mirror_n":    mirror_specimen,
     "mirror_p":    mirror_specimen,
+    "switch_tg":   switch_specimen,
+    "switch_p":    switch_specimen,
+    "switch_n":    switch_specimen,
 }
