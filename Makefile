@@ -9,9 +9,9 @@ GDS       := $(SPECIMENS:%=build/gds/%.gds)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES   := $(wildcard coomcap/*.py)
 
-.PHONY: all layouts signoff test clean
+.PHONY: all layouts rings signoff test clean
 
-all: signoff
+all: rings signoff
 
 # ----------------------------------------------------------------------------
 # Layouts
@@ -26,8 +26,12 @@ build/gds/%.gds: schematics/%.spice $(SOURCES)
 # Sign-off
 # ----------------------------------------------------------------------------
 
+# Extraction cannot see a guard ring, so the rings are checked on the GDS.
+rings: layouts
+	$(PYTHON) -m coomcap.ringcheck signoff/guard_rings.txt $(GDS)
+
 # Every configuration runs whole, and any that ends in FAIL or ERROR fails make.
-signoff: layouts
+signoff: layouts rings
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \

@@ -19,7 +19,20 @@ The pending list is not copied. `signoff/pending` is the project's own, narrowed
 
 Each generator in `coomcap` takes a `klayout.db` layout, a cell name and the device sizes, and returns a cell whose ports are labelled on metal in the top cell. Sizes are read from the SPICE schematic under `schematics/` by instance name, so a size is written once, in the schematic. `python3 -m coomcap.build build/gds` draws every specimen and writes no file when any of them fails.
 
-## 3. Sign-off while designing
+## 3. Guard rings
+
+Extraction cannot see a guard ring, so every cell or region that needs one is listed in `signoff/guard_rings.txt`, and `make rings` checks the built GDS against that list with `python3 -m coomcap.ringcheck`. Each line of the list has the four columns below.
+
+| Column | Meaning |
+|---|---|
+| cell | cell name, flattened, found in exactly one of the GDS files |
+| encloses | `ndiff`, `pdiff`, `diff` or a box `x0,y0,x1,y1` in um |
+| ring | `p` for tap under psdm outside N-well, `n` for tap under nsdm in N-well |
+| net | the label that the ring must carry through its contacts and metal |
+
+Every piece of the target must lie in the hole of one closed tap ring of that type, on that net, with no point of the ring farther than 1.0 um from a licon cut that lies on it under li. An entry that cannot be judged fails.
+
+## 4. Sign-off while designing
 
 The commands below are the usual ones while a cell is being drawn.
 
@@ -28,5 +41,6 @@ The commands below are the usual ones while a cell is being drawn.
 | `signoff run signoff/primitives.toml --only drc,lvs` | DRC and LVS of the specimens |
 | `signoff extract signoff/primitives.toml` | the extracted netlists, in `build/extracted/` |
 | `signoff sim signoff/primitives.toml cv --corner tt` | one bench at one corner |
+| `make rings` | the guard-ring check of every cell in `signoff/guard_rings.txt` |
 
 Start a whole run in the background, because it takes minutes. Two runs of one configuration must never overlap, because each run empties `build/signoff/NAME/` first.

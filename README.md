@@ -16,7 +16,7 @@ The project has two commands, run from its root.
 | Command | What it does |
 |---|---|
 | `make test` | runs the unit tests |
-| `make` | builds every layout and netlist from source into `build/`, then runs `signoff run` on every configuration in `signoff/`, whole |
+| `make` | builds every layout and netlist from source into `build/`, checks the guard rings listed in `signoff/guard_rings.txt`, then runs `signoff run` on every configuration in `signoff/`, whole |
 
 `.ci/run` installs what these need and runs both.
 
