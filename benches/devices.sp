@@ -47,6 +47,17 @@ eout_p   o_p   0      in_p 0 1
 vmo_p    out_p o_p    dc 0
 
 * ----------------------------------------------------------------------------
+* Pair
+* ----------------------------------------------------------------------------
+
+* Both devices are diode-connected on a tail held at 0.60 V and take 5 uA
+* each, so the gate difference is the offset at equal currents.
+xdp      d1    d1     d2   d2   s_dp 0  diffpair_cc
+vs_dp    s_dp  0      dc 0.60
+i1_dp    vdd   d1     dc 5u
+i2_dp    vdd   d2     dc 5u
+
+* ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
 
@@ -62,6 +73,8 @@ print ron_p_kohm
 print ron_n_kohm
 print mirror_n_error_pct
 print mirror_p_error_pct
+let pair_offset_mv = (v(d1) - v(d2)) * 1000
+print pair_offset_mv
 
 dc va_tg 0.30 0.90 0.01
 let ron_tg = 1e-3 / abs(i(vb_tg)) / 1e3
