@@ -53,6 +53,14 @@ class Connectivity:
         self.l2n.extract_netlist()
 
     def net_at(self, name, x, y):
-        """Name of the net on layer name at (x, y) in um, or None where nothing lies."""
+        """Name of the net on layer name at (x, y) in um, or None where nothing lies.
+
+        A net with no label gets a name of the form $N.
+        """
         net = self.l2n.probe_net(self.layers[name], kdb.DPoint(x, y))
         return None if net is None else net.expanded_name()
+
+    def label_at(self, name, x, y):
+        """Label of the net on layer name at (x, y) in um, or None where it has none."""
+        net = self.l2n.probe_net(self.layers[name], kdb.DPoint(x, y))
+        return (net.name or None) if net is not None else None

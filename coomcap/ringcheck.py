@@ -12,7 +12,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .tech import LABELS, LAYERS
+from .connect import Connectivity
+from .tech import LAYERS
 
 # no point of a ring may lie farther than this from one of its contacts, um
 CONTACT_REACH = 1.0
@@ -24,7 +25,6 @@ CIRCLE_SIDES = 64
 
 TARGETS = ("ndiff", "pdiff", "diff")
 RING_TYPES = ("p", "n")
-CONDUCTORS = ("tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3")
 
 
 class InputError(Exception):
@@ -199,21 +199,6 @@ def grown(cuts, radius):
     return region
 
 
-def extract(cell):
-    """Nets of a flat cell from tap up to met3, named by their labels."""
-    layout = cell.layout()
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
-    layers = [l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in CONDUCTORS]
-    for layer in layers:
-        l2n.connect(layer)
-    for lower, upper in zip(layers, layers[1:]):
-        l2n.connect(lower, upper)
-    for name, spec in LABELS.items():
-        l2n.connect(layers[CONDUCTORS.index(name)], l2n.make_text_layer(layout.layer(*spec), f"{name}_label"))
-    l2n.extract_netlist()
-    return l2n, layers[0]
-
-
 def judge_ring(polygon, cell, nets, net):
     """Width, contact reach and net of one ring, and what keeps it from qualifying."""
     dbu = cell.layout().dbu
@@ -223,11 +208,9 @@ def judge_ring(polygon, cell, nets, net):
     faults = []
 
     # net, probed inside the ring
-    l2n, tap = nets
     points = list(polygon.decompose_trapezoids()[0].each_point())
     inside = kdb.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
-    found = l2n.probe_net(tap, inside)
-    name = found.name if found is not None else ""
+    name = nets.label_at("tap", inside.x * dbu, inside.y * dbu) or ""
     if not name:
         faults.append("is on no named net")
     elif name != net:
@@ -289,7 +272,7 @@ def judge(entry, layouts):
         chosen = None
         for _, index in around:
             if index not in judged:
-                nets = nets or extract(cell)
+                nets = nets or Connectivity(layout, cell)
                 judged[index] = judge_ring(rings[index], cell, nets, entry.net)
             if not judged[index].faults:
                 chosen = index
