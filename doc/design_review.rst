@@ -23,8 +23,9 @@ requirement was eased. Two derived rows were added to the specification before
 design work started: carry_codes, and the wider 0.28 V to 0.92 V output range
 of amplifier_gain.
 
-At present only the MOS-capacitor arrays of the primitive library are being
-built. Where the part that will cover a finding does not exist yet, the table
+At present only the primitive library is built: the MOS-capacitor arrays,
+the common-centroid pair, the current mirrors, the switches and the guard
+rings with their check. Where the part that will cover a finding does not exist yet, the table
 names that part and its row in the pending list. One LSB is 1.172 mV.
 
 2. Findings of the first review

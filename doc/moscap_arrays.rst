@@ -174,9 +174,11 @@ a1_lvt_per_v carries no physical meaning. The two flavours are compared on
 fair terms by a1_lvt_inv_per_v, with the lvt gates at 1.80 V, against
 a1_nvt_per_v.
 
-Signoff lists the a1 and density rows as not measured, because the bench
-does not use the corner's supply and the specification gives those stretch
-rows no reason for that. The figures above are the bench's own output.
+The a1 and density rows are stretch rows, printed and not judged. At the run
+above, signoff listed them as not measured, because the bench does not use the
+corner's supply and the specification then gave those rows no reason for
+that. The specification now gives that reason, and signoff prints the same
+figures as measured.
 
 The density counts the dummy ring, the buses and the guard ring, which take
 most of each cell. The comparison with a MiM array of equal capacitance,

@@ -7,7 +7,7 @@
 
 # coomcap
 
-coomcap is a library of SKY130 layout primitives, drawn in Python with `klayout.db`, and a 9-bit single-ended cyclic ADC column built from them. The column resolves 1.5 bits per cycle at a 1.5 V supply over a 0.3 V to 0.9 V input. Its sampling capacitor is split into two equal halves, C1a and C1b, which form the mid-point reference in the charge domain, so the voltage coefficient of the MOS capacitors appears as a smooth bow in the transfer curve and not as DNL. The first cells of the library are the split MOS-capacitor arrays, `moscap_nvt` in nfet_03v3_nvt and `moscap_lvt` in nfet_01v8_lvt. The column blocks are not built yet, and `signoff/pending` lists everything that is still open.
+coomcap is a library of SKY130 layout primitives, drawn in Python with `klayout.db`, and a 9-bit single-ended cyclic ADC column built from them. The column resolves 1.5 bits per cycle at a 1.5 V supply over a 0.3 V to 0.9 V input. Its sampling capacitor is split into two equal halves, C1a and C1b, which form the mid-point reference in the charge domain, so the voltage coefficient of the MOS capacitors appears as a smooth bow in the transfer curve and not as DNL. The library holds the split MOS-capacitor arrays (`moscap_nvt` in nfet_03v3_nvt, `moscap_lvt` in nfet_01v8_lvt), a common-centroid pair (`diffpair_cc`), current mirrors (`mirror_n`, `mirror_p`), switches with their drivers (`switch_tg`, `switch_p`, `switch_n`) and P+ and N+ guard rings, with a layout check that finds each listed ring. The column blocks are not built yet, and `signoff/pending` lists everything that is still open.
 
 ## 1. Commands
 
@@ -29,7 +29,7 @@ The project needs the tools below. They are found on the PATH, and the kit under
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the benches against the specification |
 | ngspice | benches and studies |
 | Magic, Netgen | extraction and LVS, run by `signoff` |
-| KLayout (`klayout.db` in Python) | the layout generators and the kit's DRC deck |
+| KLayout (`klayout.db` in Python) | the layout generators, the guard-ring check and the kit's DRC deck |
 | xschem | schematics of the column blocks |
 | Icarus Verilog, Verilator | the digital logic, alone and through `d_cosim` in ngspice |
 | sky130A under `PDK_ROOT` | devices, models and rule decks |
