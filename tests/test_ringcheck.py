@@ -4,12 +4,15 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from coomcap import build, draw, guardring, ringcheck
+from coomcap.specimens import SPECIMENS
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "guard_rings"
@@ -324,3 +327,12 @@ def test_specimens_pass_their_list(tmp_path, capsys):
     code, lines, _ = run(capsys, ROOT / "signoff" / "guard_rings.txt", *paths)
     assert code == 0, lines
     assert lines[0].startswith("pass moscap_nvt ndiff p VSS")
+
+
+def test_every_specimen_is_listed_built_and_signed_off():
+    listed = {entry.cell for entry in ringcheck.read_list(ROOT / "signoff" / "guard_rings.txt")}
+    makefile = (ROOT / "Makefile").read_text()
+    built = set(re.search(r"^SPECIMENS\s*:=\s*(.*)$", makefile, re.MULTILINE).group(1).split())
+    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    signed = set(config["library"]["cells"])
+    assert listed == built == signed == set(SPECIMENS)
