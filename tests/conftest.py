@@ -1,11 +1,16 @@
 # ----------------------------------------------------------------------------
 # conftest.py
-# Shared layout probes for the tests
+# Shared layout probes and builds for the tests
 # ----------------------------------------------------------------------------
+
+from pathlib import Path
 
 import klayout.db as kdb
 
+from coomcap import build
 from coomcap.tech import LAYERS
+
+SCHEMATICS = Path(__file__).resolve().parent.parent / "schematics"
 
 
 def region(cell, name):
@@ -19,3 +24,23 @@ def on_metal(cell, name, x, y):
     """Whether a point in um lies on a shape of the named layer."""
     probe = kdb.Region(kdb.DBox(x - 0.001, y - 0.001, x + 0.001, y + 0.001).to_itype(cell.layout().dbu))
     return not region(cell, name).interacting(probe).is_empty()
+
+
+def built(folder, names):
+    """Build the named specimens into folder and read each GDS back."""
+    build.build(folder, names)
+    layouts = {}
+    for name in names:
+        layout = kdb.Layout()
+        layout.read(str(folder / f"{name}.gds"))
+        layouts[name] = layout
+    return layouts
+
+
+def edited(tmp_path, name, old, new):
+    """A copy of a specimen's schematic with one piece of text replaced."""
+    text = (SCHEMATICS / f"{name}.spice").read_text()
+    assert old in text
+    schematic = tmp_path / f"{name}.spice"
+    schematic.write_text(text.replace(old, new))
+    return schematic

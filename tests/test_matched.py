@@ -3,19 +3,15 @@
 # Common-centroid pair and current mirrors
 # ----------------------------------------------------------------------------
 
-from pathlib import Path
-
-import klayout.db as kdb
 import pytest
 
-from coomcap import build, draw
+from coomcap import draw
 from coomcap.connect import Connectivity
 from coomcap.matched import centred_pattern, check_centroid, current_mirror, diff_pair
 from coomcap.specimens import mirror_specimen, pair_specimen
 from coomcap.tech import GRID
-from conftest import on_metal, region
+from conftest import built, edited, on_metal, region
 
-ROOT = Path(__file__).resolve().parent.parent
 SPECIMENS = {
     "diffpair_cc": ["D1", "D2", "G1", "G2", "S", "VSS"],
     "mirror_n":    ["IN", "OUT", "VSS"],
@@ -25,14 +21,7 @@ SPECIMENS = {
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    build.build(folder, list(SPECIMENS))
-    layouts = {}
-    for name in SPECIMENS:
-        layout = kdb.Layout()
-        layout.read(str(folder / f"{name}.gds"))
-        layouts[name] = layout
-    return layouts
+    return built(tmp_path_factory.mktemp("gds"), list(SPECIMENS))
 
 
 def gates(layout):
@@ -165,29 +154,21 @@ def test_mirror_ratio_must_give_whole_units():
         current_mirror(draw.new_layout(), "trial", "nfet_01v8_lvt", 2.0, 1.0, 2, 1, [1.5])
 
 
-def schematic_copy(tmp_path, name, old, new):
-    text = (ROOT / "schematics" / f"{name}.spice").read_text()
-    assert old in text
-    path = tmp_path / f"{name}.spice"
-    path.write_text(text.replace(old, new))
-    return path
-
-
 def test_pair_halves_of_unequal_size_fail(tmp_path):
-    path = schematic_copy(tmp_path, "diffpair_cc", "XM2    D2 G2 S VSS sky130_fd_pr__nfet_01v8_lvt W=2 ",
+    path = edited(tmp_path, "diffpair_cc", "XM2    D2 G2 S VSS sky130_fd_pr__nfet_01v8_lvt W=2 ",
                           "XM2    D2 G2 S VSS sky130_fd_pr__nfet_01v8_lvt W=2.5 ")
     with pytest.raises(ValueError, match="one size"):
         pair_specimen(draw.new_layout(), "diffpair_cc", path)
 
 
 def test_pair_dummies_must_match_the_drawing(tmp_path):
-    path = schematic_copy(tmp_path, "diffpair_cc", "W=2 L=0.5 m=2", "W=2 L=0.5 m=4")
+    path = edited(tmp_path, "diffpair_cc", "W=2 L=0.5 m=2", "W=2 L=0.5 m=4")
     with pytest.raises(ValueError, match="XDUMMY"):
         pair_specimen(draw.new_layout(), "diffpair_cc", path)
 
 
 def test_mirror_schematic_sizes_reach_the_layout(tmp_path):
-    path = schematic_copy(tmp_path, "mirror_n", "XOUT   OUT IN  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 m=8",
+    path = edited(tmp_path, "mirror_n", "XOUT   OUT IN  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 m=8",
                           "XOUT   OUT IN  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 m=12")
     layout = draw.new_layout()
     mirror = mirror_specimen(layout, "mirror_n", path)
@@ -195,7 +176,7 @@ def test_mirror_schematic_sizes_reach_the_layout(tmp_path):
 
 
 def test_mirror_with_unequal_lengths_fails(tmp_path):
-    path = schematic_copy(tmp_path, "mirror_p", "XOUT   OUT IN  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ",
+    path = edited(tmp_path, "mirror_p", "XOUT   OUT IN  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ",
                           "XOUT   OUT IN  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ")
     with pytest.raises(ValueError, match="share flavour"):
         mirror_specimen(draw.new_layout(), "mirror_p", path)

@@ -6,14 +6,13 @@
 from fractions import Fraction
 from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
 from coomcap import build, draw
 from coomcap.moscap import GROUP_PROPERTY, Group, centroid, check_pattern, moscap_array
 from coomcap.specimens import SPLIT_PATTERN, moscap_specimen
 from coomcap.tech import GRID
-from conftest import on_metal
+from conftest import built, on_metal
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECIMENS = ["moscap_nvt", "moscap_lvt"]
@@ -27,14 +26,7 @@ def split_groups(first=5, second=5, feedback=10):
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    build.build(folder, SPECIMENS)
-    layouts = {}
-    for name in SPECIMENS:
-        layout = kdb.Layout()
-        layout.read(str(folder / f"{name}.gds"))
-        layouts[name] = layout
-    return layouts
+    return built(tmp_path_factory.mktemp("gds"), SPECIMENS)
 
 
 # ----------------------------------------------------------------------------

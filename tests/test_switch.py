@@ -3,31 +3,20 @@
 # Switch cells and their inverter drivers
 # ----------------------------------------------------------------------------
 
-from pathlib import Path
-
-import klayout.db as kdb
 import pytest
 
-from coomcap import build, draw
+from coomcap import draw
 from coomcap.connect import Connectivity
 from coomcap.specimens import switch_specimen
 from coomcap.switch import PORTS
-from conftest import on_metal, region
+from conftest import built, edited, on_metal, region
 
-ROOT = Path(__file__).resolve().parent.parent
 SPECIMENS = ["switch_tg", "switch_p", "switch_n"]
 
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    build.build(folder, SPECIMENS)
-    layouts = {}
-    for name in SPECIMENS:
-        layout = kdb.Layout()
-        layout.read(str(folder / f"{name}.gds"))
-        layouts[name] = layout
-    return layouts
+    return built(tmp_path_factory.mktemp("gds"), SPECIMENS)
 
 
 def specimen(name, schematic=None):
@@ -39,15 +28,6 @@ def specimen(name, schematic=None):
 @pytest.fixture(scope="module")
 def drawn():
     return {name: specimen(name) for name in SPECIMENS}
-
-
-def edited(tmp_path, name, old, new):
-    """A copy of a specimen's schematic with one piece of text replaced."""
-    text = (ROOT / "schematics" / f"{name}.spice").read_text()
-    assert old in text
-    schematic = tmp_path / f"{name}.spice"
-    schematic.write_text(text.replace(old, new))
-    return schematic
 
 
 # ----------------------------------------------------------------------------
