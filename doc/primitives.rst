@@ -212,7 +212,8 @@ The planted fault ``tests/faults/removed_guard_ring.patch`` draws the ring of
 ------------------
 
 The figures below come from the ``devices`` bench in
-``signoff run signoff/primitives.toml`` on the extracted specimens
+``signoff run signoff/primitives.toml`` on the extracted specimens, run by
+``.ci/run`` in a clean clone at commit 7d3ba36
 (``build/signoff/primitives/spec/table.md``). Each switch is closed with CTL at
 the corner's supply and carries 1 mV. The transmission gate is swept from
 0.30 V to 0.90 V and its worst point is given. Each mirror takes 5 uA into IN
@@ -271,7 +272,7 @@ The pair's offset was compared with a hand estimate. The kit's threshold
 mismatch constant for nfet_01v8_lvt is 5.456 mV um, and each device holds
 4 um² of gate, so the offset is sqrt(2) x 5.456 mV / 2 = 3.9 mV at 1 sigma,
 against 3.2 mV from the 30 samples (``signoff sim signoff/primitives.toml
-devices --samples 30``). A sigma taken from 30 samples is itself uncertain by
+devices --samples 30`` at commit 0fb88dd). A sigma taken from 30 samples is itself uncertain by
 about 13 %, and the kit's mismatch model also varies the oxide thickness.
 
 The mirrors are small for bias use. Their reference holds 4 um² of gate, so
