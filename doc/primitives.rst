@@ -271,8 +271,8 @@ mean less and plus 3 sigma.
 The pair's offset was compared with a hand estimate. The kit's threshold
 mismatch constant for nfet_01v8_lvt is 5.456 mV um, and each device holds
 4 um² of gate, so the offset is sqrt(2) x 5.456 mV / 2 = 3.9 mV at 1 sigma,
-against 3.2 mV from the 30 samples (``signoff sim signoff/primitives.toml
-devices --samples 30`` at commit 0fb88dd). A sigma taken from 30 samples is itself uncertain by
+against 3.2 mV from the 30 samples of the run above, whose band of
+−9.69 mV to +9.65 mV spans 6 sigma. A sigma taken from 30 samples is itself uncertain by
 about 13 %, and the kit's mismatch model also varies the oxide thickness.
 
 The mirrors are small for bias use. Their reference holds 4 um² of gate, so
