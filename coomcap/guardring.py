@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from . import draw as d
-from .tech import RULES
+from .tech import MARKER_ENC, RULES
 
 # ----------------------------------------------------------------------------
 # Ring
@@ -108,3 +108,24 @@ def guard_ring(layout, name, inner, kind="p", thick_oxide=False, width=TAP_WIDTH
     net = net or ("VSS" if kind == "p" else "VDD")
     d.pin(cell, "met1", net, ring.sides["bottom"])
     return cell
+
+
+def fill_inside(cell, ring, devices):
+    """Implants and markers of the devices that a ring encloses.
+
+    devices is a list of (flavour, diffusion box). Each implant fills the
+    ring's inside up to the ring's own implant, and a thick-oxide marker
+    covers the ring as well, because its tap is thick oxide too. The N-well
+    is the ring's. Other markers are laid over each diffusion box.
+    """
+    filled = set()
+    for kind, diff in devices:
+        for marker in kind.markers:
+            if marker in ("nsdm", "psdm", "hvi"):
+                if marker not in filled:
+                    filled.add(marker)
+                    area = d.grow(ring.outer, MARKER_ENC[marker]) if marker == "hvi" \
+                        else d.grow(ring.inner, -RULES.implant_enc)
+                    d.draw(cell, marker, area)
+            elif marker != "nwell":
+                d.draw(cell, marker, d.grow(diff, MARKER_ENC[marker]))

@@ -11,7 +11,7 @@ import klayout.db as kdb
 from . import draw as d
 from . import guardring, mos
 from .moscap import TRACK_PITCH, TRACK_WIDTH
-from .tech import MARKER_ENC, RULES
+from .tech import RULES
 
 DUMMY = "D"
 
@@ -239,12 +239,7 @@ def matched_row(layout, name, model, w, l, fingers, pattern, terminals, source, 
     inner = d.grow(cell.dbbox(), CLEARANCE)
     ring = guardring.draw_ring(cell, inner, "p" if kind.polarity == "n" else "n", kind.thick_oxide)
 
-    # implant up to the ring's own, other markers over the diffusion
-    for marker in kind.markers:
-        if marker in ("nsdm", "psdm"):
-            d.draw(cell, marker, d.grow(inner, -RULES.implant_enc))
-        elif marker != "nwell":
-            d.draw(cell, marker, d.grow(row.diff, MARKER_ENC[marker]))
+    guardring.fill_inside(cell, ring, [(kind, row.diff)])
 
     # source on the body net, to the ring
     if source == body:

@@ -10,7 +10,7 @@ import klayout.db as kdb
 
 from . import draw as d
 from . import guardring, mos
-from .tech import MARKER_ENC, RULES
+from .tech import RULES
 
 DUMMY = "D"
 
@@ -274,13 +274,7 @@ def moscap_array(layout, name, model, w, l, fingers, groups, pattern,
     for row_from_top, line in enumerate(full):
         for column, _ in enumerate(line):
             diffs += device.diff.moved(column * pitch_x, (rows - 1 - row_from_top) * pitch_y)
-    for marker in kind.markers:
-        if marker in ("nsdm", "psdm"):
-            d.draw(cell, marker, d.grow(inner, -RULES.implant_enc))
-        elif marker == "hvi":
-            d.draw(cell, marker, d.grow(ring.outer, MARKER_ENC[marker]))
-        else:
-            d.draw(cell, marker, d.grow(diffs, MARKER_ENC[marker]))
+    guardring.fill_inside(cell, ring, [(kind, diffs)])
 
     result.area_um2 = ring.outer.width() * ring.outer.height()
     return result

@@ -9,9 +9,9 @@ import klayout.db as kdb
 
 from . import draw as d
 from . import guardring, mos
-from .matched import CLEARANCE
+from .matched import CLEARANCE, REACH
 from .moscap import TRACK_PITCH, TRACK_WIDTH
-from .tech import MARKER_ENC, RULES, snap
+from .tech import RULES, snap
 
 # ----------------------------------------------------------------------------
 # Circuit
@@ -48,7 +48,6 @@ COLUMN_SPACE = 0.80
 # met2 verticals and their via1 landings
 VERTICAL_WIDTH = RULES.via1 + 2 * RULES.via1_side
 VERTICAL_PITCH = 0.50
-REACH = RULES.via1 / 2 + RULES.via1_enc
 
 # switch gate stubs, off the column centre so the NMOS and PMOS ones miss
 STUB_OFFSET = 0.25
@@ -246,12 +245,8 @@ def _ringed_row(cell, switch, sizes, placed, polarity, risers, floor=None):
     ring = guardring.draw_ring(cell, inner, kind)
     switch.rings[kind] = ring
 
-    # implant up to the ring's own, threshold markers over each diffusion
-    d.draw(cell, "nsdm" if polarity == "n" else "psdm", d.grow(inner, -RULES.implant_enc))
-    for device, _ in placed:
-        for marker in mos.check(*sizes[device]).markers:
-            if marker not in ("nsdm", "psdm", "nwell"):
-                d.draw(cell, marker, d.grow(switch.devices[device].diff, MARKER_ENC[marker]))
+    guardring.fill_inside(cell, ring, [(mos.check(*sizes[device]), switch.devices[device].diff)
+                                       for device, _ in placed])
 
     # driver sources to the ring
     strap = ring.sides["bottom" if polarity == "n" else "top"]

@@ -180,3 +180,11 @@ def test_mirror_with_unequal_lengths_fails(tmp_path):
                           "XOUT   OUT IN  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ")
     with pytest.raises(ValueError, match="share flavour"):
         mirror_specimen(draw.new_layout(), "mirror_p", path)
+
+
+def test_thick_oxide_row_covers_its_ring():
+    layout = draw.new_layout()
+    pair = diff_pair(layout, "trial", "nfet_03v3_nvt", 2.0, 0.5, 2)
+    assert not region(pair.cell, "tap").is_empty()
+    assert (region(pair.cell, "tap") - region(pair.cell, "hvi")).is_empty()
+    assert (region(pair.cell, "diff") - region(pair.cell, "lvtn")).is_empty()
