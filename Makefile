@@ -9,7 +9,7 @@ GDS       := $(SPECIMENS:%=build/gds/%.gds)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES   := $(wildcard coomcap/*.py)
 
-.PHONY: all layouts rings signoff test clean
+.PHONY: all layouts rings signoff study test clean
 
 all: rings signoff
 
@@ -37,6 +37,24 @@ signoff: layouts rings
 		signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Studies
+# ----------------------------------------------------------------------------
+
+# The studies run on the extracted specimens outside CI. VX and the body
+# connection chosen by the C-V study are passed to the later steps.
+STUDY      := build/study
+STUDY_VX   ?= 1.30
+STUDY_BODY ?= nvt_gnd
+STUDY_CELLS := moscap_nvt moscap_lvt switch_tg switch_p
+
+study: $(STUDY_CELLS:%=build/gds/%.gds)
+	signoff extract signoff/primitives.toml $(STUDY_CELLS) --out $(STUDY)/extract --to $(STUDY)/extracted
+	$(PYTHON) -m coomcap.cvstudy $(STUDY)/cv $(STUDY)/extracted | tee $(STUDY)/cv.txt
+	$(PYTHON) -m coomcap.rampstudy ramp --fits $(STUDY)/cv/fits.csv --vx $(STUDY_VX) --variant $(STUDY_BODY) --out $(STUDY)/ramp | tee $(STUDY)/ramp.txt
+	$(PYTHON) -m coomcap.rampstudy edges --fits $(STUDY)/cv/fits.csv --vx $(STUDY_VX) --variant $(STUDY_BODY) | tee $(STUDY)/edges.txt
+	$(PYTHON) -m coomcap.rampstudy montecarlo --fits $(STUDY)/cv/fits.csv --vx $(STUDY_VX) --variant $(STUDY_BODY) | tee $(STUDY)/montecarlo.txt
 
 # ----------------------------------------------------------------------------
 # Tests
