@@ -79,8 +79,8 @@ rout     vout  mid   {ro}
 cout     vout  0     {cload}
 
 * The clip pulls VOUT back with gclip outside 0.1 V to 1.4 V. Each side is
-* a softplus of 1 mV knee, which rises monotonically, so the operating
-* point is unique, and it leaks under 1 nA at mid-range.
+* a hyperbolic ramp with a 1 mV knee, which rises monotonically, so the
+* operating point is unique. It leaks under 1 nA at mid-range.
 bclip    vout  0     i = {gclip} / 2 * (v(vout) - 1.4 + sqrt((v(vout) - 1.4)^2 + 1u)
 +                      - (0.1 - v(vout)) - sqrt((0.1 - v(vout))^2 + 1u))
 
