@@ -9,7 +9,7 @@ GDS       := $(SPECIMENS:%=build/gds/%.gds)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES   := $(wildcard coomcap/*.py)
 
-.PHONY: all layouts rings signoff study test clean
+.PHONY: all layouts rings signoff study study-figures test clean
 
 all: rings signoff
 
@@ -44,17 +44,26 @@ signoff: layouts rings
 
 # The studies run on the extracted specimens outside CI. VX and the body
 # connection chosen by the C-V study are passed to the later steps.
-STUDY      := build/study
-STUDY_VX   ?= 1.30
-STUDY_BODY ?= nvt_gnd
+STUDY       := build/study
+STUDY_VX    ?= 1.30
+STUDY_BODY  ?= nvt_gnd
 STUDY_CELLS := moscap_nvt moscap_lvt switch_tg switch_p
+FITS        := $(STUDY)/cv/fits.csv
+LAWS         = --fits $(FITS) --vx $(STUDY_VX) --variant $(STUDY_BODY)
 
 study: $(STUDY_CELLS:%=build/gds/%.gds)
 	signoff extract signoff/primitives.toml $(STUDY_CELLS) --out $(STUDY)/extract --to $(STUDY)/extracted
-	$(PYTHON) -m coomcap.cvstudy $(STUDY)/cv $(STUDY)/extracted | tee $(STUDY)/cv.txt
-	$(PYTHON) -m coomcap.rampstudy ramp --fits $(STUDY)/cv/fits.csv --vx $(STUDY_VX) --variant $(STUDY_BODY) --out $(STUDY)/ramp | tee $(STUDY)/ramp.txt
-	$(PYTHON) -m coomcap.rampstudy edges --fits $(STUDY)/cv/fits.csv --vx $(STUDY_VX) --variant $(STUDY_BODY) | tee $(STUDY)/edges.txt
-	$(PYTHON) -m coomcap.rampstudy montecarlo --fits $(STUDY)/cv/fits.csv --vx $(STUDY_VX) --variant $(STUDY_BODY) | tee $(STUDY)/montecarlo.txt
+	$(PYTHON) -m coomcap.cvstudy $(STUDY)/cv $(STUDY)/extracted > $(STUDY)/cv.txt
+	$(PYTHON) -m coomcap.aphase $(STUDY)/aphase --vx $(STUDY_VX) --cells $(STUDY)/extracted > $(STUDY)/aphase.txt
+	$(PYTHON) -m coomcap.equation3 --fits $(FITS) --residues $(STUDY)/aphase/residues.csv \
+		--vx $(STUDY_VX) --variant $(STUDY_BODY) > $(STUDY)/equation3.txt
+	$(PYTHON) -m coomcap.rampstudy ramp $(LAWS) --out $(STUDY)/ramp > $(STUDY)/ramp.txt
+	$(PYTHON) -m coomcap.rampstudy edges $(LAWS) > $(STUDY)/edges.txt
+	$(PYTHON) -m coomcap.rampstudy montecarlo $(LAWS) > $(STUDY)/montecarlo.txt
+
+# The figures need matplotlib, which nothing else in the project uses.
+study-figures:
+	$(PYTHON) -m coomcap.plots $(STUDY)/ramp/dnl.csv doc/figures
 
 # ----------------------------------------------------------------------------
 # Tests

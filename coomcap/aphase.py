@@ -6,7 +6,6 @@
 import argparse
 import csv
 import math
-import os
 import shutil
 import subprocess
 import sys
@@ -14,18 +13,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from coomcap import corners
+
 ROOT      = Path(__file__).resolve().parents[1]
 DECK      = ROOT / "benches" / "aphase.sp"
 IDEAL     = ROOT / "benches" / "switch_ideal.spice"
 EXTRACTED = Path("build/study/extracted")
-LIBRARY   = "sky130A/libs.tech/combined/sky130.lib.spice"
 
-# corner: (process, temperature in C, VDD in V)
-CORNERS = {
-    "tt":      ("tt", 27,  1.500),
-    "ss_hot":  ("ss", 85,  1.425),
-    "ff_cold": ("ff", -40, 1.575),
-}
 KINDS = ("real", "ideal")
 
 VRH, VRL = 0.9, 0.3
@@ -124,7 +118,7 @@ def read_csv(path):
         if len(row) != len(FIELDS):
             raise ValueError(f"{where}: expected {len(FIELDS)} fields, got {len(row)}")
         corner, switches, d = row[0], row[1], row[2]
-        if corner not in CORNERS or switches not in KINDS or d not in ("0", "1", "2"):
+        if corner not in corners.CORNERS or switches not in KINDS or d not in ("0", "1", "2"):
             raise ValueError(f"{where}: unknown corner, switch kind or decision in '{','.join(row)}'")
         results.append(Result(corner, switches, int(d), *(_number(word, where) for word in row[3:])))
     return results
@@ -139,15 +133,10 @@ def run_name(corner, kind, d, v0):
     return f"{corner}_{kind}_d{d}_{v0:.2f}"
 
 
-def write_run(folder, corner, kind, d, v0, vx, extracted, pdk_root):
-    process, temperature, vdd = CORNERS[corner]
+def write_run(folder, corner, kind, d, v0, vx, extracted, library):
     ra, rb = LEVELS[d]
     folder.mkdir(parents=True, exist_ok=True)
-
-    (folder / "corner.spice").write_text(
-        f".lib {pdk_root / LIBRARY} {process}\n"
-        f".temp {temperature}\n"
-        f".param vdd = {vdd:.3f}\n")
+    (folder / "corner.spice").write_text(corners.header(corner, library))
 
     switches = [extracted / "switch_tg.spice", extracted / "switch_p.spice"] if kind == "real" else [IDEAL]
     cells = [extracted / "moscap_nvt.spice", *switches]
@@ -185,7 +174,7 @@ def check(result, vout_settle, vx):
 
 
 def cases():
-    for corner in CORNERS:
+    for corner in corners.CORNERS:
         for kind in KINDS:
             for d, points in POINTS.items():
                 for v0 in points:
@@ -196,11 +185,7 @@ def run_all(out, vx, extracted=EXTRACTED):
     out, extracted = Path(out), Path(extracted)
     if shutil.which("ngspice") is None:
         raise ValueError("ngspice is not on the PATH")
-    if not os.environ.get("PDK_ROOT"):
-        raise ValueError("PDK_ROOT is not set")
-    pdk_root = Path(os.environ["PDK_ROOT"])
-    if not (pdk_root / LIBRARY).is_file():
-        raise ValueError(f"no model library at {pdk_root / LIBRARY}")
+    library = corners.library()
     for cell in ("moscap_nvt", "switch_tg", "switch_p"):
         if not (extracted / f"{cell}.spice").is_file():
             raise ValueError(f"no extracted {cell} at {extracted}, run signoff extract first")
@@ -208,7 +193,7 @@ def run_all(out, vx, extracted=EXTRACTED):
     runs = []
     for corner, kind, d, v0 in cases():
         folder = out / run_name(corner, kind, d, v0)
-        write_run(folder, corner, kind, d, v0, vx, extracted, pdk_root)
+        write_run(folder, corner, kind, d, v0, vx, extracted, library)
         runs.append((corner, kind, d, v0, folder))
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -7,7 +7,6 @@
 
 import csv
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -17,19 +16,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cv
+from . import corners, cv
 
 ROOT      = Path(__file__).resolve().parents[1]
 DECK      = ROOT / "benches" / "cv_study.sp"
 EXTRACTED = Path("build/study/extracted")
-LIBRARY   = "sky130A/libs.tech/combined/sky130.lib.spice"
-
-# corner: (model section, temperature in C)
-CORNERS = {
-    "tt":      ("tt", 27),
-    "ss_hot":  ("ss", 85),
-    "ff_cold": ("ff", -40),
-}
 
 # variant: cell in the deck
 VARIANTS = {
@@ -156,16 +147,7 @@ def cells(folder):
 
 
 def corner_header(corner):
-    if corner not in CORNERS:
-        raise ValueError(f"no corner called {corner}")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ValueError("PDK_ROOT is not set")
-    library = Path(root) / LIBRARY
-    if not library.is_file():
-        raise ValueError(f"no model library at {library}")
-    section, temperature = CORNERS[corner]
-    return f".lib {library} {section}\n.temp {temperature}\n"
+    return corners.header(corner)
 
 
 # ----------------------------------------------------------------------------
@@ -335,13 +317,13 @@ def study(folder, extracted=EXTRACTED):
     fits.unlink(missing_ok=True)
 
     netlist = cells(extracted)
-    headers = {corner: corner_header(corner) for corner in CORNERS}
+    headers = {corner: corner_header(corner) for corner in corners.CORNERS}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = {corner: pool.submit(run_corner, ngspice, folder / corner, corner, headers[corner], netlist)
-                for corner in CORNERS}
+                for corner in corners.CORNERS}
         sweeps = {corner: run.result() for corner, run in runs.items()}
 
-    rows = [row for corner in CORNERS for row in fit_rows(corner, sweeps[corner])]
+    rows = [row for corner in corners.CORNERS for row in fit_rows(corner, sweeps[corner])]
     write_fits(fits, rows)
     return rows
 

@@ -3,11 +3,13 @@
 # Reference levels of Equation (3) and predicted residues
 # ----------------------------------------------------------------------------
 
+import argparse
 import math
+import sys
 
 import numpy as np
 
-from coomcap import loop
+from coomcap import aphase, cvstudy, loop, rampstudy
 
 DECISIONS = (0, 1, 2)
 
@@ -56,3 +58,74 @@ def loop_residue(column, v0, decision):
     """VOUT after one A phase of the behavioural loop from v0, X reset to VX."""
     _, vout = column.amplify(np.zeros(1), np.array([float(v0)]), np.array([decision]))
     return float(vout[0])
+
+
+# ----------------------------------------------------------------------------
+# Comparison with the A-phase bench
+# ----------------------------------------------------------------------------
+
+
+def first_order(rows, corner, variant, vx):
+    """a1 of C1 + C2 and the ratio C1/C2 of the order-1 fits."""
+    found = {row["group"]: row for row in rows if row["corner"] == corner and row["variant"] == variant
+             and abs(row["vx"] - vx) < 1e-6}
+    absent = [group for group in ("c1a", "c1b", "c2", "total") if group not in found]
+    if absent:
+        raise ValueError(f"no fit of {', '.join(absent)} at {corner}, {variant}, VX = {vx:.2f} V")
+    ratio = (found["c1a"]["c0_lin_ff"] + found["c1b"]["c0_lin_ff"]) / found["c2"]["c0_lin_ff"]
+    return found["total"]["a1_lin_per_v"], ratio
+
+
+def compare(fits, results, variant, vx):
+    """One row for each bench point: simulated and predicted residues in V."""
+    rows = cvstudy.read_fits(fits)
+    table = []
+    for corner in dict.fromkeys(result.corner for result in results):
+        a1, ratio = first_order(rows, corner, variant, vx)
+        column = loop.build(*rampstudy.read_laws(fits, corner, variant, vx), vx)
+        simulated = {(r.switches, r.d, round(r.v0, 6)): r.vout_v for r in results if r.corner == corner}
+        for (switches, decision, v0) in sorted(simulated):
+            if switches != "ideal":
+                continue
+            real = simulated.get(("real", decision, v0))
+            if real is None:
+                raise ValueError(f"no real-switch run at {corner}, D = {decision}, v0 = {v0} V")
+            vdac = (0.3, 0.6, 0.9)[decision]
+            table.append({
+                "corner": corner, "d": decision, "v0": v0,
+                "real": real, "ideal": simulated[("ideal", decision, v0)],
+                "linear": 2 * v0 - vdac,
+                "integrated": residue(v0, decision, a1, ratio, vx),
+                "printed": residue(v0, decision, a1, ratio, vx, printed=True),
+                "loop": loop_residue(column, v0, decision),
+                "a1": a1, "ratio": ratio,
+            })
+    return table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m coomcap.equation3")
+    parser.add_argument("--fits", required=True)
+    parser.add_argument("--residues", required=True)
+    parser.add_argument("--vx", type=float, required=True)
+    parser.add_argument("--variant", default="nvt_gnd")
+    args = parser.parse_args(argv)
+    try:
+        table = compare(args.fits, aphase.read_csv(args.residues), args.variant, args.vx)
+    except ValueError as error:
+        print(f"equation3: {error}", file=sys.stderr)
+        return 1
+
+    print("Residue after one A phase in V, and each prediction's error against the ideal-switch run in mV")
+    print(f"{'corner':<8} {'D':>1} {'v0':>5} {'a1 1/V':>7} {'C1/C2':>6} {'real':>9} {'ideal':>9} "
+          f"{'linear':>7} {'eq3 /4':>7} {'eq3 /2':>7} {'loop':>7} {'inject':>7}")
+    for row in table:
+        error = {name: (row[name] - row["ideal"]) * 1000 for name in ("linear", "integrated", "printed", "loop")}
+        print(f"{row['corner']:<8} {row['d']:>1} {row['v0']:5.2f} {row['a1']:7.4f} {row['ratio']:6.4f} "
+              f"{row['real']:9.6f} {row['ideal']:9.6f} {error['linear']:+7.2f} {error['integrated']:+7.2f} "
+              f"{error['printed']:+7.2f} {error['loop']:+7.2f} {(row['real'] - row['ideal']) * 1000:+7.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

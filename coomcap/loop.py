@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -30,36 +30,54 @@ def _finite(name, value):
 
 @dataclass(frozen=True)
 class Law:
-    """C(V) = C0 (1 + a1 V + a2 V^2) in fF, V from gate to S/D as in Equation (1)."""
+    """C(V) = C0 (1 + a1 V + a2 V^2) in fF, V from gate to S/D as in Equation (1).
 
-    c0: float
-    a1: float = 0.0
-    a2: float = 0.0
+    A fitted law holds only over the voltages that it was fitted on. Outside
+    low and high the capacitance stays at its value at the nearer edge,
+    because a polynomial carried far past its data can turn negative."""
+
+    c0:   float
+    a1:   float = 0.0
+    a2:   float = 0.0
+    low:  float = -math.inf
+    high: float = math.inf
 
     def __post_init__(self):
         for name in ("c0", "a1", "a2"):
             _finite(name, getattr(self, name))
         if self.c0 <= 0:
             raise ValueError(f"C0 = {self.c0} fF is not positive")
+        if not self.low < self.high:
+            raise ValueError(f"the span {self.low} V to {self.high} V of the law is empty")
+        for edge in (self.low, self.high):
+            if math.isfinite(edge) and self._polynomial(edge) <= 0:
+                raise ValueError(f"the law's capacitance is not positive at {edge} V")
+
+    def _polynomial(self, v):
+        return self.c0 * (1 + self.a1 * v + self.a2 * v * v)
+
+    def _integral(self, v):
+        return self.c0 * (v + self.a1 * v * v / 2 + self.a2 * v * v * v / 3)
 
     def capacitance(self, v):
-        v = np.asarray(v, dtype=float)
-        return self.c0 * (1 + self.a1 * v + self.a2 * v * v)
+        return self._polynomial(np.clip(np.asarray(v, dtype=float), self.low, self.high))
 
     def charge(self, v):
         """Gate charge in fC, the integral of C from 0 to V as in Equation (2)."""
         v = np.asarray(v, dtype=float)
-        return self.c0 * (v + self.a1 * v * v / 2 + self.a2 * v * v * v / 3)
+        inside = np.clip(v, self.low, self.high)
+        return self._integral(inside) + self._polynomial(inside) * (v - inside)
 
     def scaled(self, factor):
-        return Law(self.c0 * _finite("factor", factor), self.a1, self.a2)
+        return replace(self, c0=self.c0 * _finite("factor", factor))
 
     def plus(self, other):
-        """Two capacitors in parallel, exact for laws of the same shape."""
+        """Two capacitors in parallel, exact for laws of the same shape and span."""
         total = self.c0 + other.c0
         return Law(total,
                    (self.c0 * self.a1 + other.c0 * other.a1) / total,
-                   (self.c0 * self.a2 + other.c0 * other.a2) / total)
+                   (self.c0 * self.a2 + other.c0 * other.a2) / total,
+                   max(self.low, other.low), min(self.high, other.high))
 
 
 @dataclass(frozen=True)

@@ -174,15 +174,24 @@ def montecarlo(laws, units, vx, seed, samples):
     return rows
 
 
+def worst_sample(rows):
+    """The sample of largest |DNL|; the earlier sample wins a tie."""
+    if not rows:
+        raise ValueError("no Monte Carlo samples")
+    return max(rows, key=lambda row: (abs(row["dnl_lsb"]), -row["sample"]))
+
+
 # ----------------------------------------------------------------------------
 # Laws from the C-V study
 # ----------------------------------------------------------------------------
 
 
 def read_laws(path, corner, variant, vx):
-    """C1a, C1b and C2 laws from the C-V study's order-2 fits."""
+    """C1a, C1b and C2 laws from the C-V study's order-2 fits, held to the swept span."""
     found = cvstudy.laws(path, corner, variant, vx)
-    return tuple(loop.Law(*found[group]) for group in ("c1a", "c1b", "c2"))
+    span = (vx - cvstudy.HIGH_VP, vx - cvstudy.LOW_VP)
+    return tuple(loop.Law(*found[group], *span) for group in ("c1a", "c1b", "c2"))
+
 
 
 # ----------------------------------------------------------------------------
@@ -246,7 +255,7 @@ def main(argv=None):
             for row in rows:
                 print(f"{row['sample']:6d} {row['ratio_pct']:10.4f} {row['split_pct']:8.4f} "
                       f"{row['dnl_lsb']:7.3f} {row['dnl_code']:7d} {row['missing']:7d}")
-            worst = max(rows, key=lambda row: (abs(row["dnl_lsb"]), -row["sample"]))
+            worst = worst_sample(rows)
             print(f"worst sample {worst['sample']}: DNL {worst['dnl_lsb']:.3f} LSB, "
                   f"{sum(row['missing'] > 0 for row in rows)} of {len(rows)} samples miss codes")
     except ValueError as error:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from coomcap import aphase
+from coomcap import aphase, corners
 
 GOOD = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 vout_end            =  6.118712e-01
@@ -157,7 +157,7 @@ def test_unsettled_output_fails(drift):
                                                  ("ideal", ["switch_ideal.spice"])])
 def test_run_folder_includes_the_chosen_switches(tmp_path, kind, switch_files):
     folder = tmp_path / "run"
-    aphase.write_run(folder, "ss_hot", kind, 1, 0.55, 1.30, tmp_path / "cells", Path("/opt/pdk"))
+    aphase.write_run(folder, "ss_hot", kind, 1, 0.55, 1.30, tmp_path / "cells", Path("models.spice"))
     included = [Path(line.split()[1]).name for line in (folder / "cells.spice").read_text().splitlines()]
     assert included == ["moscap_nvt.spice", *switch_files]
     assert ".temp 85" in (folder / "corner.spice").read_text()
@@ -166,7 +166,7 @@ def test_run_folder_includes_the_chosen_switches(tmp_path, kind, switch_files):
 
 
 def test_missing_extraction_fails(tmp_path, monkeypatch):
-    library = tmp_path / "pdk" / aphase.LIBRARY
+    library = tmp_path / "pdk" / corners.LIBRARY
     library.parent.mkdir(parents=True)
     library.write_text("")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))

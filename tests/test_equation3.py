@@ -5,7 +5,7 @@
 
 import pytest
 
-from coomcap import equation3, loop
+from coomcap import aphase, cvstudy, equation3, loop
 
 
 def test_integrated_mid_point_is_the_mean_of_the_end_levels():
@@ -54,3 +54,37 @@ def test_mos_residue_of_the_mid_point_moves_by_the_hand_amount():
 def test_bad_inputs_fail(arguments, message):
     with pytest.raises(ValueError, match=message):
         equation3.residue(*arguments)
+
+
+# ----------------------------------------------------------------------------
+# Comparison with the bench
+# ----------------------------------------------------------------------------
+
+
+def fit_rows(c1, c2, a1=0.11):
+    rows = []
+    for group, c0 in (("c1a", c1 / 2), ("c1b", c1 / 2), ("c2", c2), ("total", c1 + c2)):
+        rows.append({"corner": "tt", "variant": "nvt_gnd", "vx": 1.30, "group": group, "c0_ff": c0,
+                     "a1_per_v": a1, "a2_per_v2": 0.0, "c0_lin_ff": c0, "a1_lin_per_v": a1,
+                     "c_03_ff": c0, "c_09_ff": c0, "fall_pct": 0.0})
+    return rows
+
+
+def test_first_order_ratio_and_a1():
+    a1, ratio = equation3.first_order(fit_rows(260.0, 250.0), "tt", "nvt_gnd", 1.30)
+    assert (a1, ratio) == (0.11, pytest.approx(1.04))
+    with pytest.raises(ValueError, match="no fit"):
+        equation3.first_order(fit_rows(260.0, 250.0), "ss_hot", "nvt_gnd", 1.30)
+
+
+def test_compare_needs_both_switch_kinds(tmp_path):
+    fits = tmp_path / "fits.csv"
+    cvstudy.write_fits(fits, fit_rows(250.0, 250.0))
+    ideal = aphase.Result("tt", "ideal", 1, 0.6, 0.6046, 1.3)
+    real = aphase.Result("tt", "real", 1, 0.6, 0.6100, 1.3)
+    table = equation3.compare(fits, [ideal, real], "nvt_gnd", 1.30)
+    assert len(table) == 1
+    assert table[0]["integrated"] == pytest.approx(0.6046, abs=2e-4)
+    assert table[0]["loop"] == pytest.approx(table[0]["integrated"], abs=1e-6)
+    with pytest.raises(ValueError, match="no real-switch run"):
+        equation3.compare(fits, [ideal], "nvt_gnd", 1.30)

@@ -265,6 +265,33 @@ def test_bad_amplifiers_fail(options, message):
 
 
 # ----------------------------------------------------------------------------
+# Capacitor law
+# ----------------------------------------------------------------------------
+
+
+def test_law_charge_is_the_integral_of_its_capacitance():
+    law = loop.Law(100, 0.5, -0.3, 0.4, 1.0)
+    v = np.array([-0.5, 0.2, 0.4, 0.55, 0.9, 1.0, 1.8])
+    step = 1e-6
+    slope = (law.charge(v + step) - law.charge(v - step)) / (2 * step)
+    assert slope == pytest.approx(law.capacitance(v), rel=1e-6)
+    assert law.charge(0.0) == pytest.approx(-100 * 1.152 * 0.4 + 100 * (0.4 + 0.04 - 0.0064))
+
+
+def test_law_holds_its_edge_values_outside_its_span():
+    law = loop.Law(100, 0.5, -0.3, 0.4, 1.0)
+    assert law.capacitance(1.5) == pytest.approx(law.capacitance(1.0))
+    assert law.capacitance(-2.0) == pytest.approx(law.capacitance(0.4))
+    assert loop.Law(100, 0.5, -0.3).capacitance(-2.0) < 0
+
+
+def test_parallel_laws_add():
+    one, other = loop.Law(100, 0.1, 0.01), loop.Law(50, 0.4, -0.02)
+    v = np.array([0.3, 0.7, 1.0])
+    assert one.plus(other).capacitance(v) == pytest.approx(one.capacitance(v) + other.capacitance(v))
+
+
+# ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
 
@@ -274,6 +301,8 @@ def test_bad_amplifiers_fail(options, message):
     (lambda: loop.Law(float("nan")), "not a finite"),
     (lambda: loop.Law("125"), "not a finite"),
     (lambda: loop.Comparators(0.7, 0.5), "not in order"),
+    (lambda: loop.Law(100, 0.1, 0.0, 1.0, 0.4), "is empty"),
+    (lambda: loop.Law(100, 0.5, -0.3, -2.0, 1.0), "not positive at"),
     (lambda: loop.Level(10.0, 0.0), "not positive"),
     (lambda: dataclasses.replace(loop.ideal(), dac=loop.ideal().dac[:2]), "three levels"),
     (lambda: dataclasses.replace(loop.ideal(), mid=1.0), "not a level"),
@@ -336,3 +365,22 @@ def test_garbled_units_fail(tmp_path):
         mismatch.units(bad, "other")
     with pytest.raises(ValueError, match="one unit or more"):
         mismatch.Units({"C1a": 5, "C2": 10}, 8.1)
+
+
+def test_unknown_case_fails():
+    with pytest.raises(ValueError, match="no case"):
+        rampstudy.column("nokase", MOS, 1.30)
+
+
+def test_matched_laws_keep_the_shape_of_c2():
+    laws = (loop.Law(130, 0.2), loop.Law(131, 0.2), loop.Law(250, 0.1))
+    c1a, c1b, c2 = rampstudy.matched(laws)
+    assert c1a == c1b and c1a.c0 == 125 and c1a.a1 == 0.1 and c2 == laws[2]
+
+
+@pytest.mark.parametrize("values, expected", [((0.3, -0.4), 1), ((-0.4, 0.3), 0), ((0.2, 0.2), 0)])
+def test_worst_sample_in_both_orders(values, expected):
+    rows = [{"sample": index, "dnl_lsb": value} for index, value in enumerate(values)]
+    assert rampstudy.worst_sample(rows)["sample"] == expected
+    with pytest.raises(ValueError, match="no Monte Carlo"):
+        rampstudy.worst_sample([])
