@@ -39,7 +39,7 @@ HIGH_VP   = 0.90
 GROUPS    = ("c1a", "c1b", "c2", "total")
 
 COLUMNS = ["corner", "variant", "vx", "group", "c0_ff", "a1_per_v", "a2_per_v2", "c0_lin_ff",
-           "a1_lin_per_v", "c_03_ff", "c_09_ff", "fall_pct"]
+           "a1_lin_per_v", "c_03_ff", "c_09_ff", "fall_pct", "slope_per_v"]
 NUMBERS = COLUMNS[4:]
 
 # A run loads the kit in about 10 s and takes well under 1 s for each AC
@@ -198,6 +198,14 @@ def run_corner(ngspice, folder, corner, header, netlist):
 # ----------------------------------------------------------------------------
 
 
+def slope(c_low, c_high):
+    """Fall of C from the lowest to the highest S/D level, per V and per mean C.
+
+    This stands in for a1 where C0, an extrapolation to V = 0, is far from
+    every point of the sweep."""
+    return (c_low - c_high) / ((c_low + c_high) / 2) / (HIGH_VP - LOW_VP)
+
+
 def fit_rows(corner, sweeps):
     """One row of COLUMNS for every variant, gate voltage and group."""
     rows = []
@@ -216,6 +224,7 @@ def fit_rows(corner, sweeps):
                     "c0_lin_ff": c0_lin, "a1_lin_per_v": a1_lin,
                     "c_03_ff": c[low], "c_09_ff": c[high],
                     "fall_pct": (c[low] - c[high]) / c[low] * 100,
+                    "slope_per_v": slope(c[low], c[high]),
                 })
     return rows
 
@@ -280,13 +289,14 @@ def laws(path, corner, variant, vx):
 
 def table(rows):
     heads = ["corner", "variant", "vx", "group", "c0 fF", "a1 1/V", "a2 1/V2",
-             "c0_lin fF", "a1_lin 1/V", "c(0.3) fF", "c(0.9) fF", "fall %"]
+             "c0_lin fF", "a1_lin 1/V", "c(0.3) fF", "c(0.9) fF", "fall %", "slope 1/V"]
     lines = [heads]
     for row in rows:
         lines.append([row["corner"], row["variant"], f"{row['vx']:.2f}", row["group"],
                       f"{row['c0_ff']:.2f}", f"{row['a1_per_v']:+.4f}", f"{row['a2_per_v2']:+.4f}",
                       f"{row['c0_lin_ff']:.2f}", f"{row['a1_lin_per_v']:+.4f}",
-                      f"{row['c_03_ff']:.2f}", f"{row['c_09_ff']:.2f}", f"{row['fall_pct']:.2f}"])
+                      f"{row['c_03_ff']:.2f}", f"{row['c_09_ff']:.2f}", f"{row['fall_pct']:.2f}",
+                      f"{row['slope_per_v']:.4f}"])
     widths = [max(len(line[index]) for line in lines) for index in range(len(heads))]
 
     text, previous = [], None

@@ -116,6 +116,15 @@ def main(argv=None):
         print(f"equation3: {error}", file=sys.stderr)
         return 1
 
+    print("Levels of Equation (3) per C0 in V, for V from gate to S/D")
+    print(f"{'corner':<8} {'a1 1/V':>7} {'D = 0':>8} {'D = 1':>8} {'printed':>8} {'D = 2':>8}")
+    for corner in dict.fromkeys(row["corner"] for row in table):
+        a1 = next(row["a1"] for row in table if row["corner"] == corner)
+        at_vrl, mid, at_vrh = levels(a1, args.vx - 0.9, args.vx - 0.3)
+        printed = levels(a1, args.vx - 0.9, args.vx - 0.3, printed=True)[1]
+        print(f"{corner:<8} {a1:7.4f} {at_vrl:8.5f} {mid:8.5f} {printed:8.5f} {at_vrh:8.5f}")
+    print()
+
     print("Residue after one A phase in V, and each prediction's error against the ideal-switch run in mV")
     print(f"{'corner':<8} {'D':>1} {'v0':>5} {'a1 1/V':>7} {'C1/C2':>6} {'real':>9} {'ideal':>9} "
           f"{'linear':>7} {'eq3 /4':>7} {'eq3 /2':>7} {'loop':>7} {'inject':>7}")

@@ -82,8 +82,8 @@ def window(col, centre, points=POINTS):
     return Window(centre, vin, col.convert(vin), result)
 
 
-def ramp_study(laws, vx, centres=CENTRES):
-    return {case: [window(column(case, laws, vx), centre) for centre in centres] for case in CASES}
+def ramp_study(laws, vx, centres=CENTRES, cases=CASES):
+    return {case: [window(column(case, laws, vx), centre) for centre in centres] for case in cases}
 
 
 # ----------------------------------------------------------------------------
@@ -199,14 +199,21 @@ def read_laws(path, corner, variant, vx):
 # ----------------------------------------------------------------------------
 
 
-def _print_ramp(study, out):
-    print(f"{'case':<10} {'centre V':>8} {'codes':>9} {'irregular':>9} {'worst DNL':>10} {'at code':>7} {'missing':>7}")
+def _print_ramp(studies, out):
+    """Every corner's table; the first corner's points and DNL go to files."""
+    print(f"{'corner':<8} {'case':<10} {'centre V':>8} {'codes':>9} {'irregular':>9} {'worst DNL':>10} "
+          f"{'at code':>7} {'missing':>7}")
+    for corner, study in studies.items():
+        for case, windows in study.items():
+            for one in windows:
+                code, worst = one.result.worst("dnl")
+                print(f"{corner:<8} {case:<10} {one.centre:8.3f} {one.codes[0]:4d}-{one.codes[-1]:<4d} "
+                      f"{one.irregular:9d} {worst:10.3f} {code:7d} {one.result.missing:7d}")
+
+    study = next(iter(studies.values()))
     points, dnl = [("case", "centre_v", "vin_v", "code")], [("case", "centre_v", "code", "dnl_lsb")]
     for case, windows in study.items():
         for one in windows:
-            code, worst = one.result.worst("dnl")
-            print(f"{case:<10} {one.centre:8.3f} {one.codes[0]:4d}-{one.codes[-1]:<4d} {one.irregular:9d} "
-                  f"{worst:10.3f} {code:7d} {one.result.missing:7d}")
             points += [(case, f"{one.centre:.3f}", f"{vin:.6f}", int(at)) for vin, at in zip(one.vin, one.codes)]
             dnl += [(case, f"{one.centre:.3f}", int(at), f"{value:.5f}")
                     for at, value in zip(one.result.codes, one.result.dnl)]
@@ -232,19 +239,34 @@ def main(argv=None):
 
     try:
         if args.what == "ramp":
-            laws = read_laws(args.fits, corners[0], args.variant, args.vx)
-            _print_ramp(ramp_study(laws, args.vx), Path(args.out))
-
-        elif args.what == "edges":
-            print(f"{'corner':<8} {'case':<6} " + " ".join(f"{w + ('+' if s > 0 else '-'):>9}" for w, s in EDGES))
+            # linear capacitors do not change with the corner
+            studies = {}
             for corner in corners:
                 laws = read_laws(args.fits, corner, args.variant, args.vx)
-                for case in ("ideal", "mos", "extracted"):
+                cases = CASES if not studies else CASES[1:]
+                studies[corner] = ramp_study(laws, args.vx, cases=cases)
+            _print_ramp(studies, Path(args.out))
+
+            print(f"\n{'corner':<8} {'case':<10} {'DNL':>7} {'at code':>7} {'INL':>7} {'at code':>7} {'missing':>7}")
+            for corner in corners:
+                laws = read_laws(args.fits, corner, args.variant, args.vx)
+                for case in (CASES if corner == corners[0] else CASES[1:]):
+                    result = full_range(column(case, laws, args.vx))
+                    dnl_code, dnl = result.worst("dnl")
+                    inl_code, inl = result.worst("inl")
+                    print(f"{corner:<8} {case:<10} {dnl:7.3f} {dnl_code:7d} {inl:7.3f} {inl_code:7d} "
+                          f"{result.missing:7d}")
+
+        elif args.what == "edges":
+            print(f"{'corner':<8} {'case':<10} " + " ".join(f"{w + ('+' if s > 0 else '-'):>9}" for w, s in EDGES))
+            for corner in corners:
+                laws = read_laws(args.fits, corner, args.variant, args.vx)
+                for case in (("ideal", "mos", "extracted") if corner == corners[0] else ("mos", "extracted")):
                     col = column(case, laws, args.vx)
                     found = [edge(col, which, sense) for which, sense in EDGES]
-                    print(f"{corner:<8} {case:<6} " + " ".join(f"{value:+9d}" for value in found))
+                    print(f"{corner:<8} {case:<10} " + " ".join(f"{value:+9d}" for value in found))
                 hand = hand_edges(laws[2], args.vx)
-                print(f"{corner:<8} {'hand':<6} " + " ".join(f"{hand[key]:+9.1f}" for key in EDGES))
+                print(f"{corner:<8} {'hand':<10} " + " ".join(f"{hand[key]:+9.1f}" for key in EDGES))
 
         else:
             laws = read_laws(args.fits, corners[0], args.variant, args.vx)

@@ -179,6 +179,7 @@ def test_fit_of_known_law(tmp_path):
     assert row["c_09_ff"] == pytest.approx(c_09, rel=1e-5)
     assert row["fall_pct"] == pytest.approx((c_03 - c_09) / c_03 * 100, rel=1e-4)
     assert row["fall_pct"] > 0
+    assert row["slope_per_v"] == pytest.approx((c_03 - c_09) / ((c_03 + c_09) / 2) / 0.6, rel=1e-4)
 
 
 def test_laws_from_fits(fits):

@@ -66,7 +66,7 @@ def fit_rows(c1, c2, a1=0.11):
     for group, c0 in (("c1a", c1 / 2), ("c1b", c1 / 2), ("c2", c2), ("total", c1 + c2)):
         rows.append({"corner": "tt", "variant": "nvt_gnd", "vx": 1.30, "group": group, "c0_ff": c0,
                      "a1_per_v": a1, "a2_per_v2": 0.0, "c0_lin_ff": c0, "a1_lin_per_v": a1,
-                     "c_03_ff": c0, "c_09_ff": c0, "fall_pct": 0.0})
+                     "c_03_ff": c0, "c_09_ff": c0, "fall_pct": 0.0, "slope_per_v": 0.0})
     return rows
 
 

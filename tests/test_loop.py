@@ -318,7 +318,7 @@ def test_garbled_loop_inputs_fail(make, message):
 def test_laws_come_from_the_study_fits(tmp_path):
     rows = [{"corner": "tt", "variant": "nvt_gnd", "vx": 1.30, "group": group, "c0_ff": c0,
              "a1_per_v": 0.1, "a2_per_v2": 0.01, "c0_lin_ff": c0, "a1_lin_per_v": 0.1,
-             "c_03_ff": c0, "c_09_ff": c0, "fall_pct": 0.0}
+             "c_03_ff": c0, "c_09_ff": c0, "fall_pct": 0.0, "slope_per_v": 0.0}
             for group, c0 in (("c1a", 120.0), ("c1b", 121.0), ("c2", 240.0))]
     path = tmp_path / "fits.csv"
     cvstudy.write_fits(path, rows)
