@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from coomcap import corners
+from coomcap import corners, cv
 
 ROOT      = Path(__file__).resolve().parents[1]
 DECK      = ROOT / "benches" / "aphase.sp"
@@ -55,16 +55,6 @@ class Result:
 # ----------------------------------------------------------------------------
 
 
-def _number(word, where):
-    try:
-        value = float(word)
-    except ValueError:
-        raise ValueError(f"{where}: '{word}' is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{where}: '{word}' is not a finite number")
-    return value
-
-
 def read_row(path, tag, count):
     """The numbers of the one line 'TAG N1 ... Ncount' in a log."""
     path = Path(path)
@@ -78,7 +68,7 @@ def read_row(path, tag, count):
         where = f"{path}:{number}"
         if len(words) != count + 1:
             raise ValueError(f"{where}: expected '{tag}' and {count} numbers, got '{line.strip()}'")
-        found.append([_number(word, where) for word in words[1:]])
+        found.append([cv.read_number(word, where) for word in words[1:]])
     if len(found) != 1:
         raise ValueError(f"{path}: {len(found)} '{tag}' rows, exactly one is needed")
     return found[0]
@@ -120,7 +110,7 @@ def read_csv(path):
         corner, switches, d = row[0], row[1], row[2]
         if corner not in corners.CORNERS or switches not in KINDS or d not in ("0", "1", "2"):
             raise ValueError(f"{where}: unknown corner, switch kind or decision in '{','.join(row)}'")
-        results.append(Result(corner, switches, int(d), *(_number(word, where) for word in row[3:])))
+        results.append(Result(corner, switches, int(d), *(cv.read_number(word, where) for word in row[3:])))
     return results
 
 

@@ -39,7 +39,8 @@ class Sweep:
 # ----------------------------------------------------------------------------
 
 
-def _number(word, where):
+def read_number(word, where):
+    """A finite float read from a word, or ValueError naming where it stood."""
     try:
         value = float(word)
     except ValueError:
@@ -78,7 +79,7 @@ def read_sweeps(path):
         where = f"{path}:{number}"
         if len(words) != 6:
             raise ValueError(f"{where}: expected '{TAG} GROUP VP C1A C1B C2', got '{line.strip()}'")
-        rows.setdefault(words[1], []).append([_number(word, where) for word in words[2:]])
+        rows.setdefault(words[1], []).append([read_number(word, where) for word in words[2:]])
 
     sweeps = {}
     for group, points in rows.items():

@@ -49,7 +49,8 @@ def draw(found, folder, source):
         figure, axes = plt.subplots(1, len(centres), figsize=(2.0 * len(centres), 2.2), sharey=True)
         for axis, centre in zip(axes, centres):
             codes, values = zip(*windows[centre])
-            axis.bar(codes, values, width=0.8, color="#3060a0")
+            axis.vlines(codes, 0, values, color="#3060a0", linewidth=1.2)
+            axis.axhline(0, color="black", linewidth=0.4)
             axis.axhline(0.5, color="#c03030", linewidth=0.6, linestyle="--")
             axis.axhline(-0.5, color="#c03030", linewidth=0.6, linestyle="--")
             axis.set_title(f"{centre:.3f} V")

@@ -23,9 +23,9 @@ requirement was eased. Two derived rows were added to the specification before
 design work started: carry_codes, and the wider 0.28 V to 0.92 V output range
 of amplifier_gain.
 
-At present only the primitive library is built: the MOS-capacitor arrays,
-the common-centroid pair, the current mirrors, the switches and the guard
-rings with their check. Where the part that will cover a finding does not exist yet, the table
+At present the primitive library is built (the MOS-capacitor arrays, the
+common-centroid pair, the current mirrors, the switches and the guard rings
+with their check), with the behavioural loop and the C–V and ramp studies. Where the part that will cover a finding does not exist yet, the table
 names that part and its row in the pending list. One LSB is 1.172 mV.
 
 2. Findings of the first review
@@ -51,11 +51,12 @@ The findings, their fixes and the tests that cover them are listed below.
      - The linearity command measures both trip points of the comparators in
        the extracted column, at the same corner and sample, and the loop
        decides at them.
-     - Not built yet. The threshold fault (pending row
-       unbuilt:fault:comparator_threshold) must fail dnl in the linearity
-       bench (unbuilt:bench:linearity). A unit test of the loop places
-       threshold errors just inside and just outside each window edge, in
-       both signs.
+     - Partly. The loop decides at the trip points that it is given, and
+       unit tests place each threshold just inside and just outside each
+       window edge, in both signs, with linear and with MOS capacitors
+       (``tests/test_loop.py``). The threshold fault
+       (unbuilt:fault:comparator_threshold) and the measured trip points of
+       the linearity bench (unbuilt:bench:linearity) are not built yet.
    * - R2. Merged halves cannot move DNL
      - With C1a and C1b merged and D = 1 taken from a 0.6 V reference, the
        mid-point moves by (a1/2)(0.3 V)², about 4 mV or 1.7 LSB at the
@@ -64,10 +65,12 @@ The findings, their fixes and the tests that cover them are listed below.
      - high
      - The three DAC charge levels are taken from one transistor-level A-phase
        run of the extracted column for each of D = 0, 1 and 2.
-     - Not built yet. The merged-halves fault for DNL
-       (unbuilt:fault:merged_halves_dnl) must fail dnl at three corners in
-       the linearity bench (unbuilt:bench:linearity), with the clean column
-       unchanged.
+     - Partly. The loop takes the three DAC levels as inputs, a unit test
+       holds the DNL of a mid-point moved by 0.5 LSB to the hand figure, and
+       the ramp study gives merged halves 3.7 LSB at the 0.45 V ramp. The
+       levels from the extracted column and the fault for DNL
+       (unbuilt:fault:merged_halves_dnl, unbuilt:bench:linearity) are not
+       built yet.
    * - R3. A ramp at 0.6 V cannot see the split
      - Sixty 1 LSB steps around 0.6 V span 0.565 V to 0.635 V, inside the D1
        thresholds (0.525 V, 0.675 V) and the D2 thresholds (0.5625 V,
@@ -76,10 +79,11 @@ The findings, their fixes and the tests that cover them are listed below.
      - high
      - Every ramp and the carry inputs of the conversion bench are centred
        on 0.525 V and 0.675 V as well as on 0.6 V.
-     - Not built yet. The ramp study (unbuilt:study:ramp60) must give about
-       0.44 LSB at 0.6 V and 1.7 LSB at 0.675 V with merged halves, and under
-       0.1 LSB at both with the split array. The carry inputs belong to the
-       conversion bench (unbuilt:bench:conversion).
+     - The ramp study (Ramp study of the cyclic loop, Section 3) gives
+       merged halves 0.47 LSB at 0.6 V, 1.9 LSB at 0.525 V, 3.7 LSB at
+       0.45 V and missing codes at 0.675 V and 0.75 V, with the split array
+       under 0.01 LSB at all five centres. The carry inputs belong to the conversion bench
+       (unbuilt:bench:conversion).
    * - R4. Kit Monte Carlo leaves MOS capacitors matched
      - nfet_03v3_nvt varies only its threshold, about 2.9 mV for a
        9 um × 0.9 um unit, which slides a C–V curve held in inversion and
@@ -91,11 +95,13 @@ The findings, their fixes and the tests that cover them are listed below.
        unused oxide-thickness mismatch constant for the 3.3 V oxide. If no
        9-bit sample misses codes, the calibration test also runs at 12 bits
        in the behavioural loop and the 9-bit miss is listed.
-     - Not built yet. The error per unit is part of the C–V fit
-       (unbuilt:study:cv_fit) and the linearity bench
-       (unbuilt:bench:linearity), which runs 30 seeds with calibration off
-       and prints the spread of C1/C2, the split error and the missing codes.
-       The calibration test is unbuilt:bench:calibration_test.
+     - Partly. ``coomcap.mismatch`` draws the error per unit, and the ramp
+       study's Monte Carlo prints the spread of C1/C2, the split error, the
+       uncalibrated DNL and the missing codes of 30 samples. No sample misses
+       codes, which is listed as miss:study:mc_missing_codes. The cv bench
+       does not add the error yet, and the linearity bench and the
+       calibration test are unbuilt:bench:linearity and
+       unbuilt:bench:calibration_test.
    * - R5. Threshold budget did not close
      - A comparator at the 60 mV limit, plus 1.1 times a 17 mV amplifier
        offset, plus a few mV of kickback, reaches about 82 mV against a
@@ -104,9 +110,12 @@ The findings, their fixes and the tests that cover them are listed below.
      - high
      - The threshold error is budgeted at 50 mV at 3 sigma, with a comparator
        design target of 25 mV inside the 60 mV comparator_offset limit.
-     - Not built yet. The linearity bench with measured thresholds and
+     - Partly. The narrow side of the window lies at +69 mV to +71 mV at the
+       three corners (C–V study of the MOS capacitors, Section 6), so the
+       50 mV budget closes there. The linearity bench with measured thresholds and
        offsets at 30 samples (unbuilt:bench:linearity), and the comparator
-       bench's 3 sigma figure held against 25 mV (unbuilt:block:comparator).
+       bench's 3 sigma figure held against 25 mV (unbuilt:block:comparator),
+       are not built yet.
    * - R6. Redundancy window not symmetric
      - The conversion is linear in q, not in V. With a1 near 0.1/V the lower
        threshold can move +70 mV or −79 mV before a residue runs past VRL or
@@ -117,10 +126,10 @@ The findings, their fixes and the tests that cover them are listed below.
        stated in the datasheet. The threshold fault is planted beyond the
        wider edge, and the forced calibration input is held between about
        0.45 V and 0.59 V.
-     - Not built yet. The behavioural loop (unbuilt:study:ramp60) steps each
-       threshold in 1 mV steps and records where missing codes begin, using
-       the a1 of the C–V fit (unbuilt:study:cv_fit). The edges go into the
-       datasheet (unbuilt:doc:datasheet).
+     - The loop steps each threshold in 1 mV steps at each corner with the
+       fitted laws and records where missing codes begin. The edges are in
+       C–V study of the MOS capacitors, Section 6, and go into the column datasheet
+       (unbuilt:doc:datasheet).
    * - R7. Amplifier offset moves the end codes
      - An amplifier offset of about 6 mV at 1 sigma shifts the transfer curve
        by about 1.7 times itself, about 29 mV or 25 LSB at 3 sigma. A ramp
@@ -207,12 +216,11 @@ column gives the fix proposed with each case.
        has no redundancy behind it, and opposite 25 mV comparator offsets
        there add about 0.17 LSB, for \|DNL\| near 0.67 LSB against 0.5 LSB.
      - high
-     - Two more amplify and sample pairs (11 decisions, 22 phases, a phase
-       clock of 4.4 MHz or more). Calibration acts on the unrounded sum,
-       which is rounded once at the end.
-     - Not built yet. The behavioural loop (unbuilt:study:ramp60) and the
-       calibration model (unbuilt:block:digital), then the linearity bench
-       (unbuilt:bench:linearity). The linearity bench will require the
+     - Twelve decisions in 24 phases of 200 ns (208 kS/s). Calibration acts
+       on the unrounded sum, which is rounded once at the end.
+     - Partly. The behavioural loop makes twelve decisions and rounds once.
+       The calibration model (unbuilt:block:digital) and the linearity bench
+       (unbuilt:bench:linearity) are not built yet. The linearity bench will require the
        calibrated loop to hold DNL with the two thresholds of the last
        decision offset in opposite senses by the comparator budget.
    * - C2. Amplifier offset clips the top of the range

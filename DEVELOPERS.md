@@ -44,3 +44,19 @@ The commands below are the usual ones while a cell is being drawn.
 | `make rings` | the guard-ring check of every cell in `signoff/guard_rings.txt` |
 
 Start a whole run in the background, because it takes minutes. Two runs of one configuration must never overlap, because each run empties `build/signoff/NAME/` first.
+
+## 5. Studies
+
+`make study` runs the studies on the extracted specimens and writes each printed table into `build/study/`. It is not part of CI, and the reports under `doc/` name the commit at which it was run. The steps are listed below.
+
+| Step | Command | Output |
+|---|---|---|
+| extraction | `signoff extract signoff/primitives.toml ...` | `build/study/extracted/` |
+| C–V sweep and fits | `python3 -m coomcap.cvstudy` | `cv.txt`, `cv/fits.csv` |
+| amplify phase | `python3 -m coomcap.aphase` | `aphase.txt`, `aphase/residues.csv` |
+| Equation (3) | `python3 -m coomcap.equation3` | `equation3.txt` |
+| 60-point ramps | `python3 -m coomcap.rampstudy ramp` | `ramp.txt`, `ramp/dnl.csv` |
+| window edges | `python3 -m coomcap.rampstudy edges` | `edges.txt` |
+| Monte Carlo | `python3 -m coomcap.rampstudy montecarlo` | `montecarlo.txt` |
+
+`STUDY_VX` and `STUDY_BODY` select the gate voltage and body connection of the later steps (1.30 V and `nvt_gnd`, the choice of the C–V study). `make study-figures` needs matplotlib in the environment (`pip install matplotlib`), which nothing else uses, and rewrites the SVG files under `doc/figures/`.
