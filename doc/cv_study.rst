@@ -146,10 +146,10 @@ The cv bench of the primitive library, a second simulation of the same array,
 printed a1_nvt = 0.11407/V at tt and 0.086/V to 0.141/V over the corners in
 ``signoff run signoff/primitives.toml`` at commit d9e8770, against 0.1141/V
 here. The capacitance falls less as VX rises, because the channel is held
-deeper in inversion, and tying the body to the S/D halves a1 at every corner. ss_hot has
-the largest a1 and ff_cold the smallest. At VX = 1.35 V and tt the fall is
-5.6 % with the body at ground and 2.8 % tied, which agrees with the sweeps made
-for the plan (coomcap column ADC architecture, Section 3.1).
+deeper in inversion, and tying the body to the S/D halves a1 at every corner.
+ss_hot has the largest a1 and ff_cold the smallest. At VX = 1.35 V and tt the
+fall is 5.6 % with the body at ground and 2.8 % tied, which agrees with the
+sweeps made for the plan (coomcap column ADC architecture, Section 3.1).
 
 The order-2 fits at VX = 1.30 V with the body at ground are given below. They
 are the laws that the behavioural loop uses.
@@ -542,10 +542,11 @@ corner. "mos" uses that law for all three groups with C1 = C2, and
      - +76 mV
 
 In the mos case missing codes begin 1.2 mV to 2.8 mV beyond the hand edge,
-because a residue must pass VRL or VRH by enough to remove a whole code. The narrow side of the
-window is the positive one, +69.2 mV to +71.6 mV at the hand edge, and the
-wide side lies at −77.2 mV to −80.8 mV. A threshold fault planted at +90 mV and −100 mV lies
-beyond every edge. The 50 mV threshold budget of the plan (Section 8.2) closes
+because a residue must pass VRL or VRH by enough to remove a whole code. The
+narrow side of the window is the positive one, +69.2 mV to +71.6 mV at the
+hand edge, and the wide side lies at −77.2 mV to −80.8 mV. A threshold fault
+planted at +90 mV and −100 mV lies beyond every edge. The 50 mV threshold
+budget of the plan (coomcap column ADC architecture, Section 8.2) closes
 against the narrow side at every corner.
 
 7. Not run

@@ -43,12 +43,13 @@ The loop assumes no level of its own. Its inputs are listed below.
    * - Decoding
      - a function of the twelve decisions, the hook for the calibration model
 
-DNL and INL are found from code transitions. A ramp with eight points per
-LSB brackets each transition, which 48 bisections on the input then narrow
-to the floating-point resolution of the input, so a code narrower than the
-ramp step is still found and a missing code has zero width. DNL is judged on every code between the end codes
-that the ramp reaches, against the mean code width, and INL against the line
-through the first and last transitions. One LSB is 600 mV / 512 = 1.172 mV.
+DNL and INL are found from code transitions. A ramp with eight points per LSB
+brackets each transition, which 48 bisections on the input then narrow to the
+floating-point resolution of the input, so a code narrower than the ramp step
+is still found and a missing code has zero width. DNL is judged on every code
+between the end codes that the ramp reaches, against the mean code width, and
+INL against the line through the first and last transitions. One LSB is 600 mV
+/ 512 = 1.172 mV.
 
 2. Cases
 --------
