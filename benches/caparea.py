@@ -1,0 +1,27 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# caparea.py
+# Area of the MOS capacitor builds against MiM
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from coomcap import caparea  # noqa: E402
+
+
+def main():
+    try:
+        found = caparea.run(Path.cwd(), os.environ)
+    except ValueError as error:
+        print(f"caparea: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(caparea.lines(found)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
