@@ -3,6 +3,7 @@
 # MOS-capacitor unit arrays with split halves
 # ----------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass, field
 from fractions import Fraction
 
@@ -10,29 +11,30 @@ import klayout.db as kdb
 
 from . import draw as d
 from . import guardring, mos
-from .tech import RULES
-
-DUMMY = "D"
+from .tech import MARKER_ENC, RULES
 
 # GDS attribute on each unit instance that names its group
 GROUP_PROPERTY = 1
+DUMMY_GROUP = "dummy"
 
 # met2 tracks: width holds a via1 or via2 landing, pitch adds a metal space
 TRACK_WIDTH = max(RULES.via1 + 2 * RULES.via1_side, RULES.via2 + 2 * RULES.via2_met2_side)
 TRACK_PITCH = TRACK_WIDTH + RULES.met2_space
 
-# Gate tracks between rows: the via landings of two facing rows, which may
-# be on different nets, must clear each other by a met1 space.
-LANDING = RULES.via1 + 2 * RULES.via1_side
-CHANNEL_PITCH = LANDING + RULES.met1_space + 0.06
+# a via1 landing reaches this far from its track's centre line
+LANDING_REACH = RULES.via1 / 2 + RULES.via1_enc
 
-# met3 buses on both sides of the array
+# met3 buses run over the units
 BUS_WIDTH = 0.34
-BUS_PITCH = BUS_WIDTH + RULES.met3_space
 
-# clearance from the array's drawn extent to buses and to the ring
-CLEARANCE = 0.50
-UNIT_GAP_X = 0.30
+# The poly bars sit as close to the diffusion as their contacts allow.
+BAR_GAP = RULES.polycont_diff - RULES.licon_poly_enc
+
+# The ring keeps the space of a poly contact to P+ diffusion (licon.9 with
+# psdm.5a) from the gate contacts, and the same from the threshold implant
+# at the sides, which covers the thick-oxide space from diffusion to tap.
+CLEARANCE = 0.235
+SIDE_MARGIN = MARKER_ENC["lvtn"]
 
 
 @dataclass(frozen=True)
@@ -52,9 +54,13 @@ class Array:
 
     layout:     kdb.Layout
     cell:       kdb.Cell
-    pattern:    list                                  # rows top first, dummy ring included
-    pitch:      tuple
+    pattern:    list                                  # rows top first
+    pitch:      tuple                                 # column and row pitch
     units:      dict = field(default_factory=dict)    # group name: [diff boxes]
+    dummies:    list = field(default_factory=list)    # diff box of each dummy finger
+    tracks:     list = field(default_factory=list)    # S/D net of each track over a row, top first
+    wiring:     dict = field(default_factory=dict)    # net: [(layer, box)] of its routing
+    centre:     object = None                         # centre of the half turn
     ring:       object = None
     area_um2:   float = 0.0
 
@@ -76,14 +82,14 @@ def centroid(pattern, letter):
 
 def check_pattern(pattern, groups):
     """Raise ValueError unless the pattern places every group common-centroid."""
-    if not pattern or any(len(line) != len(pattern[0]) for line in pattern):
+    if not pattern or any(len(line) != len(pattern[0]) for line in pattern) or not pattern[0]:
         raise ValueError("the placement pattern must be a non-empty rectangle of letters")
     letters = {group.letter: group for group in groups}
-    if DUMMY in letters or len(letters) != len(groups):
-        raise ValueError(f"each group needs its own letter, and '{DUMMY}' is kept for dummies")
+    if len(letters) != len(groups):
+        raise ValueError("each group needs its own letter")
     for line in pattern:
         for mark in line:
-            if mark not in letters and mark != DUMMY:
+            if mark not in letters:
                 raise ValueError(f"the pattern holds '{mark}', which names no group")
     for group in groups:
         placed = sum(line.count(group.letter) for line in pattern)
@@ -106,10 +112,137 @@ def check_split(groups, pairs):
                              f"and {second} has {by_name[second].units}")
 
 
-def with_ring(pattern):
-    """The pattern inside one ring of dummy units."""
-    width = len(pattern[0]) + 2
-    return [DUMMY * width, *(DUMMY + line + DUMMY for line in pattern), DUMMY * width]
+def split_pairs(groups, split):
+    """The split pairs whose two halves are both among the groups."""
+    by_name = {group.name: group for group in groups}
+    return [(by_name[first], by_name[second]) for first, second in split
+            if first in by_name and second in by_name]
+
+
+def half_turn(pattern, swap):
+    """The pattern turned by 180 degrees, with the letters exchanged by swap."""
+    table = str.maketrans(swap)
+    return [line[::-1].translate(table) for line in reversed(pattern)]
+
+
+def check_half_turn(pattern, groups, split):
+    """Raise ValueError unless a half turn maps each split half onto the other."""
+    swap = {}
+    for first, second in split_pairs(groups, split):
+        swap[first.letter], swap[second.letter] = second.letter, first.letter
+    if half_turn(pattern, swap) != list(pattern):
+        raise ValueError("a half turn of the pattern must map every unit of each split half "
+                         "onto a unit of the other half, and every other unit onto its own group")
+
+
+def column_gates(pattern, groups):
+    """Gate net of each column, which its poly fingers run through."""
+    by_letter = {group.letter: group for group in groups}
+    gates = []
+    for column in range(len(pattern[0])):
+        nets = {by_letter[line[column]].gate for line in pattern}
+        if len(nets) != 1:
+            raise ValueError(f"column {column} mixes the gate nets {', '.join(sorted(nets))}, "
+                             f"but its fingers run through every row")
+        gates.append(nets.pop())
+    return gates
+
+
+def gate_runs(gates):
+    """Runs of neighbouring columns on one gate net, {net: [[column, ...], ...]}."""
+    runs = {}
+    for column, net in enumerate(gates):
+        if column and gates[column - 1] == net:
+            runs[net][-1].append(column)
+        else:
+            runs.setdefault(net, []).append([column])
+    return runs
+
+
+def track_slots(groups, split):
+    """S/D net of each met2 track over a row, top first.
+
+    Each net gets tracks in proportion to its units, so every group has the
+    same track length per unit. The first halves of the split pairs lie at
+    the top, the second halves at mirrored places at the bottom, and the
+    other nets in the middle.
+    """
+    share = math.gcd(*(group.units for group in groups))
+    pairs = split_pairs(groups, split)
+    swap = {}
+    for first, second in pairs:
+        swap[first.plate], swap[second.plate] = second.plate, first.plate
+    top, centre = [], []
+    for first, _ in pairs:
+        top += [first.plate] * (first.units // share)
+    for group in groups:
+        if group.plate not in swap:
+            top += [group.plate] * (group.units // share // 2)
+            if group.units // share % 2:
+                centre.append(group.plate)
+    if len(centre) > 1:
+        raise ValueError(f"the S/D nets {', '.join(centre)} cannot share the middle track")
+    return [*top, *centre, *(swap.get(net, net) for net in reversed(top))]
+
+
+def unit_slots(pattern, groups, slots):
+    """Track of each unit, (row, column): slot, mirrored by the half turn."""
+    by_letter = {group.letter: group for group in groups}
+    rows, columns = len(pattern), len(pattern[0])
+    chosen = {}
+    for row, line in enumerate(pattern):
+        for column, letter in enumerate(line):
+            own = [index for index, net in enumerate(slots) if net == by_letter[letter].plate]
+            chosen[(row, column)] = own[column * len(own) // columns]
+    for (row, column), slot in chosen.items():
+        if chosen[(rows - 1 - row, columns - 1 - column)] != len(slots) - 1 - slot:
+            raise ValueError(f"the S/D tracks of {len(pattern[0])} columns cannot follow the half turn")
+    return chosen
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+
+def _strip(cell, x, y0, y1, low, high):
+    """A contacted S/D strip whose met1 covers only low to high; returns the met1."""
+    column = d.licon_column(cell, x, y0, y1, RULES.licon_diff_enc)
+    if not column:
+        raise ValueError(f"W = {y1 - y0:g} um leaves no room for a contact")
+    half = RULES.li_width / 2
+    d.box(cell, "li", x - half, column[0].bottom - RULES.li_enc, x + half, column[-1].top + RULES.li_enc)
+    return d.li_met1_strip(cell, x, low, high)
+
+
+def strip_places(l, fingers):
+    """x of each S/D strip of a device whose diffusion starts at 0."""
+    return [mos.SD_LENGTH / 2 + index * (l + mos.SD_LENGTH) for index in range(fingers + 1)]
+
+
+def finger_places(l, fingers):
+    """Left edge of each gate of a device whose diffusion starts at 0."""
+    return [mos.SD_LENGTH + index * (l + mos.SD_LENGTH) for index in range(fingers)]
+
+
+def unit_cell(layout, name, w, l, fingers, reach):
+    """Diffusion and S/D strips of one unit, met1 only where the tracks cross."""
+    cell = layout.create_cell(name)
+    width, height = mos.size(w, l, fingers)
+    diff = d.box(cell, "diff", 0, 0, width, height)
+    middle = height / 2
+    for x in strip_places(l, fingers):
+        _strip(cell, x, 0, height, middle - reach, middle + reach)
+    return cell, diff
+
+
+def dummy_cell(layout, name, model, w, l):
+    """Diffusion and both S/D strips of a one-finger dummy."""
+    cell = layout.create_cell(name)
+    width, height = mos.size(w, l, 1)
+    diff = d.box(cell, "diff", 0, 0, width, height)
+    strips = [mos.sd_strip(cell, model, x, 0, height) for x in strip_places(l, 1)]
+    return cell, diff, strips
 
 
 # ----------------------------------------------------------------------------
@@ -117,181 +250,200 @@ def with_ring(pattern):
 # ----------------------------------------------------------------------------
 
 
-def plate_order(plates, split):
-    """S/D nets across a row: each split pair's halves at mirrored places."""
-    first = [pair[0] for pair in split if pair[0] in plates and pair[1] in plates]
-    second = [pair[1] for pair in split if pair[0] in plates and pair[1] in plates]
-    middle = [net for net in plates if net not in first and net not in second]
-    return [*reversed(second), *middle, *first], first, second
-
-
 def moscap_array(layout, name, model, w, l, fingers, groups, pattern,
                  split=(("C1a", "C1b"),), ground="VSS"):
     """Draw a common-centroid MOS-capacitor array and return an Array.
 
-    Every unit is one transistor with source and drain tied and its gate
-    contacted at both ends. Groups take their gate net and S/D net from
-    Group. The core pattern is surrounded by a ring of dummy units, whose
-    gates and S/D are tied to ground, and the whole array sits in a P+ guard
-    ring on ground.
+    Units are transistors with source and drain tied, placed in a rectangle
+    of rows and columns. Every column has one gate net, and its poly fingers
+    run through all its rows to a contacted bar at the top and the bottom.
+    The diffusion is broken between units. A one-finger dummy column on
+    ground stands at each side, and the array sits in a P+ guard ring on
+    ground.
 
-    Rows carry their S/D nets on met2 tracks over the units, and gate nets
-    run on met2 tracks in the channels between rows. Every net has a met3
-    bus on each side where it is reached. The first half of each split pair
-    is reached on the left and the second on the right, at mirrored places,
-    so a pattern that maps one half onto the other under a half turn gives
-    both halves the same wiring.
+    Each row carries the same met2 tracks over its units, each net having
+    tracks in proportion to its units, and every unit joins one track of
+    its own net. met3 buses over the array join the rows. The pattern must
+    map each split half onto the other under a half turn, and the tracks,
+    buses and gate wiring follow it, so both halves see the same wiring.
     """
     kind = mos.check(model, w, l, fingers)
     if kind.polarity != "n":
         raise ValueError(f"{model}: MOS capacitors are drawn in NMOS only")
     check_split(groups, split)
     check_pattern(pattern, groups)
-    full = with_ring(pattern)
+    check_half_turn(pattern, groups, split)
+    gates = column_gates(pattern, groups)
+    runs = gate_runs(gates)
+    apart = [net for net, found in runs.items() if len(found) > 1]
+    if len(apart) > 1:
+        raise ValueError(f"the columns of {' and '.join(apart)} both lie apart, but only one gate net "
+                         f"can cross the others")
+
+    # Ground tracks close the bundle at both ends, so that every live track
+    # has a metal neighbour on each side and couples alike to the gates.
+    slots = [ground, *track_slots(groups, split), ground]
+    live = slots[1:-1]
+    offsets = [(index - (len(slots) - 1) / 2) * TRACK_PITCH for index in range(len(slots))]
+    reach = max(offsets) + LANDING_REACH
+    if reach > w / 2 + 1e-9:
+        raise ValueError(f"W = {w} um is too narrow for {len(slots)} S/D tracks over each unit")
+    chosen = unit_slots(pattern, groups, slots)
     by_letter = {group.letter: group for group in groups}
-    by_name = {group.name: group for group in groups}
-    pairs = [(by_name[a].plate, by_name[b].plate) for a, b in split if a in by_name and b in by_name]
 
-    # unit cell
-    unit = layout.create_cell(f"{name}_unit")
-    device = mos.draw_device(unit, model, w, l, fingers, markers=False, ends=("top", "bottom"))
-    top_bar, bottom_bar = device.bars["top"], device.bars["bottom"]
-    centre_x = device.diff.center().x
-    pitch_x = unit.dbbox().width() + UNIT_GAP_X
-    pitch_y = top_bar.center().y + 2 * CHANNEL_PITCH - bottom_bar.center().y
-
-    # gate nets: both channel edges carry the first, the middle the second
-    gates = sorted({group.gate for group in groups})
-    if len(gates) > 2:
-        raise ValueError(f"at most two gate nets fit the channels between rows, not {len(gates)}")
-    channel = {"low": gates[0], "middle": gates[-1], "high": gates[0]}
-
-    # S/D nets: ground at both edges of each row
-    plates = sorted({group.plate for group in groups})
-    order, left_plates, right_plates = plate_order(plates, pairs)
-    across = [ground, *order, ground]
-    middle = device.diff.center().y
-    offsets = [(index - (len(across) - 1) / 2) * TRACK_PITCH for index in range(len(across))]
-    room = min(middle - device.strips[0].bottom, device.strips[0].top - middle)
-    if max(offsets) + RULES.via1 / 2 + RULES.via1_enc > room:
-        raise ValueError(f"W = {w} um is too narrow for {len(across)} S/D tracks over each unit")
-    grounds = [middle + offsets[0], middle + offsets[-1]]
-    plate_y = {net: middle + offset for net, offset in zip(order, offsets[1:-1])}
+    # geometry
+    space = kind.diff_space
+    unit_width, _ = mos.size(w, l, fingers)
+    dummy_width, _ = mos.size(w, l, 1)
+    pitch_x, pitch_y = unit_width + space, w + space
+    rows, columns = len(pattern), len(pattern[0])
+    core = kdb.DBox(0, 0, columns * pitch_x - space, rows * pitch_y - space)
+    top_low = core.top + BAR_GAP
+    bottom_low = core.bottom - BAR_GAP - mos.BAR_HEIGHT
+    finger_bottom, finger_top = bottom_low, top_low + mos.BAR_HEIGHT
 
     cell = layout.create_cell(name)
-    rows = len(full)
-    result = Array(layout, cell, full, (pitch_x, pitch_y), {group.name: [] for group in groups})
+    result = Array(layout, cell, list(pattern), (pitch_x, pitch_y), {group.name: [] for group in groups},
+                   tracks=slots, centre=core.center())
+    nets = {*gates, *slots}
+    result.wiring = {net: [] for net in nets}
 
-    # units, their gate landings and their S/D vias
-    for row_from_top, line in enumerate(full):
-        row = rows - 1 - row_from_top
-        y0 = row * pitch_y
-        for column, mark in enumerate(line):
-            x0 = column * pitch_x
+    def wire(net, layer, shape):
+        result.wiring[net].append((layer, shape))
+        return shape
+
+    def row_y(row):
+        return (rows - 1 - row) * pitch_y
+
+    # units
+    unit, unit_diff = unit_cell(layout, f"{name}_unit", w, l, fingers, reach)
+    strips = strip_places(l, fingers)
+    for row, line in enumerate(pattern):
+        for column, letter in enumerate(line):
+            group = by_letter[letter]
+            x0, y0 = column * pitch_x, row_y(row)
             instance = cell.insert(kdb.DCellInstArray(unit.cell_index(), kdb.DTrans(x0, y0)))
-            group = by_letter.get(mark)
-            instance.set_property(GROUP_PROPERTY, group.name if group else "dummy")
-            strips = [strip.moved(x0, y0) for strip in device.strips]
-            if group is None:
-                _tie_dummy(cell, strips, top_bar.moved(x0, y0), bottom_bar.moved(x0, y0))
-                for strip in strips:
-                    for y in grounds:
-                        d.via1(cell, strip.center().x, y0 + y)
-                continue
-            result.units[group.name].append(device.diff.moved(x0, y0))
-            middle_track = group.gate != channel["low"]
-            _land_gate(cell, x0 + centre_x, y0 + top_bar.center().y, +1, middle_track)
-            _land_gate(cell, x0 + centre_x, y0 + bottom_bar.center().y, -1, middle_track)
-            for strip in strips:
-                d.via1(cell, strip.center().x, y0 + plate_y[group.plate])
+            instance.set_property(GROUP_PROPERTY, group.name)
+            result.units[group.name].append(unit_diff.moved(x0, y0))
+            y = y0 + w / 2 + offsets[chosen[(row, column)]]
+            for x in strips:
+                d.via1(cell, x0 + x, y)
+                wire(group.plate, "via1", kdb.DPoint(x0 + x, y))
 
-    array_box = cell.dbbox()
+    # gate fingers and bars, column by column
+    bars = {"top": [], "bottom": []}
+    for column in range(columns):
+        x0 = column * pitch_x
+        for left in finger_places(l, fingers):
+            d.box(cell, "poly", x0 + left, finger_bottom, x0 + left + l, finger_top)
+        left, right = x0 + mos.SD_LENGTH, x0 + unit_width - mos.SD_LENGTH
+        for end, low in (("top", top_low), ("bottom", bottom_low)):
+            _, metal = mos.poly_bar(cell, left, right, low)
+            bars[end].append(wire(gates[column], "met1", metal))
 
-    # buses on each side, gates innermost
-    shared = [net for net in order if net not in left_plates + right_plates]
-    sides = {"left": [*gates, *left_plates, *shared], "right": [*gates, *right_plates, *shared]}
-    bus_x = {}
-    for side, nets in sides.items():
-        sign = -1 if side == "left" else 1
-        edge = array_box.left if side == "left" else array_box.right
-        for index, net in enumerate(nets):
-            bus_x[(side, net)] = edge + sign * (CLEARANCE + BUS_WIDTH / 2 + index * BUS_PITCH)
-    outer_left = min(bus_x.values()) - BUS_WIDTH / 2
-    outer_right = max(bus_x.values()) + BUS_WIDTH / 2
+    # dummy columns
+    dummy, dummy_diff, dummy_strips = dummy_cell(layout, f"{name}_dummy", model, w, l)
+    dummy_tops = {}
+    dummy_places = {"left": core.left - space - dummy_width, "right": core.right + space}
+    for side, x0 in dummy_places.items():
+        for row in range(rows):
+            instance = cell.insert(kdb.DCellInstArray(dummy.cell_index(), kdb.DTrans(x0, row_y(row))))
+            instance.set_property(GROUP_PROPERTY, DUMMY_GROUP)
+            result.dummies.append(dummy_diff.moved(x0, row_y(row)))
+        left = x0 + mos.SD_LENGTH
+        d.box(cell, "poly", left, finger_bottom, left + l, finger_top)
+        metals = [mos.poly_bar(cell, left, left + l, low)[1] for low in (top_low, bottom_low)]
+        inner = dummy_strips[-1] if side == "left" else dummy_strips[0]
+        dummy_tops[side] = (inner.moved(x0, 0), metals)
+
+    # gate wiring at both ends: met1 joins neighbouring columns of one net,
+    # and the net whose columns lie apart runs on met2 over the others
+    gate_labels = {}
+    for end in ("top", "bottom"):
+        metal = bars[end]
+        for net, found in runs.items():
+            for run in found:
+                if len(run) > 1:
+                    joint = kdb.DBox(metal[run[0]].left, metal[run[0]].bottom, metal[run[-1]].right, metal[run[0]].top)
+                    gate_labels.setdefault((net, end), wire(net, "met1", d.draw(cell, "met1", joint)))
+            if net not in apart:
+                gate_labels.setdefault((net, end), metal[found[0][0]])
+        for net in apart:
+            places = [column for run in runs[net] for column in run]
+            y = metal[0].center().y
+            line = d.box(cell, "met2", metal[places[0]].left, y - TRACK_WIDTH / 2,
+                         metal[places[-1]].right, y + TRACK_WIDTH / 2)
+            gate_labels[(net, end)] = wire(net, "met2", line)
+            for column in places:
+                x = column * pitch_x + unit_width / 2
+                d.via1(cell, x, y, lower="x")
+                wire(net, "via1", kdb.DPoint(x, y))
+
+    # guard ring
+    top_contacts = top_low + RULES.licon_poly_enc + RULES.licon
+    bottom_contacts = bottom_low + mos.BAR_HEIGHT - RULES.licon_poly_enc - RULES.licon
+    array_box = kdb.DBox(core.left - space - dummy_width, bottom_contacts,
+                         core.right + space + dummy_width, top_contacts)
+    outer_left = array_box.left - SIDE_MARGIN
+    outer_right = array_box.right + SIDE_MARGIN
     inner = kdb.DBox(outer_left - CLEARANCE, array_box.bottom - CLEARANCE,
                      outer_right + CLEARANCE, array_box.top + CLEARANCE)
     ring = guardring.draw_ring(cell, inner, "p", kind.thick_oxide)
     result.ring = ring
 
-    # tracks
-    reached = {}
-    drawn_channels = set()
+    # dummies tied to the ring by a met1 plate over each dummy column
+    for side, (strip, metals) in dummy_tops.items():
+        strap = ring.sides[side]
+        left, right = (strap.center().x, strip.right) if side == "left" else (strip.left, strap.center().x)
+        d.box(cell, "met1", left, min(m.bottom for m in metals), right, max(m.top for m in metals))
 
-    def track(net, y, left, right):
-        half = TRACK_WIDTH / 2
-        reach = RULES.via1 / 2 + RULES.via1_enc
-        d.box(cell, "met2", left - reach, y - half, right + reach, y + half)
-        for side in ("left", "right"):
-            x = bus_x.get((side, net))
-            if x is not None:
-                d.via2(cell, x, y, alone=False)
-                reached.setdefault((side, net), []).append(y)
+    # S/D tracks over every row
+    track_left = core.left + strips[0] - LANDING_REACH
+    track_right = core.left + (columns - 1) * pitch_x + strips[-1] + LANDING_REACH
+    dummy_middle = [x0 + dummy_width / 2 for x0 in dummy_places.values()]
+    track_y = {}
+    for row in range(rows):
+        for slot, net in enumerate(slots):
+            y = row_y(row) + w / 2 + offsets[slot]
+            track_y.setdefault(net, []).append(y)
+            left, right = track_left, track_right
+            if net == ground:
+                left, right = dummy_middle[0] - LANDING_REACH, dummy_middle[1] + LANDING_REACH
+                for x in dummy_middle:
+                    d.via1(cell, x, y)
+                    wire(net, "via1", kdb.DPoint(x, y))
+            wire(net, "met2", d.box(cell, "met2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2))
 
-    ring_left, ring_right = ring.sides["left"].center().x, ring.sides["right"].center().x
-    for row_from_top, line in enumerate(full):
-        row = rows - 1 - row_from_top
-        y0 = row * pitch_y
-        for y in grounds:
-            d.via1(cell, ring_left, y0 + y, lower="x")
-            d.via1(cell, ring_right, y0 + y, lower="x")
-            track(ground, y0 + y, ring_left, ring_right)
-        if DUMMY * len(line) == line:
-            continue
-        for net in order:
-            track(net, y0 + plate_y[net], bus_x[("left", sides["left"][-1])], bus_x[("right", sides["right"][-1])])
-        for low in (y0 + top_bar.center().y, y0 + bottom_bar.center().y - 2 * CHANNEL_PITCH):
-            for offset, place in ((0, "low"), (CHANNEL_PITCH, "middle"), (2 * CHANNEL_PITCH, "high")):
-                net = channel[place]
-                y = low + offset
-                if (net, round(y, 4)) in drawn_channels:
-                    continue
-                drawn_channels.add((net, round(y, 4)))
-                track(net, y, bus_x[("left", net)], bus_x[("right", net)])
-
-    # buses, labelled on the left
-    for (side, net), ys in sorted(reached.items()):
-        if net == ground:
-            continue
-        x = bus_x[(side, net)]
-        reach = BUS_WIDTH / 2 + 0.1
-        bus = d.box(cell, "met3", x - BUS_WIDTH / 2, min(ys) - reach, x + BUS_WIDTH / 2, max(ys) + reach)
-        if side == "left" or net in right_plates:
+    # met3 buses over the array, one for each track of a row, at mirrored
+    # places over a gate finger so that no via2 stands on a via1
+    centres = sorted(column * pitch_x + left + l / 2 for column in range(columns)
+                     for left in finger_places(l, fingers))
+    high = max(max(track_y[net]) for net in live)
+    low = min(min(track_y[net]) for net in live)
+    reach3 = RULES.via2 / 2 + RULES.via2_met3_enc
+    labelled = set()
+    for index, net in enumerate(live):
+        wanted = core.left + (index + 0.5) * core.width() / len(live)
+        lean = -1 if index < len(live) / 2 else 1
+        x = min(centres, key=lambda place: (abs(place - wanted), lean * place))
+        bus = d.box(cell, "met3", x - BUS_WIDTH / 2, low - reach3, x + BUS_WIDTH / 2, high + reach3)
+        wire(net, "met3", bus)
+        for y in track_y[net]:
+            d.via2(cell, x, y, alone=False)
+            wire(net, "via2", kdb.DPoint(x, y))
+        if net not in labelled:
+            labelled.add(net)
             d.pin(cell, "met3", net, bus)
+
+    # labels of the gate nets and ground
+    for net in runs:
+        shape = gate_labels[(net, "top")]
+        d.pin(cell, "met2" if net in apart else "met1", net, shape)
     d.pin(cell, "met1", ground, ring.sides["bottom"])
 
-    # implants and markers over the units, up to the ring's own implant
-    diffs = kdb.DBox()
-    for row_from_top, line in enumerate(full):
-        for column, _ in enumerate(line):
-            diffs += device.diff.moved(column * pitch_x, (rows - 1 - row_from_top) * pitch_y)
+    # implants and markers over the diffusion, up to the ring's own implant
+    diffs = kdb.DBox(array_box.left, core.bottom, array_box.right, core.top)
     guardring.fill_inside(cell, ring, [(kind, diffs)])
 
     result.area_um2 = ring.outer.width() * ring.outer.height()
     return result
-
-
-def _tie_dummy(cell, strips, top_bar, bottom_bar):
-    """Join a dummy's S/D strips to both its gate bars in met1."""
-    top = min(strip.top for strip in strips)
-    d.box(cell, "met1", strips[0].left, top - RULES.met1_width, strips[-1].right, top_bar.bottom + RULES.met1_width)
-    bottom = max(strip.bottom for strip in strips)
-    d.box(cell, "met1", strips[0].left, bottom + RULES.met1_width, strips[-1].right, bottom_bar.top - RULES.met1_width)
-
-
-def _land_gate(cell, x, bar_y, sense, middle):
-    """Via from a gate bar to its channel track, with a met1 strap to the middle track."""
-    y = bar_y + sense * CHANNEL_PITCH if middle else bar_y
-    if middle:
-        half = LANDING / 2
-        d.box(cell, "met1", x - half, bar_y, x + half, y + sense * half)
-    d.via1(cell, x, y, lower="x")

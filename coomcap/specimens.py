@@ -3,13 +3,12 @@
 # Specimen cells of the primitive library, sized from schematics
 # ----------------------------------------------------------------------------
 
-import math
 import re
 from pathlib import Path
 
 from . import spice, switch
 from .matched import current_mirror, diff_pair
-from .moscap import DUMMY, Group, moscap_array
+from .moscap import Group, moscap_array
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATICS = ROOT / "schematics"
@@ -19,18 +18,15 @@ KIT_PREFIX = "sky130_fd_pr__"
 # Placement
 # ----------------------------------------------------------------------------
 
-# Seven rows of three units, top row first, around one spare unit in the
-# middle. C1a, C1b and C2 share one centroid, and a half turn maps C1a onto
-# C1b, which the array's wiring follows, so both halves see the same
-# parasitics.
+# Four rows of four units, top row first. Every column has one gate net
+# (T1 at the sides, X in the middle), C1a, C1b and C2 share one centroid,
+# and a half turn maps C1a onto C1b, which the array's wiring follows, so
+# both halves see the same parasitics.
 SPLIT_PATTERN = [
-    "ABF",
-    "FFF",
-    "BFA",
-    "ADB",
-    "BFA",
-    "FFF",
-    "FAB",
+    "AFFB",
+    "BFFA",
+    "BFFA",
+    "AFFB",
 ]
 
 # schematic instance prefix: group name and pattern letter
@@ -125,15 +121,11 @@ def moscap_specimen(layout, name, schematic=None, pattern=SPLIT_PATTERN):
     groups = groups_of(subckt)
     array = moscap_array(layout, name, model, w, l, fingers, groups, pattern)
 
-    # the schematic's dummy count must be the drawn one
-    dummies = sum(line.count(DUMMY) for line in array.pattern)
-    try:
-        listed = subckt.instance(DUMMY_INSTANCE).params.get("m", 1)
-    except KeyError:
-        listed = 0
-    if not math.isclose(listed, dummies * fingers):
-        raise ValueError(f"{name}: the schematic lists {listed:g} dummy fingers but "
-                         f"{dummies * fingers} are drawn")
+    # the schematic's dummies must be the drawn ones
+    if not any(instance.name == DUMMY_INSTANCE for instance in subckt.instances):
+        raise ValueError(f"{name}: the schematic lists no {DUMMY_INSTANCE}, but {len(array.dummies)} "
+                         f"dummy fingers are drawn")
+    _dummies(subckt, model, w, l, len(array.dummies))
     return array
 
 
