@@ -3,7 +3,7 @@
 * Split MOS-capacitor array in nfet_01v8_lvt
 * ----------------------------------------------------------------------------
 *
-* Units of 4 x 1.7 um x 0.7 um, about 31 fF each with the gate at
+* Units of 4 x 2.6 um x 0.45 um, about 31 fF each with the gate at
 * 1.30 V and the S/D at 0.6 V. The thin oxide gives about twice the
 * capacitance per gate area of the native array, but the device leaves
 * inversion near the top of the signal range.

@@ -3,9 +3,9 @@
 * Split MOS-capacitor array in nfet_03v3_nvt
 * ----------------------------------------------------------------------------
 *
-* Units of 4 x 2.75 um x 0.9 um, about 31 fF each with the gate
-* 0.7 V above the S/D. L stays inside the model's range of 0.5 um
-* to 0.908 um.
+* Units of 4 x 2.75 um x 0.9 um, about 31 fF each with the gate at
+* 1.30 V and the S/D at 0.6 V. L stays inside the model's range of
+* 0.5 um to 0.908 um.
 *
 * C1a and C1b take the sampling charge on T1, C2 the feedback charge on X.
 * Source and drain of every unit are tied, and the body is the substrate.
