@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import spice, switch
 from .matched import current_mirror, diff_pair
+from .mimcap import mimcap_specimen
 from .moscap import DUMMY, Group, moscap_array
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -206,12 +207,13 @@ def switch_specimen(layout, name, schematic=None):
 
 
 SPECIMENS = {
-    "moscap_nvt":  moscap_specimen,
-    "moscap_lvt":  moscap_specimen,
-    "diffpair_cc": pair_specimen,
-    "mirror_n":    mirror_specimen,
-    "mirror_p":    mirror_specimen,
-    "switch_tg":   switch_specimen,
-    "switch_p":    switch_specimen,
-    "switch_n":    switch_specimen,
+    "moscap_nvt":   moscap_specimen,
+    "moscap_lvt":   moscap_specimen,
+    "diffpair_cc":  pair_specimen,
+    "mirror_n":     mirror_specimen,
+    "mirror_p":     mirror_specimen,
+    "switch_tg":    switch_specimen,
+    "switch_p":     switch_specimen,
+    "switch_n":     switch_specimen,
+    "mimcap_array": mimcap_specimen,
 }

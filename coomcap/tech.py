@@ -31,6 +31,9 @@ LAYERS = {
     "hvtp":   (78, 44),
     "hvi":    (75, 20),
     "lvid":   (81, 60),
+    "via3":   (70, 44),
+    "met4":   (71, 20),
+    "capm":   (89, 44),
 }
 
 # text and pin purposes of the routing layers
@@ -46,6 +49,11 @@ PINS = {
     "met2": (69, 16),
     "met3": (70, 16),
 }
+
+# met4 text and pin purposes, kept apart because the net tracer in
+# connect.py reads every layer in LABELS
+LABELS_MET4 = {"met4": (71, 5)}
+PINS_MET4 = {"met4": (71, 16)}
 
 GRID = 0.005
 DBU = 0.001
@@ -117,6 +125,31 @@ class Rules:
 
 
 RULES = Rules()
+
+
+# MiM capacitor rules, from the deck that sign-off runs
+# ($PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc) and, where Magic's
+# full rules are stricter, from $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech.
+@dataclass(frozen=True)
+class MimRules:
+    """Widths, spaces and enclosures of cap_mim_m3_1 and its via3 and met4."""
+
+    capm_width:         float = 1.0      # capm.1
+    capm_space:         float = 0.84     # capm.2a
+    plate_space:        float = 1.2      # capm.2b, bottom plate to bottom plate
+    capm_met3_enc:      float = 0.14     # capm.3
+    capm_via3_enc:      float = 0.14     # capm.4
+    capm_via3_space:    float = 0.14     # capm.5
+    capm_via2_space:    float = 0.14     # capm.8, coded in Magic only
+    capm_plate_space:   float = 1.34     # capm.11 in Magic: another net's met3 to capm
+    via3:               float = 0.20
+    via3_space:         float = 0.20
+    via3_met4_enc:      float = 0.065
+    met4_width:         float = 0.30
+    met4_wide_space:    float = 0.40     # met4.5ab, beside metal wider than 3 um
+
+
+MIM = MimRules()
 
 
 # ----------------------------------------------------------------------------

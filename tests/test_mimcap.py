@@ -1,0 +1,272 @@
+# ----------------------------------------------------------------------------
+# test_mimcap.py
+# MiM-capacitor array: placement, spacing, unit size, ports
+# ----------------------------------------------------------------------------
+
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from coomcap import draw, mimcap
+from coomcap.mimcap import (PATTERN, PLATE_GAP, PORTS, SAME_GAP, TAB, TAB_GAP, TARGETS, capacitance,
+                            check_layout, check_targets, gaps, half_turn, labels, mimcap_array,
+                            mimcap_specimen, unit_side)
+from coomcap.moscap import GROUP_PROPERTY, Group, centroid, check_pattern
+from coomcap.tech import GRID
+from conftest import built, edited, on_metal, region
+
+CASES = Path(__file__).resolve().parent / "cases" / "mimcap"
+NAME = "mimcap_array"
+UNIT = 3.85
+
+
+def split_groups(first=4, second=4, feedback=8):
+    return [Group("C1a", "A", "T1", "A", first), Group("C1b", "B", "T1", "B", second),
+            Group("C2", "F", "X", "F", feedback)]
+
+
+def draw_array(pattern=PATTERN, groups=None, w=UNIT, l=UNIT):
+    return mimcap_array(draw.new_layout(), "trial", w, l, groups or split_groups(), pattern)
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    return built(tmp_path_factory.mktemp("gds"), [NAME])[NAME]
+
+
+def capm_boxes(layout):
+    """capm of every unit instance, by group, read back from GDS."""
+    top = layout.top_cell()
+    boxes = {}
+    for instance in top.each_inst():
+        unit = layout.cell(instance.cell_index)
+        shape = next(iter(region(unit, "capm").each())).bbox()
+        boxes.setdefault(instance.property(GROUP_PROPERTY), []).append(instance.dcplx_trans * shape.to_dtype(layout.dbu))
+    return boxes
+
+
+# ----------------------------------------------------------------------------
+# Pattern
+# ----------------------------------------------------------------------------
+
+
+def test_pattern_is_common_centroid():
+    check_pattern(PATTERN, split_groups())
+    for letter in "ABF":
+        assert centroid(PATTERN, letter) == (Fraction(3, 2), Fraction(3, 2))
+
+
+def test_pattern_off_centre_fails():
+    with pytest.raises(ValueError, match="centroid"):
+        check_pattern(["AFFA", "AFFA", "BFFB", "BFFB"], split_groups())
+
+
+def test_half_turn_maps_one_half_onto_the_other():
+    assert half_turn(PATTERN, "A", "B") == PATTERN
+    check_layout(PATTERN, split_groups(), (("C1a", "C1b"),))
+
+
+def test_centred_pattern_without_half_turn_fails():
+    pattern = ["AFFA", "BFFB", "BFFB", "AFFA"]
+    check_pattern(pattern, split_groups())
+    with pytest.raises(ValueError, match="half turn"):
+        check_layout(pattern, split_groups(), (("C1a", "C1b"),))
+
+
+def test_split_halves_off_the_outer_columns_fail():
+    with pytest.raises(ValueError, match="outer columns"):
+        draw_array(["FABF", "FBAF", "FBAF", "FABF"])
+
+
+def test_unequal_halves_fail():
+    with pytest.raises(ValueError, match="split halves differ"):
+        draw_array(groups=split_groups(first=5, second=3))
+
+
+def test_built_groups_share_one_centre(written):
+    boxes = capm_boxes(written)
+    assert [len(boxes[name]) for name in ("C1a", "C1b", "C2", "dummy")] == [4, 4, 8, 20]
+    centres = {}
+    for name in ("C1a", "C1b", "C2"):
+        points = [box.center() for box in boxes[name]]
+        centres[name] = (sum(p.x for p in points) / len(points), sum(p.y for p in points) / len(points))
+    for name in ("C1b", "C2"):
+        assert centres[name] == pytest.approx(centres["C1a"], abs=GRID)
+
+
+def test_half_turn_maps_the_drawn_array_onto_itself(written):
+    top = written.top_cell()
+    outline = top.bbox()
+    turn = kdb.Trans(2, False, outline.left + outline.right, outline.bottom + outline.top)
+    for name in ("capm", "met1", "via1", "met2", "via2", "met3", "via3", "met4"):
+        drawn = region(top, name)
+        assert (drawn.transformed(turn) ^ drawn).is_empty(), name
+    boxes = capm_boxes(written)
+    turned = sorted((turn * box.to_itype(written.dbu)).center().to_s() for box in boxes["C1a"])
+    assert turned == sorted(box.to_itype(written.dbu).center().to_s() for box in boxes["C1b"])
+
+
+# ----------------------------------------------------------------------------
+# Spacing
+# ----------------------------------------------------------------------------
+
+
+def test_gaps_are_the_kit_minimum():
+    assert SAME_GAP == pytest.approx(0.84)                  # capm.2a
+    assert PLATE_GAP == pytest.approx(0.14 + 1.2 + 0.14)    # capm.3, capm.2b, capm.3
+    assert TAB == pytest.approx(0.14 + 0.20 + 0.065)        # capm.8, via2, met3 over via2
+    assert TAB_GAP == pytest.approx(TAB + 1.34)             # capm.11 as Magic codes it
+
+
+def test_unit_pitch_of_the_specimen(written):
+    lefts = sorted({round(box.left, 3) for boxes in capm_boxes(written).values() for box in boxes})
+    bottoms = sorted({round(box.bottom, 3) for boxes in capm_boxes(written).values() for box in boxes})
+    assert [round(b - a, 3) for a, b in zip(lefts, lefts[1:])] == [5.595, 5.33, 4.69, 5.33, 5.595]
+    assert [round(b - a, 3) for a, b in zip(bottoms, bottoms[1:])] == [5.33, 5.33, 4.69, 5.33, 5.33]
+    assert gaps(PATTERN) == ([TAB_GAP, PLATE_GAP, SAME_GAP, PLATE_GAP, TAB_GAP],
+                             [PLATE_GAP, PLATE_GAP, SAME_GAP, PLATE_GAP, PLATE_GAP])
+
+
+def test_cell_size():
+    array = draw_array()
+    assert array.outline.width() == pytest.approx(6 * UNIT + 2 * TAB_GAP + 2 * PLATE_GAP + SAME_GAP + 0.28)
+    assert array.outline.height() == pytest.approx(6 * UNIT + 4 * PLATE_GAP + SAME_GAP + 0.28)
+    assert array.area_um2 == pytest.approx(30.67 * 30.14)
+
+
+def plate_faults(cell):
+    """Places where two bottom plates, tabs included, come within capm.2b."""
+    plates = region(cell, "met3")
+    return plates.space_check(int(round(1.2 / cell.layout().dbu))).count()
+
+
+def test_plates_keep_the_bottom_plate_space():
+    assert plate_faults(draw_array().cell) == 0
+
+
+@pytest.mark.parametrize("name", ["TAB_GAP", "PLATE_GAP"])
+def test_gap_just_under_the_plate_space_is_caught(monkeypatch, name):
+    monkeypatch.setattr(mimcap, name, getattr(mimcap, name) - GRID)
+    assert plate_faults(draw_array().cell) > 0
+
+
+def test_no_met1_under_capm_and_via2_clear_of_capm(written):
+    top = written.top_cell()
+    capm = region(top, "capm")
+    assert (capm & region(top, "met1")).is_empty()                  # capm.10
+    reach = int(round(0.14 / written.dbu))
+    assert (capm.sized(reach) & region(top, "via2")).is_empty()     # capm.8
+    assert not (capm.sized(reach + 5) & region(top, "via2")).is_empty()
+
+
+# ----------------------------------------------------------------------------
+# Unit size
+# ----------------------------------------------------------------------------
+
+
+def test_unit_side_against_hand_calculation():
+    # 2 fF/um2 (3.85 + 0.15)^2 = 32 fF, and sqrt(25 / 2) - 0.15 = 3.3855 um
+    assert unit_side(32.0) == pytest.approx(3.85)
+    assert capacitance(3.85, 3.85) == pytest.approx(32.0)
+    assert unit_side(25.0) == pytest.approx(3.39)
+    assert unit_side(2.0 * 3.4649 ** 2) == pytest.approx(3.31)
+    assert unit_side(2.0 * 3.4651 ** 2) == pytest.approx(3.32)
+    assert capacitance(2.0, 1.0) == pytest.approx(2.0 * 2.15 * 1.15)
+
+
+def test_unit_side_at_the_least_capm_width():
+    assert unit_side(2.0 * 1.15 ** 2) == pytest.approx(1.0)
+    with pytest.raises(ValueError, match="least capm width"):
+        unit_side(2.6)
+
+
+@pytest.mark.parametrize("target", [0.0, -32.0])
+def test_unit_side_of_no_capacitance_fails(target):
+    with pytest.raises(ValueError, match="positive"):
+        unit_side(target)
+
+
+def test_targets_give_the_schematic_unit():
+    for name, units in (("C1a", 4), ("C1b", 4), ("C2", 8)):
+        assert unit_side(TARGETS[name] / units) == pytest.approx(UNIT)
+
+
+@pytest.mark.parametrize("targets", [{"C1a": 128.0, "C1b": 128.0, "C2": 250.0},
+                                     {"C1a": 120.0, "C1b": 128.0, "C2": 256.0}])
+def test_off_target_group_fails(targets):
+    with pytest.raises(ValueError, match="needs W = L"):
+        check_targets(split_groups(), UNIT, UNIT, targets)
+
+
+def test_unit_under_least_width_fails():
+    with pytest.raises(ValueError, match="least capm width"):
+        draw_array(w=0.99, l=0.99)
+
+
+def test_unit_off_the_unit_step_fails():
+    with pytest.raises(ValueError, match="whole steps of 10 nm"):
+        draw_array(w=3.855, l=3.855)
+
+
+# ----------------------------------------------------------------------------
+# Schematics
+# ----------------------------------------------------------------------------
+
+UNIT_LINE = "XC2_8 X F sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85"
+HEADER = ".subckt mimcap_array T1 X A B F VSS"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (UNIT_LINE, "XC2_8 X F sky130_fd_pr__cap_mim_m3_1 L=3.85", "gives no w"),
+    ("XC1b_4 T1 B", "XC1a_5 T1 A", "split halves differ"),
+    (HEADER, ".subckt mimcap_array T1 X A B F", "ports must be"),
+    (HEADER, ".subckt mimcap_array T1 X B A F VSS", "ports must be"),
+    ("XC1a_2 T1 A", "XC1a_2 A T1", "one top and one bottom plate net"),
+    (UNIT_LINE, UNIT_LINE.replace("m3_1", "m3_2"), "not a cap_mim_m3_1"),
+    (UNIT_LINE, UNIT_LINE + " m=2", "must be one unit"),
+    ("m=20", "m=19", "dummy units"),
+    ("W=3.85 L=3.85", "W=3.86 L=3.86", "needs W = L = 3.85"),
+])
+def test_bad_schematic_fails(tmp_path, old, new, message):
+    schematic = edited(tmp_path, NAME, old, new)
+    with pytest.raises(ValueError, match=message):
+        mimcap_specimen(draw.new_layout(), NAME, schematic)
+
+
+def test_garbled_schematic_fails():
+    with pytest.raises(ValueError, match="cannot read"):
+        mimcap_specimen(draw.new_layout(), NAME, CASES / "garbled.spice")
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        mimcap_specimen(draw.new_layout(), NAME, tmp_path / "none.spice")
+
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+
+def test_every_port_is_on_its_metal(written):
+    top = written.top_cell()
+    found = labels(top)
+    assert sorted(found) == sorted(PORTS)
+    layers = {"T1": "met4", "X": "met4", "VSS": "met4", "A": "met2", "B": "met2", "F": "met2"}
+    for port, places in found.items():
+        assert [layer for layer, _, _ in places] == [layers[port]], port
+        for layer, x, y in places:
+            assert on_metal(top, layer, x, y), port
+
+
+def test_bottom_plate_ports_reach_the_sides(written):
+    top = written.top_cell()
+    outline = top.dbbox()
+    found = labels(top)
+    lines = region(top, "met2")
+    for port, side in (("A", outline.left), ("B", outline.right), ("F", outline.left)):
+        _, _, y = found[port][0]
+        probe = kdb.DBox(side - 0.001, y - 0.001, side + 0.001, y + 0.001).to_itype(written.dbu)
+        assert not lines.interacting(kdb.Region(probe)).is_empty(), port
