@@ -9,10 +9,11 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from . import draw as d
-from .moscap import DUMMY, GROUP_PROPERTY, Group, check_pattern, check_split, with_ring
+from .moscap import GROUP_PROPERTY, Group, check_pattern, check_split
 from .tech import GRID, LABELS_MET4, MIM, PINS_MET4, RULES, snap
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
+DUMMY = "D"
 
 # cap_mim_m3_1 at the nominal corner is C = ca (W + dw)(L + dw), with ca and
 # dw from sw_cap_mim_ca and sw_cap_mim_dw in
@@ -121,6 +122,12 @@ def runs(letters):
         else:
             found.append((letter, row, row))
     return found
+
+
+def with_ring(pattern):
+    """The pattern inside one ring of dummy units."""
+    width = len(pattern[0]) + 2
+    return [DUMMY * width, *(DUMMY + line + DUMMY for line in pattern), DUMMY * width]
 
 
 def check_layout(pattern, groups, split):
