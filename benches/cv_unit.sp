@@ -1,13 +1,14 @@
 Cross-check of the cv bench: one group of the arrays without wiring
 * ----------------------------------------------------------------------------
 * cv_unit.sp
-* Ten bare fingers of each capacitor flavour
+* Sixteen bare fingers of each capacitor flavour
 * ----------------------------------------------------------------------------
 *
 * Run by hand with "ngspice -b benches/cv_unit.sp". Each device stands for
-* the five units of C1a, without the array's wiring, at the cv bench's
+* the four units of C1a, without the array's wiring, at the cv bench's
 * middle point (gates at 1.30 V, S/D at 0.60 V, tt, 27 C). The extracted
-* wiring between A and T1 must make up the rest of the bench's C1a.
+* wiring between A and the two gate nets must make up the rest of the
+* bench's C1a.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
@@ -16,11 +17,11 @@ vg       g    0    dc 1.30
 vsd      sd   0    dc 0.60
 
 * bare groups, AC on the S/D and the charge read in the gate line
-xn       an   gn   an   0   sky130_fd_pr__nfet_03v3_nvt W=4.5 L=0.9 m=10
+xn       an   gn   an   0   sky130_fd_pr__nfet_03v3_nvt W=2.75 L=0.9 m=16
 van      an   sd   dc 0 ac 1
 vmn      gn   g    dc 0
 
-xl       al   gl   al   0   sky130_fd_pr__nfet_01v8_lvt W=2.3 L=0.8 m=10
+xl       al   gl   al   0   sky130_fd_pr__nfet_01v8_lvt W=2.6 L=0.45 m=16
 val      al   sd   dc 0 ac 1
 vml      gl   g    dc 0
 

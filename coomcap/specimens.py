@@ -208,4 +208,5 @@ SPECIMENS = {
     "switch_p":     switch_specimen,
     "switch_n":     switch_specimen,
     "mimcap_array": mimcap_specimen,
+    "cap_array":    moscap_specimen,
 }

@@ -336,9 +336,9 @@ def test_laws_come_from_the_study_fits(tmp_path):
 
 def test_units_of_the_nvt_specimen():
     units = mismatch.units(ROOT / "schematics" / "moscap_nvt.spice", "moscap_nvt")
-    assert units.counts == {"C1a": 5, "C1b": 5, "C2": 10}
-    assert units.area == pytest.approx(2 * 4.5 * 0.9)
-    assert units.sigma == pytest.approx(0.0058 / math.sqrt(8.1))
+    assert units.counts == {"C1a": 4, "C1b": 4, "C2": 8}
+    assert units.area == pytest.approx(4 * 2.75 * 0.9)
+    assert units.sigma == pytest.approx(0.0058 / math.sqrt(9.9))
 
 
 def test_draws_follow_the_unit_sigma():

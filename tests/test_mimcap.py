@@ -14,7 +14,7 @@ from coomcap.mimcap import (PATTERN, PLATE_GAP, PORTS, SAME_GAP, TAB, TAB_GAP, T
                             check_layout, check_targets, gaps, half_turn, labels, mimcap_array,
                             mimcap_specimen, unit_side)
 from coomcap.moscap import GROUP_PROPERTY, Group, centroid, check_pattern
-from coomcap.tech import GRID
+from coomcap.tech import GRID, LAYERS
 from conftest import built, edited, on_metal, region
 
 CASES = Path(__file__).resolve().parent / "cases" / "mimcap"
@@ -270,3 +270,12 @@ def test_bottom_plate_ports_reach_the_sides(written):
         _, _, y = found[port][0]
         probe = kdb.DBox(side - 0.001, y - 0.001, side + 0.001, y + 0.001).to_itype(written.dbu)
         assert not lines.interacting(kdb.Region(probe)).is_empty(), port
+
+
+def test_twin_holds_no_diffusion(tmp_path):
+    # the guard-ring list leaves mimcap_array out because of this
+    layout = built(tmp_path, ["mimcap_array"])["mimcap_array"]
+    top = layout.top_cell()
+    for name in ("diff", "tap"):
+        index = layout.find_layer(*LAYERS[name])
+        assert index is None or top.begin_shapes_rec(index).at_end()

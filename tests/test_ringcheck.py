@@ -333,6 +333,11 @@ def test_every_specimen_is_listed_built_and_signed_off():
     listed = {entry.cell for entry in ringcheck.read_list(ROOT / "signoff" / "guard_rings.txt")}
     makefile = (ROOT / "Makefile").read_text()
     built = set(re.search(r"^SPECIMENS\s*:=\s*(.*)$", makefile, re.MULTILINE).group(1).split())
-    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
-    signed = set(config["library"]["cells"])
-    assert listed == built == signed == set(SPECIMENS)
+    signed = set()
+    for name in ("primitives", "column"):
+        config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+        signed |= set(config["library"]["cells"])
+    assert built == signed == set(SPECIMENS)
+
+    # the MiM twin holds no diffusion, so no ring is listed for it
+    assert listed == set(SPECIMENS) - {"mimcap_array"}

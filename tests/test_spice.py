@@ -47,4 +47,4 @@ def test_missing_schematic_fails():
 @pytest.mark.parametrize("name", ["moscap_nvt", "moscap_lvt"])
 def test_specimen_schematics_read(name):
     circuit = spice.read(ROOT / "schematics" / f"{name}.spice")[name]
-    assert len(circuit.instances) == 21
+    assert len(circuit.instances) == 17
