@@ -216,7 +216,10 @@ C1a equals C1b to every printed digit, but C1 = C1a + C1b is 3.5 % to 4.0 %
 larger than C2 at every corner (C1/C2 = 1.0385 at tt, from the order-1 fits).
 The units are equal in number and size. The difference is the extracted wiring
 from the S/D tracks of A and B to the gates, which is larger than that of F.
-Section 5.3 and the ramp study give its effect.
+Section 5.3 and the ramp study give its effect. The arrays were redrawn after
+this study as a denser 4 x 4 pattern with balanced wiring, which gives
+C1/C2 = 0.9997 at tt (Split MOS-capacitor arrays, Section 4). The study was
+not run again on the redrawn arrays.
 
 3.2 nfet_01v8_lvt
 ~~~~~~~~~~~~~~~~~

@@ -179,7 +179,9 @@ C1 is 3.9 % larger than C2 (C–V study of the MOS capacitors, Section 3.1), so
 the radix of every amplify phase is 2.04 and not 2. The foreground calibration
 measures C1/C2 and corrects the weights, but a ratio error also narrows the
 redundancy window for the residues, so the column's array must hold C1 = C2
-with its wiring. This stays in ``signoff/pending`` as a miss.
+with its wiring. The arrays were redrawn after this run with balanced wiring
+(C1/C2 = 0.9997 at tt, Split MOS-capacitor arrays, Section 4), and the ramps
+were not run again on them.
 
 The table below gives the whole range, 0.3 V to 0.9 V overdriven by 4 LSB at
 each end, from the same run.
