@@ -9,11 +9,10 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from . import draw as d
-from .moscap import GROUP_PROPERTY, Group, check_pattern, check_split
+from .moscap import DUMMY_GROUP, GROUP_PROPERTY, Group, check_pattern, check_split
 from .tech import GRID, LABELS_MET4, MIM, PINS_MET4, RULES, snap
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
-DUMMY = "D"
 
 # cap_mim_m3_1 at the nominal corner is C = ca (W + dw)(L + dw), with ca and
 # dw from sw_cap_mim_ca and sw_cap_mim_dw in
@@ -23,11 +22,15 @@ DUMMY = "D"
 AREA_CAP = 2.0      # fF/um2
 EDGE_BIAS = 0.15    # um
 
-# capacitance of each group in fF
+# Device capacitance of each group in fF, at the nominal corner. These are
+# set below the extracted C1a = C1b = 127.874 fF and C2 = 255.822 fF of
+# moscap_nvt at tt by the wiring that extraction adds (about 6.5 fF on A and
+# B and 14.3 fF on F, to T1 and X together), so that the extracted totals of
+# the two arrays agree.
 TARGETS = {
-    "C1a": 128.0,
-    "C1b": 128.0,
-    "C2":  256.0,
+    "C1a": 121.06,
+    "C1b": 121.06,
+    "C2":  242.11,
 }
 
 # placement of C1a (A), C1b (B) and C2 (F), which a half turn maps onto
@@ -61,6 +64,13 @@ UNIT_STEP = 2 * GRID
 # met4 edge inside capm over a via3 array
 INSET = MIM.capm_via3_enc - MIM.via3_met4_enc
 
+# dummies as thin as capm allows
+DUMMY_WIDTH = MIM.capm_width
+
+# capm of the top and bottom rows to the cell edge, over a met4 bus of the
+# least width at the wide-metal space from their pads
+BUS_EDGE = MIM.met4_wide_space + MIM.met4_width - INSET
+
 # met2 lines and met1 spines under the array
 LINE_WIDTH = RULES.via2 + 2 * RULES.via2_met2_side
 LINE_PITCH = LINE_WIDTH + RULES.met2_space
@@ -74,10 +84,11 @@ class MimArray:
 
     layout:     kdb.Layout
     cell:       kdb.Cell
-    pattern:    list                                  # rows top first, dummy ring included
-    gaps_x:     list                                  # capm to capm, left to right
+    pattern:    list                                  # rows top first
+    gaps_x:     list                                  # capm to capm, dummies included, left to right
     gaps_y:     list                                  # capm to capm, top to bottom
     units:      dict = field(default_factory=dict)    # group name: [capm boxes]
+    dummies:    list = field(default_factory=list)    # capm box of each dummy
     outline:    kdb.DBox = None
     area_um2:   float = 0.0
 
@@ -124,12 +135,6 @@ def runs(letters):
     return found
 
 
-def with_ring(pattern):
-    """The pattern inside one ring of dummy units."""
-    width = len(pattern[0]) + 2
-    return [DUMMY * width, *(DUMMY + line + DUMMY for line in pattern), DUMMY * width]
-
-
 def check_layout(pattern, groups, split):
     """Split halves and the inner group in the places that the wiring needs.
 
@@ -166,33 +171,33 @@ def check_layout(pattern, groups, split):
 
 
 def gaps(pattern):
-    """Column and row gaps of the array with its dummy ring, capm to capm.
+    """Column and row gaps of the array, capm to capm.
 
-    The outer columns carry bottom-plate tabs toward the ring. Inner
-    columns and rows whose neighbours all share a plate net sit at the
-    capm space, with their plates merged.
+    The column gaps run from the left dummy to the right one. The outer
+    columns carry bottom-plate tabs toward the dummies. Inner columns and
+    rows whose neighbours all share a plate net sit at the capm space, with
+    their plates merged.
     """
     rows, columns = len(pattern), len(pattern[0])
     across = [TAB_GAP, PLATE_GAP, *[SAME_GAP] * (columns - 3), PLATE_GAP, TAB_GAP]
-    down = [PLATE_GAP]
+    down = []
     for row in range(rows - 1):
         same = pattern[row][0] == pattern[row + 1][0] and pattern[row][-1] == pattern[row + 1][-1]
         down.append(SAME_GAP if same else PLATE_GAP)
-    down.append(PLATE_GAP)
     return across, down
 
 
-def _edges(start, size, spaces):
-    """Lower edges of units of one size separated by the given spaces."""
+def _edges(start, sizes, spaces):
+    """Lower edges of a run of units of the given sizes and spaces."""
     edges = [start]
-    for space in spaces:
+    for size, space in zip(sizes, spaces):
         edges.append(snap(edges[-1] + size + space))
     return edges
 
 
 def _draw_unit(layout, name, w, l):
     """One capacitor: capm, its bottom plate, a via3 array and a met4 pad."""
-    unit = layout.create_cell(f"{name}_unit")
+    unit = layout.create_cell(name)
     capm = d.box(unit, "capm", 0, 0, w, l)
     d.draw(unit, "met3", d.grow(capm, MIM.capm_met3_enc))
     d.cuts(unit, "via3", d.grow(capm, -MIM.capm_via3_enc), MIM.via3, MIM.via3_space)
@@ -205,68 +210,82 @@ def mimcap_array(layout, name, w, l, groups, pattern, split=SPLIT, ground="VSS")
 
     Top plates (capm) are reached from met4 and bottom plates (met3) from
     met2 below. The outer columns hold the split halves, whose shared top
-    plate net runs on met4 straps over both columns, joined by a bus in the
-    gap above and below the core. The inner group's top plates share one
-    met4 pad. Each plate run of an outer column has a met3 tab toward the
-    dummy ring, with via2 down to met2. The first half's bottom plate has a
-    met1 spine under the left tabs and a met2 line to each of its runs on
-    the right, the second half the same turned by 180 degrees, and the
-    inner group's merged plate a met2 line along the middle gap. A ring of
-    dummy units, both plates on ground, surrounds the core.
+    plate net runs on met4 straps over both columns, joined by a bus along
+    the top and the bottom edge of the cell. The inner group's top plates
+    share one met4 pad. Each plate run of an outer column has a met3 tab
+    toward the dummies, with via2 down to met2. The first half's bottom
+    plate has a met1 spine under the left tabs and a met2 line to each of
+    its runs on the right, the second half the same turned by 180 degrees,
+    and the inner group's merged plate a met2 line along the middle gap.
+    A dummy column stands at each side, one dummy of the least capm width
+    and the unit's height in each row, with both plates on ground.
     """
-    for size in (w, l):
+    for size in (w, l, DUMMY_WIDTH):
         if size < MIM.capm_width - 1e-9:
-            raise ValueError(f"{MODEL}: a unit of {size} um is under the least capm width of {MIM.capm_width} um")
+            raise ValueError(f"{MODEL}: a capm side of {size} um is under the least capm width of {MIM.capm_width} um")
         if abs(size / UNIT_STEP - round(size / UNIT_STEP)) > 1e-6:
             raise ValueError(f"{MODEL}: W and L must be whole steps of {UNIT_STEP * 1000:g} nm (W = {w}, L = {l})")
     first, second, inner = check_layout(pattern, groups, split)
-    full = with_ring(pattern)
     across, down = gaps(pattern)
     by_letter = {group.letter: group for group in groups}
-    rows, columns = len(full), len(full[0])
+    rows, columns = len(pattern), len(pattern[0])
+    margin = MIM.capm_met3_enc
 
-    # unit places: x left to right, y of rows top first
-    lefts = _edges(MIM.capm_met3_enc, w, across)
-    bottoms = list(reversed(_edges(MIM.capm_met3_enc, l, list(reversed(down)))))
+    # capm places: x of the left dummy, the units and the right dummy, and
+    # y of the rows, top first, with a met4 bus beyond the top and bottom rows
+    widths = [DUMMY_WIDTH, *[w] * columns]
+    lefts = _edges(margin, widths, across)
+    bottoms = list(reversed(_edges(BUS_EDGE, [l] * rows, list(reversed(down)))))
 
     def capm(row, column):
-        return kdb.DBox(lefts[column], bottoms[row], lefts[column] + w, bottoms[row] + l)
+        return kdb.DBox(lefts[column + 1], bottoms[row], lefts[column + 1] + w, bottoms[row] + l)
+
+    def dummy(row, side):
+        x = lefts[0] if side < 0 else lefts[-1]
+        return kdb.DBox(x, bottoms[row], x + DUMMY_WIDTH, bottoms[row] + l)
+
+    outline = kdb.DBox(0, 0, snap(lefts[-1] + DUMMY_WIDTH + margin), snap(bottoms[0] + l + BUS_EDGE))
 
     cell = layout.create_cell(name)
-    unit = _draw_unit(layout, name, w, l)
-    result = MimArray(layout, cell, full, across, down, {group.name: [] for group in groups})
-    for row, line in enumerate(full):
+    unit = _draw_unit(layout, f"{name}_unit", w, l)
+    result = MimArray(layout, cell, list(pattern), across, down, {group.name: [] for group in groups},
+                      outline=outline)
+    for row, line in enumerate(pattern):
         for column, mark in enumerate(line):
-            instance = cell.insert(kdb.DCellInstArray(unit.cell_index(), kdb.DTrans(lefts[column], bottoms[row])))
-            group = by_letter.get(mark)
-            instance.set_property(GROUP_PROPERTY, group.name if group else "dummy")
-            if group:
-                result.units[group.name].append(capm(row, column))
+            place = capm(row, column)
+            instance = cell.insert(kdb.DCellInstArray(unit.cell_index(), kdb.DTrans(place.left, place.bottom)))
+            instance.set_property(GROUP_PROPERTY, by_letter[mark].name)
+            result.units[by_letter[mark].name].append(place)
 
-    outline = d.grow(capm(rows - 1, 0) + capm(0, columns - 1), MIM.capm_met3_enc)
-    result.outline = outline
-    _dummy_ring(cell, full, capm, outline.center())
+    # dummy columns
+    dummy_unit = _draw_unit(layout, f"{name}_dummy", DUMMY_WIDTH, l)
+    for side in (-1, 1):
+        for row in range(rows):
+            place = dummy(row, side)
+            instance = cell.insert(kdb.DCellInstArray(dummy_unit.cell_index(), kdb.DTrans(place.left, place.bottom)))
+            instance.set_property(GROUP_PROPERTY, DUMMY_GROUP)
+            result.dummies.append(place)
+    _dummy_columns(cell, [[dummy(row, side) for row in range(rows)] for side in (-1, 1)], outline)
 
-    # bottom plates of the outer columns, with a tab toward the ring
-    left, right = 1, columns - 2
-    margin = MIM.capm_met3_enc
+    # bottom plates of the outer columns, with a tab toward the dummies
+    left, right = 0, columns - 1
     plate_runs = {}
     for column, outward in ((left, -1), (right, 1)):
-        for letter, top, bottom in runs([line[column - 1] for line in pattern]):
-            upper, lower = capm(top + 1, column), capm(bottom + 1, column)
+        for letter, top, bottom in runs([line[column] for line in pattern]):
+            upper, lower = capm(top, column), capm(bottom, column)
             near = upper.left - TAB if outward < 0 else upper.left - margin
             far = upper.right + margin if outward < 0 else upper.right + TAB
             d.box(cell, "met3", near, lower.bottom - margin, far, upper.top + margin)
-            centres = [capm(row + 1, column).center().y for row in range(top, bottom + 1)]
+            centres = [capm(row, column).center().y for row in range(top, bottom + 1)]
             plate_runs.setdefault((column, by_letter[letter].plate), []).append(centres)
 
     # inner group's plate, one piece
-    block = d.grow(capm(1, 2) + capm(rows - 2, columns - 3), margin)
+    block = d.grow(capm(0, 1) + capm(rows - 1, columns - 2), margin)
     d.draw(cell, "met3", block)
 
     # met2 and met1 under the array
-    x_left = snap(capm(1, left).left - VIA2_OFFSET)
-    x_right = snap(capm(1, right).right + VIA2_OFFSET)
+    x_left = snap(capm(0, left).left - VIA2_OFFSET)
+    x_right = snap(capm(0, right).right + VIA2_OFFSET)
     middle = snap((bottoms[rows // 2 - 1] + bottoms[rows // 2] + l) / 2)
     lines = _bottom_wiring(cell, plate_runs, first.plate, second.plate, left, right, x_left, x_right, l / 4, middle)
     if any(abs(y - middle) < LINE_PITCH for y in lines.values()):
@@ -285,15 +304,18 @@ def mimcap_array(layout, name, w, l, groups, pattern, split=SPLIT, ground="VSS")
     d.pin(cell, "met2", inner.plate, _line_box(outline.left, x_left, middle))
 
     # top plates: straps on the outer columns joined by buses, and one pad
-    top_bus = _bus(cell, capm(1, left), capm(1, right), capm(0, left), above=True)
-    bottom_bus = _bus(cell, capm(rows - 2, left), capm(rows - 2, right), capm(rows - 1, left), above=False)
+    top_bus = _bus(cell, capm(0, left), capm(0, right), above=True)
+    bottom_bus = _bus(cell, capm(rows - 1, left), capm(rows - 1, right), above=False)
     for column in (left, right):
-        d.box(cell, "met4", capm(1, column).left + INSET, bottom_bus.bottom, capm(1, column).right - INSET, top_bus.top)
+        d.box(cell, "met4", capm(0, column).left + INSET, bottom_bus.bottom, capm(0, column).right - INSET, top_bus.top)
     pin_met4(cell, first.gate, top_bus)
-    pad = d.grow(capm(1, 2) + capm(rows - 2, columns - 3), -INSET)
+    pad = d.grow(capm(0, 1) + capm(rows - 1, columns - 2), -INSET)
     pin_met4(cell, inner.gate, d.draw(cell, "met4", pad))
-    pin_met4(cell, ground, d.grow(capm(0, 0), -INSET))
+    pin_met4(cell, ground, d.grow(dummy(0, -1), -INSET))
 
+    drawn = cell.dbbox()
+    if drawn != outline:
+        raise ValueError(f"{name}: the drawing spans {drawn}, not the outline {outline}")
     result.area_um2 = outline.width() * outline.height()
     return result
 
@@ -316,42 +338,39 @@ def _via3_array(cell, region, centre):
             d.box(cell, "via3", x - half, y - half, x + half, y + half)
 
 
-def _dummy_ring(cell, full, capm, centre):
-    """Join the plates of neighbouring dummies in met3 and met4, with via3 between."""
+def _dummy_columns(cell, columns, outline):
+    """Join the plates of each dummy column and tie both columns to ground.
+
+    The bottom plates of a column merge in met3 and the top plates in met4,
+    with via3 down to met3 in each gap between dummies. A met3 pad beyond
+    the top and the bottom dummy takes a via2 down to a met2 line that runs
+    across the cell to the other column.
+    """
     margin = MIM.capm_met3_enc
-    clear = MIM.capm_via3_space
-    for row, line in enumerate(full):
-        for column, mark in enumerate(line):
-            if mark != DUMMY:
-                continue
-            here = capm(row, column)
-            if column + 1 < len(line) and line[column + 1] == DUMMY:
-                there = capm(row, column + 1)
-                d.box(cell, "met3", here.right, here.bottom - margin, there.left, here.top + margin)
-                d.box(cell, "met4", here.right - INSET, here.bottom + INSET, there.left + INSET, here.top - INSET)
-                region = kdb.DBox(here.right + clear, here.bottom + MIM.capm_via3_enc,
-                                  there.left - clear, here.top - MIM.capm_via3_enc)
-                _via3_array(cell, region, centre)
-            if row + 1 < len(full) and full[row + 1][column] == DUMMY:
-                there = capm(row + 1, column)
-                d.box(cell, "met3", here.left - margin, there.top, here.right + margin, here.bottom)
-                d.box(cell, "met4", here.left + INSET, there.top - INSET, here.right - INSET, here.bottom + INSET)
-                region = kdb.DBox(here.left + MIM.capm_via3_enc, there.top + clear,
-                                  here.right - MIM.capm_via3_enc, here.bottom - clear)
-                _via3_array(cell, region, centre)
+    centre = outline.center()
+    reach = MIM.capm_via2_space + RULES.via2 / 2
+    for dummies in columns:
+        top, bottom = dummies[0], dummies[-1]
+        d.box(cell, "met3", top.left - margin, bottom.bottom - margin, top.right + margin, top.top + margin)
+        d.box(cell, "met4", top.left + INSET, bottom.bottom + INSET, top.right - INSET, top.top - INSET)
+        for upper, lower in zip(dummies, dummies[1:]):
+            region = kdb.DBox(upper.left + MIM.capm_via3_enc, lower.top + MIM.capm_via3_space,
+                              upper.right - MIM.capm_via3_enc, upper.bottom - MIM.capm_via3_space)
+            _via3_array(cell, region, centre)
+        x = top.center().x
+        for y in (snap(top.top + reach), snap(bottom.bottom - reach)):
+            d.via2(cell, x, y, alone=False)
+    for y in (snap(columns[0][0].top + reach), snap(columns[0][-1].bottom - reach)):
+        _line(cell, outline.left, outline.right, y)
 
 
-def _bus(cell, left_unit, right_unit, ring_unit, above):
-    """met4 bus in the gap between the core and the dummy row, clear of both pads."""
+def _bus(cell, left_unit, right_unit, above):
+    """met4 bus along a row of units, beyond it, clear of their pads."""
     if above:
-        low, high = left_unit.top - INSET, ring_unit.bottom + INSET
+        low = left_unit.top - INSET + MIM.met4_wide_space
     else:
-        low, high = ring_unit.top - INSET, left_unit.bottom + INSET
-    low, high = low + MIM.met4_wide_space, high - MIM.met4_wide_space
-    if high - low < MIM.met4_width - 1e-9:
-        raise ValueError(f"the met4 bus between core and dummies is {high - low:.3f} um, "
-                         f"under the least width of {MIM.met4_width} um")
-    return d.box(cell, "met4", left_unit.left + INSET, low, right_unit.right - INSET, high)
+        low = left_unit.bottom + INSET - MIM.met4_wide_space - MIM.met4_width
+    return d.box(cell, "met4", left_unit.left + INSET, low, right_unit.right - INSET, low + MIM.met4_width)
 
 
 def _line_box(x0, x1, y):
@@ -439,11 +458,15 @@ def labels(cell):
 
 
 def unit_instances(subckt):
-    """Groups, unit W and L, and the dummy count of a MiM array schematic."""
+    """Groups, unit W and L, and the dummies of a MiM array schematic.
+
+    The dummies are returned as (W, L, count), or None where the schematic
+    lists none.
+    """
     # specimens imports this module, so its helpers are taken at call time
     from .specimens import DUMMY_INSTANCE, GROUPS, KIT_PREFIX
 
-    found, sizes, dummies = {}, set(), 0
+    found, sizes, dummies = {}, set(), None
     for instance in subckt.instances:
         if instance.model != MODEL:
             raise ValueError(f"{subckt.name}: {instance.name} is a {instance.model}, not a {MODEL[len(KIT_PREFIX):]}")
@@ -452,13 +475,15 @@ def unit_instances(subckt):
             raise ValueError(f"{subckt.name}: {instance.name} gives no {', '.join(missing)}")
         if len(instance.nets) != 2:
             raise ValueError(f"{subckt.name}: {instance.name} must have two plates, not {len(instance.nets)} nets")
-        sizes.add((instance.params["w"], instance.params["l"]))
+        size = (instance.params["w"], instance.params["l"])
         count = instance.params.get("m", 1)
         if instance.name == DUMMY_INSTANCE:
-            if instance.nets != ["VSS", "VSS"] or count != int(count):
-                raise ValueError(f"{subckt.name}: {DUMMY_INSTANCE} must be a whole count of units with both plates on VSS")
-            dummies = int(count)
+            if instance.nets != ["VSS", "VSS"] or count != int(count) or count < 1:
+                raise ValueError(f"{subckt.name}: {DUMMY_INSTANCE} must be a whole count of dummies "
+                                 f"with both plates on VSS")
+            dummies = (*size, int(count))
             continue
+        sizes.add(size)
         prefix = next((key for key in GROUPS if instance.name.startswith(key)), None)
         if prefix is None or not instance.name[len(prefix):].isdigit():
             raise ValueError(f"{subckt.name}: {instance.name} belongs to no capacitor group")
@@ -490,14 +515,23 @@ def check_targets(groups, w, l, targets=TARGETS):
 
 def mimcap_specimen(layout, name, schematic=None, pattern=PATTERN):
     """Draw a split MiM-capacitor array sized from its schematic."""
-    from .specimens import subcircuit
+    from .specimens import DUMMY_INSTANCE, subcircuit
 
     subckt = subcircuit(name, schematic, PORTS)
     groups, w, l, dummies = unit_instances(subckt)
     check_split(groups, SPLIT)
     check_targets(groups, w, l)
     array = mimcap_array(layout, name, w, l, groups, pattern)
-    drawn = sum(line.count(DUMMY) for line in array.pattern)
-    if dummies != drawn:
-        raise ValueError(f"{name}: the schematic lists {dummies} dummy units but {drawn} are drawn")
+
+    # the schematic's dummies must be the drawn ones
+    first = array.dummies[0]
+    drawn = (round(first.width(), 6), round(first.height(), 6), len(array.dummies))
+    if dummies is None or any(abs(listed - made) > 1e-6 for listed, made in zip(dummies, drawn)):
+        listed = "none" if dummies is None else _dummy_text(*dummies)
+        raise ValueError(f"{name}: {DUMMY_INSTANCE} must be the drawn dummies, "
+                         f"{_dummy_text(*drawn)}, not {listed}")
     return array
+
+
+def _dummy_text(w, l, count):
+    return f"W={w:g} L={l:g} m={count}"

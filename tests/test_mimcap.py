@@ -3,6 +3,7 @@
 # MiM-capacitor array: placement, spacing, unit size, ports
 # ----------------------------------------------------------------------------
 
+import dataclasses
 from fractions import Fraction
 from pathlib import Path
 
@@ -10,16 +11,17 @@ import klayout.db as kdb
 import pytest
 
 from coomcap import draw, mimcap
-from coomcap.mimcap import (PATTERN, PLATE_GAP, PORTS, SAME_GAP, TAB, TAB_GAP, TARGETS, capacitance,
-                            check_layout, check_targets, gaps, half_turn, labels, mimcap_array,
+from coomcap.connect import Connectivity
+from coomcap.mimcap import (BUS_EDGE, DUMMY_WIDTH, PATTERN, PLATE_GAP, PORTS, SAME_GAP, TAB, TAB_GAP, TARGETS,
+                            capacitance, check_layout, check_targets, gaps, half_turn, labels, mimcap_array,
                             mimcap_specimen, unit_side)
-from coomcap.moscap import GROUP_PROPERTY, Group, centroid, check_pattern
+from coomcap.moscap import DUMMY_GROUP, GROUP_PROPERTY, Group, centroid, check_pattern
 from coomcap.tech import GRID
 from conftest import built, edited, on_metal, region
 
 CASES = Path(__file__).resolve().parent / "cases" / "mimcap"
 NAME = "mimcap_array"
-UNIT = 3.85
+UNIT = 3.74
 
 
 def split_groups(first=4, second=4, feedback=8):
@@ -87,7 +89,7 @@ def test_unequal_halves_fail():
 
 def test_built_groups_share_one_centre(written):
     boxes = capm_boxes(written)
-    assert [len(boxes[name]) for name in ("C1a", "C1b", "C2", "dummy")] == [4, 4, 8, 20]
+    assert [len(boxes[name]) for name in ("C1a", "C1b", "C2", DUMMY_GROUP)] == [4, 4, 8, 8]
     centres = {}
     for name in ("C1a", "C1b", "C2"):
         points = [box.center() for box in boxes[name]]
@@ -123,17 +125,63 @@ def test_gaps_are_the_kit_minimum():
 def test_unit_pitch_of_the_specimen(written):
     lefts = sorted({round(box.left, 3) for boxes in capm_boxes(written).values() for box in boxes})
     bottoms = sorted({round(box.bottom, 3) for boxes in capm_boxes(written).values() for box in boxes})
-    assert [round(b - a, 3) for a, b in zip(lefts, lefts[1:])] == [5.595, 5.33, 4.69, 5.33, 5.595]
-    assert [round(b - a, 3) for a, b in zip(bottoms, bottoms[1:])] == [5.33, 5.33, 4.69, 5.33, 5.33]
+    assert [round(b - a, 3) for a, b in zip(lefts, lefts[1:])] == [2.745, 5.22, 4.58, 5.22, 5.485]
+    assert [round(b - a, 3) for a, b in zip(bottoms, bottoms[1:])] == [5.22, 4.58, 5.22]
     assert gaps(PATTERN) == ([TAB_GAP, PLATE_GAP, SAME_GAP, PLATE_GAP, TAB_GAP],
-                             [PLATE_GAP, PLATE_GAP, SAME_GAP, PLATE_GAP, PLATE_GAP])
+                             [PLATE_GAP, SAME_GAP, PLATE_GAP])
 
 
 def test_cell_size():
     array = draw_array()
-    assert array.outline.width() == pytest.approx(6 * UNIT + 2 * TAB_GAP + 2 * PLATE_GAP + SAME_GAP + 0.28)
-    assert array.outline.height() == pytest.approx(6 * UNIT + 4 * PLATE_GAP + SAME_GAP + 0.28)
-    assert array.area_um2 == pytest.approx(30.67 * 30.14)
+    assert BUS_EDGE == pytest.approx(0.4 + 0.3 - 0.075)     # met4.5a, met4 width, met4 inset
+    assert array.outline.width() == pytest.approx(4 * UNIT + 2 * DUMMY_WIDTH + 2 * TAB_GAP + 2 * PLATE_GAP
+                                                  + SAME_GAP + 0.28)
+    assert array.outline.height() == pytest.approx(4 * UNIT + 2 * PLATE_GAP + SAME_GAP + 2 * BUS_EDGE)
+    assert array.area_um2 == pytest.approx(24.53 * 20.01)
+    assert array.cell.dbbox() == array.outline
+
+
+# ----------------------------------------------------------------------------
+# Dummies
+# ----------------------------------------------------------------------------
+
+
+def test_one_thin_dummy_in_each_row_at_both_sides(written):
+    boxes = capm_boxes(written)
+    dummies = boxes[DUMMY_GROUP]
+    units = [box for name in ("C1a", "C1b", "C2") for box in boxes[name]]
+    assert {(round(box.width(), 3), round(box.height(), 3)) for box in dummies} == {(1.0, UNIT)}
+    assert sorted({round(box.bottom, 3) for box in dummies}) == sorted({round(box.bottom, 3) for box in units})
+    left, right = min(box.left for box in units), max(box.right for box in units)
+    assert sorted(round(box.right - left, 3) for box in dummies if box.right < left) == [-TAB_GAP] * 4
+    assert sorted(round(box.left - right, 3) for box in dummies if box.left > right) == [TAB_GAP] * 4
+
+
+def test_dummy_under_the_least_capm_width_fails(monkeypatch):
+    monkeypatch.setattr(mimcap, "DUMMY_WIDTH", 1.0 - 2 * GRID)
+    with pytest.raises(ValueError, match="least capm width"):
+        draw_array()
+
+
+def test_dummy_columns_share_one_ground_plate(written):
+    top = written.top_cell()
+    nets = Connectivity(written, top)
+    dummies = capm_boxes(written)[DUMMY_GROUP]
+    plates = {nets.net_at("met3", box.center().x, box.center().y) for box in dummies}
+    assert len(plates) == 1
+    plate = plates.pop()
+    assert plate is not None and plate not in ("A", "B", "F")
+    outline = top.dbbox()
+    for y in (outline.bottom + BUS_EDGE / 2, outline.top - BUS_EDGE / 2):
+        assert nets.net_at("met2", outline.center().x, y) == plate
+
+
+def test_dummy_columns_without_met2_lines_fall_apart(monkeypatch):
+    monkeypatch.setattr(mimcap, "_line", lambda cell, x0, x1, y: None)
+    array = draw_array()
+    nets = Connectivity(array.layout, array.cell)
+    plates = {nets.net_at("met3", box.center().x, box.center().y) for box in array.dummies}
+    assert len(plates) == 2
 
 
 def plate_faults(cell):
@@ -150,6 +198,21 @@ def test_plates_keep_the_bottom_plate_space():
 def test_gap_just_under_the_plate_space_is_caught(monkeypatch, name):
     monkeypatch.setattr(mimcap, name, getattr(mimcap, name) - GRID)
     assert plate_faults(draw_array().cell) > 0
+
+
+def met4_faults(cell):
+    """Places where met4 comes within the wide-metal space of met4.5a."""
+    return region(cell, "met4").space_check(int(round(0.4 / cell.layout().dbu))).count()
+
+
+def test_buses_keep_the_wide_metal_space():
+    assert met4_faults(draw_array().cell) == 0
+
+
+def test_bus_just_inside_the_wide_metal_space_is_caught(monkeypatch):
+    monkeypatch.setattr(mimcap, "MIM", dataclasses.replace(mimcap.MIM, met4_wide_space=0.4 - GRID))
+    monkeypatch.setattr(mimcap, "BUS_EDGE", BUS_EDGE - GRID)
+    assert met4_faults(draw_array().cell) > 0
 
 
 def test_no_met1_under_capm_and_via2_clear_of_capm(written):
@@ -193,10 +256,19 @@ def test_targets_give_the_schematic_unit():
         assert unit_side(TARGETS[name] / units) == pytest.approx(UNIT)
 
 
-@pytest.mark.parametrize("targets", [{"C1a": 128.0, "C1b": 128.0, "C2": 250.0},
-                                     {"C1a": 120.0, "C1b": 128.0, "C2": 256.0}])
-def test_off_target_group_fails(targets):
-    with pytest.raises(ValueError, match="needs W = L"):
+def test_targets_are_device_values_under_moscap_nvt():
+    # extracted C1a and C2 of moscap_nvt at tt, less the MiM wiring
+    assert TARGETS["C1a"] == TARGETS["C1b"]
+    assert 127.874 - TARGETS["C1a"] == pytest.approx(6.5, abs=0.5)
+    assert 255.822 - TARGETS["C2"] == pytest.approx(14.3, abs=1.0)
+
+
+@pytest.mark.parametrize("name", ["C1a", "C2"])
+@pytest.mark.parametrize("step", [-2 * GRID, 2 * GRID])
+def test_off_target_group_fails(name, step):
+    units = {"C1a": 4, "C2": 8}[name]
+    targets = {**TARGETS, name: units * capacitance(UNIT + step, UNIT + step)}
+    with pytest.raises(ValueError, match=f"{name}: .* needs W = L"):
         check_targets(split_groups(), UNIT, UNIT, targets)
 
 
@@ -214,7 +286,8 @@ def test_unit_off_the_unit_step_fails():
 # Schematics
 # ----------------------------------------------------------------------------
 
-UNIT_LINE = "XC2_8 X F sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85"
+UNIT_LINE = "XC2_8 X F sky130_fd_pr__cap_mim_m3_1 W=3.74 L=3.74"
+DUMMY_LINE = "XDUMMY VSS VSS sky130_fd_pr__cap_mim_m3_1 W=1 L=3.74 m=8"
 HEADER = ".subckt mimcap_array T1 X A B F VSS"
 
 
@@ -226,8 +299,15 @@ HEADER = ".subckt mimcap_array T1 X A B F VSS"
     ("XC1a_2 T1 A", "XC1a_2 A T1", "one top and one bottom plate net"),
     (UNIT_LINE, UNIT_LINE.replace("m3_1", "m3_2"), "not a cap_mim_m3_1"),
     (UNIT_LINE, UNIT_LINE + " m=2", "must be one unit"),
-    ("m=20", "m=19", "dummy units"),
-    ("W=3.85 L=3.85", "W=3.86 L=3.86", "needs W = L = 3.85"),
+    ("W=3.74 L=3.74", "W=3.75 L=3.75", "needs W = L = 3.74"),
+    ("m=8", "m=7", "must be the drawn dummies, W=1 L=3.74 m=8, not W=1 L=3.74 m=7"),
+    ("m=8", "m=9", "must be the drawn dummies"),
+    ("W=1 L=3.74", "W=0.99 L=3.74", "must be the drawn dummies"),
+    ("W=1 L=3.74", "W=3.74 L=1", "must be the drawn dummies"),
+    ("W=1 L=3.74", "W=1 L=3.73", "must be the drawn dummies"),
+    (DUMMY_LINE, "", "not none"),
+    (DUMMY_LINE, DUMMY_LINE.replace("VSS VSS", "VSS T1"), "both plates on VSS"),
+    ("m=8", "m=0", "whole count of dummies"),
 ])
 def test_bad_schematic_fails(tmp_path, old, new, message):
     schematic = edited(tmp_path, NAME, old, new)
