@@ -186,19 +186,22 @@ The findings, their fixes and the tests that cover them are listed below.
      - The plan states the expected ratio and keeps capacitor_area as a
        printed stretch miss. The lvt factor is corrected, and caparea
        compares arrays of equal capacitance, dummies and enclosures.
-     - Partly. The cv bench of the primitive library prints
-       density_nvt_ff_um2 and density_lvt_ff_um2 for the specimen arrays
-       moscap_nvt and moscap_lvt. The caparea bench on both arrays and a unit
-       test that holds the MiM unit pitch are not built yet
-       (unbuilt:bench:caparea).
+     - The caparea bench of the column configuration compares cap_array
+       and moscap_stack_nvt with the MiM twin mimcap_array at equal
+       capacitance and prints capacitor_area (Capacitor builds and their
+       area). ``tests/test_mimcap.py`` holds the MiM unit pitch to the kit's
+       minimum spacings.
 
 3. Second review
 ----------------
 
-A second review of the plan was filed as an issue with four cases, found by
-reading the plan and the specification. None of them has been simulated yet,
-and each will be run on the part named below when that part is built. The Fix
-column gives the fix proposed with each case.
+A second review of the changed plan was filed as an issue with four cases,
+found by reading the plan and the specification, and the first layouts added
+a fifth. The plan was then given to one more reviewer, who worked by hand and
+with short behavioural models and found four more. The plan was changed for
+each (coomcap column ADC architecture, Sections 2, 3, 4, 6 and 8), and three
+derived rows were added to the locked column limits: range, range_mc and
+load_current. The findings are listed below with the part that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -209,53 +212,84 @@ column gives the fix proposed with each case.
      - Severity
      - Fix
      - Covered by
-   * - C1. Nine decisions leave calibration too little resolution
-     - Nine 1.5-bit decisions give raw steps of 0.5 LSB, and calibration
-       changes the weights but not where those steps lie, so with fractional
-       weights a code can be about 0.5 or 1.5 LSB wide. The last decision
-       has no redundancy behind it, and opposite 25 mV comparator offsets
-       there add about 0.17 LSB, for \|DNL\| near 0.67 LSB against 0.5 LSB.
+   * - S1. Nine decisions cannot round to 9 bits
+     - Nine 1.5-bit decisions leave raw steps of 0.5 LSB, and with opposite
+       25 mV comparator offsets at the last decision \|DNL\| reaches about
+       0.67 LSB.
      - high
-     - Twelve decisions in 24 phases of 200 ns (208 kS/s). Calibration acts
-       on the unrounded sum, which is rounded once at the end.
+     - Twelve decisions in 24 phases of 200 ns (208 kS/s). The calibrated
+       sum is rounded once to 9 bits.
      - Partly. The behavioural loop makes twelve decisions and rounds once.
        The calibration model (unbuilt:block:digital) and the linearity bench
-       (unbuilt:bench:linearity) are not built yet. The linearity bench will require the
-       calibrated loop to hold DNL with the two thresholds of the last
-       decision offset in opposite senses by the comparator budget.
-   * - C2. Amplifier offset clips the top of the range
-     - The plan's 3 sigma shift of +30 mV makes every input from 0.87 V to
-       0.90 V give the top code, so about 25 LSB of the required 0.3 V to
-       0.9 V range is lost, which correlated double sampling cannot recover.
-       The overdriven ramp judges only the codes reached, so dnl still
-       passes.
+       (unbuilt:bench:linearity) are not built yet.
+   * - S2. An offset clips the input range unseen
+     - An offset that shifts the curve by +30 mV gives the top code from
+       0.87 V up, and the DNL rows judge only the codes reached.
      - high
-     - Trim the offset in the foreground calibration (for example through
-       VX), and make dnl_lsb fail when the output saturates more than 1 LSB
-       inside 0.3 V to 0.9 V.
-     - Not built yet. The calibration (unbuilt:block:digital) and the
-       linearity bench (unbuilt:bench:linearity).
-   * - C3. Slewing at a carry is hidden
-     - At ss_hot the larger output step at a carry can end 1 % short
-       (2.25 mV, about 1 LSB input-referred on one side of the carry), which
-       is a real DNL near 1 LSB. The loop uses the DC amplifier transfer,
-       carry_codes allows 1 code and rate still prints 222 kS/s, so every
-       row passes.
+     - S0 samples VIN on C2 and the split mid-point on C1, so the first
+       residue is halved, and calibration maps VRL and VRH to the end codes.
+       The rows range and range_mc hold the lost range to 1 LSB.
+     - Partly. The loop forms the halved first residue, and a unit test
+       checks it. range and range_mc wait for the linearity bench
+       (column:spec:range, column:spec:range_mc).
+   * - S3. Slewing at a carry is hidden
+     - A larger step 1 % short at ss_hot is about 1 LSB on one side of a
+       carry, while the loop uses the DC transfer and every row passes.
      - high
-     - Record full-rate transient residues on both sides of each carry at
-       every corner, and feed their deviation from the static model into the
-       loop that computes dnl_lsb. carry_codes is kept as it is.
-     - Not built yet. The conversion bench (unbuilt:bench:conversion) and
-       the linearity bench (unbuilt:bench:linearity).
-   * - C4. Column load and pixel source unchecked
-     - With VIN driven by a voltage source, a collapsed load cascode at a
-       0.3 V line at ss_hot or a dead bias mirror changes no code, and
-       supply_ua even drops. Sampling through a working load is not checked
-       either. Taking 500 fF from 0.9 V to 0.3 V moves 0.3 pC, which uses
-       60 ns of the 250 ns S0 phase at 5 uA before any settling.
+     - The conversion bench records the residue at the end of every A phase
+       on both sides of each carry, and the loop takes in their deviations.
+     - Not built yet (unbuilt:bench:conversion, unbuilt:bench:linearity).
+   * - S4. Load and pixel source unchecked
+     - A voltage source at VIN hides a load cascode that collapses at a
+       0.3 V line at ss_hot, and 500 fF needs 60 ns of S0 at 5 uA.
      - medium
-     - Drive VIN in the conversion bench through a source follower with a
-       stated line capacitance, loaded by the column's current sink. Add a
-       row for the least load current over 0.3 V to 0.9 V.
-     - Not built yet. The column assembly (unbuilt:block:column) and the
-       conversion bench (unbuilt:bench:conversion).
+     - VIN comes through a source follower of kit devices and a stated line
+       capacitance, loaded by the column's own sink. load_current holds
+       5 uA or more over a 0.3 V to 0.9 V line.
+     - Not built yet (unbuilt:block:column, unbuilt:bench:conversion).
+   * - D1. The first arrays were less dense than MiM
+     - moscap_nvt held 520 fF in 1270 um² (0.41 fF/um²), because 25
+       full-size dummies and buses beside the array took three quarters of
+       the cell.
+     - high
+     - A density target of 1.2 fF/um² over the whole cell, dummies no wider
+       than one unit row or column, buses over the units, and a stacked
+       MiM-over-MOS build as the rival for the area stretch row.
+     - The redrawn moscap_nvt reaches 1.34 fF/um² at tt (Split MOS-capacitor
+       arrays, Section 4). The caparea bench compares cap_array and
+       moscap_stack_nvt with the MiM twin mimcap_array (Capacitor builds and
+       their area).
+   * - S5. No forced-decision input inside the window
+     - With D1 forced to 1 the second residue equals VIN, so forcing at VRL
+       or VRH puts it on a fixed point, and a −3 mV offset makes every
+       measured DAC step about 10 mV wrong.
+     - high
+     - The forced pairs are converted at VQL = 0.45 V and VQH = 0.75 V.
+     - Not built yet (unbuilt:block:digital).
+   * - S6. Calibration noise not budgeted
+     - One forced pair measures a step with about 0.5 mV rms of noise, which
+       gives a worst \|DNL\| of 0.87 LSB over 30 samples.
+     - high
+     - Each weight is the mean of 64 forced pairs or more, and the loop gives
+       each calibration conversion the measured noise.
+     - Not built yet (unbuilt:block:digital, unbuilt:bench:noise).
+   * - S7. One DAC step cannot hold the split mismatch
+     - A 0.127 % mismatch between the halves moves the D = 1 level by
+       0.19 mV rms, up to 0.5 LSB over 30 samples, and an unbounded
+       correction would hide the merged-halves fault.
+     - medium
+     - The two DAC steps are calibrated apart, and the D = 1 correction is
+       bounded to ±1 mV.
+     - Partly. The ramp study's Monte Carlo gives the uncalibrated DNL of
+       30 samples, worst 0.38 LSB, mostly from the split (Ramp study of the
+       cyclic loop, Section 5). The bounded correction is unbuilt:block:digital.
+   * - S8. Ramps centred on the old decision inputs
+     - With the halved first residue, D1 changes at 0.45 V and 0.75 V, and
+       the merged counter-case shows only about 1.9 LSB at 0.525 V and
+       0.675 V.
+     - medium
+     - Ramps and carry inputs at 0.45 V, 0.525 V, 0.6 V, 0.675 V and 0.75 V.
+     - The ramp study runs all five centres (Ramp study of the cyclic loop,
+       Section 3): merged halves give 2.9 LSB to 4.5 LSB at 0.45 V and miss
+       codes at 0.75 V. The carry inputs belong to
+       unbuilt:bench:conversion.
