@@ -1,4 +1,4 @@
-C-V sweep of the moscap_nvt and moscap_lvt arrays
+C-V sweep of the moscap_nvt, moscap_lvt and moscap_stack_nvt arrays
 * ----------------------------------------------------------------------------
 * cv.sp
 * C-V sweep of the split MOS-capacitor arrays
@@ -77,6 +77,25 @@ vmi_f    xi_f g18  dc 0
 vui_f    ui_f g18  dc 0
 
 * ----------------------------------------------------------------------------
+* nfet_03v3_nvt array with stacked MiM units, gates at 1.30 V
+* ----------------------------------------------------------------------------
+
+xs_a     ts_a us_a  as_a sd   sd   0  moscap_stack_nvt
+vas_a    as_a sd   dc 0 ac 1
+vms_a    ts_a g13  dc 0
+vus_a    us_a g13  dc 0
+
+xs_b     ts_b us_b  sd   bs_b sd   0  moscap_stack_nvt
+vbs_b    bs_b sd   dc 0 ac 1
+vms_b    ts_b g13  dc 0
+vus_b    us_b g13  dc 0
+
+xs_f     us_f xs_f sd   sd   fs_f 0  moscap_stack_nvt
+vfs_f    fs_f sd   dc 0 ac 1
+vms_f    xs_f g13  dc 0
+vus_f    us_f g13  dc 0
+
+* ----------------------------------------------------------------------------
 * Sweep
 * ----------------------------------------------------------------------------
 
@@ -99,10 +118,14 @@ foreach vp 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90
   let c1a_i = imag(i(vmi_a) + i(vui_a)) * scale
   let c1b_i = imag(i(vmi_b) + i(vui_b)) * scale
   let c2_i  = imag(i(vmi_f) + i(vui_f)) * scale
+  let c1a_s = imag(i(vms_a) + i(vus_a)) * scale
+  let c1b_s = imag(i(vms_b) + i(vus_b)) * scale
+  let c2_s  = imag(i(vms_f) + i(vus_f)) * scale
 
   echo cvpoint nvt     $vp $&c1a_n $&c1b_n $&c2_n
   echo cvpoint lvt     $vp $&c1a_l $&c1b_l $&c2_l
   echo cvpoint lvt_inv $vp $&c1a_i $&c1b_i $&c2_i
+  echo cvpoint stack   $vp $&c1a_s $&c1b_s $&c2_s
   destroy all
 end
 .endc

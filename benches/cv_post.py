@@ -18,6 +18,7 @@ GROUPS = {
     "nvt":     ("moscap_nvt", 1.30),
     "lvt":     ("moscap_lvt", 1.30),
     "lvt_inv": ("moscap_lvt", 1.80),
+    "stack":   ("moscap_stack_nvt", 1.30),
 }
 SWEEP_VP = np.round(np.arange(0.30, 0.90 + 1e-9, 0.05), 2)
 MID_VP   = 0.60

@@ -11,7 +11,7 @@ import klayout.db as kdb
 
 from . import draw as d
 from . import guardring, mos
-from .tech import MARKER_ENC, RULES
+from .tech import MARKER_ENC, RULES, snap
 
 # GDS attribute on each unit instance that names its group
 GROUP_PROPERTY = 1
@@ -35,6 +35,19 @@ BAR_GAP = RULES.polycont_diff - RULES.licon_poly_enc
 # at the sides, which covers the thick-oxide space from diffusion to tap.
 CLEARANCE = 0.235
 SIDE_MARGIN = MARKER_ENC["lvtn"]
+
+# Stacked arrays keep met3 and above free over the units. Their S/D buses
+# run on met1 over a gate finger, clear of the S/D strips on either side.
+SPINE_WIDTH = RULES.via1 + 2 * RULES.via1_side
+STRIP_HALF = max(RULES.mcon / 2 + RULES.met1_mcon_side, RULES.via1 / 2 + RULES.via1_side)
+
+# In a stacked array the gate net joined in met1 rises past the other gate
+# net's met2 line to a via1 of its own, so the ring stands this much farther
+# from the gate bars.
+PAD_HALF = RULES.via1 / 2 + RULES.via1_side
+RISER_REACH = TRACK_WIDTH / 2 + RULES.met2_space + 2 * PAD_HALF
+END_ROOM = snap(RISER_REACH + RULES.met1_space - (guardring.TAP_WIDTH - guardring.STRAP_WIDTH) / 2
+                - RULES.licon / 2 - CLEARANCE)
 
 
 @dataclass(frozen=True)
@@ -60,7 +73,11 @@ class Array:
     dummies:    list = field(default_factory=list)    # diff box of each dummy finger
     tracks:     list = field(default_factory=list)    # S/D net of each track over a row, top first
     wiring:     dict = field(default_factory=dict)    # net: [(layer, box)] of its routing
+    track_boxes: dict = field(default_factory=dict)   # (row, slot): met2 track
+    gate_lines: dict = field(default_factory=dict)    # (gate net, end): labelled joint or line
+    risers:     dict = field(default_factory=dict)    # (gate net, end): met2 pad of a stacked riser
     centre:     object = None                         # centre of the half turn
+    core:       object = None                         # box of the unit diffusion
     ring:       object = None
     area_um2:   float = 0.0
 
@@ -251,7 +268,7 @@ def dummy_cell(layout, name, model, w, l):
 
 
 def moscap_array(layout, name, model, w, l, fingers, groups, pattern,
-                 split=(("C1a", "C1b"),), ground="VSS"):
+                 split=(("C1a", "C1b"),), ground="VSS", stacked=False):
     """Draw a common-centroid MOS-capacitor array and return an Array.
 
     Units are transistors with source and drain tied, placed in a rectangle
@@ -266,6 +283,10 @@ def moscap_array(layout, name, model, w, l, fingers, groups, pattern,
     its own net. met3 buses over the array join the rows. The pattern must
     map each split half onto the other under a half turn, and the tracks,
     buses and gate wiring follow it, so both halves see the same wiring.
+
+    A stacked array leaves met3 and above free for capacitors over it. Its
+    S/D buses run on met1 over a gate finger, and the gate net joined in
+    met1 rises at each end, past the met2 line of the other, to a met2 pad.
     """
     kind = mos.check(model, w, l, fingers)
     if kind.polarity != "n":
@@ -279,6 +300,8 @@ def moscap_array(layout, name, model, w, l, fingers, groups, pattern,
     if len(apart) > 1:
         raise ValueError(f"the columns of {' and '.join(apart)} both lie apart, but only one gate net "
                          f"can cross the others")
+    if stacked and (l + mos.SD_LENGTH) / 2 < STRIP_HALF + RULES.met1_space + SPINE_WIDTH / 2 - 1e-9:
+        raise ValueError(f"L = {l} um leaves no room for a met1 bus between the S/D strips of a stacked array")
 
     # Ground tracks close the bundle at both ends, so that every live track
     # has a metal neighbour on each side and couples alike to the gates.
@@ -304,7 +327,7 @@ def moscap_array(layout, name, model, w, l, fingers, groups, pattern,
 
     cell = layout.create_cell(name)
     result = Array(layout, cell, list(pattern), (pitch_x, pitch_y), {group.name: [] for group in groups},
-                   tracks=slots, centre=core.center())
+                   tracks=slots, centre=core.center(), core=core)
     nets = {*gates, *slots}
     result.wiring = {net: [] for net in nets}
 
@@ -382,8 +405,9 @@ def moscap_array(layout, name, model, w, l, fingers, groups, pattern,
     # guard ring
     top_contacts = top_low + RULES.licon_poly_enc + RULES.licon
     bottom_contacts = bottom_low + mos.BAR_HEIGHT - RULES.licon_poly_enc - RULES.licon
-    array_box = kdb.DBox(core.left - space - dummy_width, bottom_contacts,
-                         core.right + space + dummy_width, top_contacts)
+    room = END_ROOM if stacked else 0.0
+    array_box = kdb.DBox(core.left - space - dummy_width, bottom_contacts - room,
+                         core.right + space + dummy_width, top_contacts + room)
     outer_left = array_box.left - SIDE_MARGIN
     outer_right = array_box.right + SIDE_MARGIN
     inner = kdb.DBox(outer_left - CLEARANCE, array_box.bottom - CLEARANCE,
@@ -412,10 +436,12 @@ def moscap_array(layout, name, model, w, l, fingers, groups, pattern,
                 for x in dummy_middle:
                     d.via1(cell, x, y)
                     wire(net, "via1", kdb.DPoint(x, y))
-            wire(net, "met2", d.box(cell, "met2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2))
+            track = d.box(cell, "met2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+            result.track_boxes[(row, slot)] = wire(net, "met2", track)
 
-    # met3 buses over the array, one for each track of a row, at mirrored
-    # places over a gate finger so that no via2 stands on a via1
+    # buses over the array, one for each track of a row, at mirrored places
+    # over a gate finger so that no via2 stands on a via1: met3, or met1
+    # in a stacked array
     centres = sorted(column * pitch_x + left + l / 2 for column in range(columns)
                      for left in finger_places(l, fingers))
     high = max(max(track_y[net]) for net in live)
@@ -426,16 +452,38 @@ def moscap_array(layout, name, model, w, l, fingers, groups, pattern,
         wanted = core.left + (index + 0.5) * core.width() / len(live)
         lean = -1 if index < len(live) / 2 else 1
         x = min(centres, key=lambda place: (abs(place - wanted), lean * place))
-        bus = d.box(cell, "met3", x - BUS_WIDTH / 2, low - reach3, x + BUS_WIDTH / 2, high + reach3)
-        wire(net, "met3", bus)
-        for y in track_y[net]:
-            d.via2(cell, x, y, alone=False)
-            wire(net, "via2", kdb.DPoint(x, y))
+        if stacked:
+            bus = d.box(cell, "met1", x - SPINE_WIDTH / 2, low - LANDING_REACH,
+                        x + SPINE_WIDTH / 2, high + LANDING_REACH)
+            wire(net, "met1", bus)
+            for y in track_y[net]:
+                d.via1(cell, x, y)
+                wire(net, "via1", kdb.DPoint(x, y))
+        else:
+            bus = d.box(cell, "met3", x - BUS_WIDTH / 2, low - reach3, x + BUS_WIDTH / 2, high + reach3)
+            wire(net, "met3", bus)
+            for y in track_y[net]:
+                d.via2(cell, x, y, alone=False)
+                wire(net, "via2", kdb.DPoint(x, y))
         if net not in labelled:
             labelled.add(net)
-            d.pin(cell, "met3", net, bus)
+            d.pin(cell, "met1" if stacked else "met3", net, bus)
+
+    # risers of the gate nets joined in met1, clear of the met2 line
+    if stacked:
+        for end, sense in (("top", 1), ("bottom", -1)):
+            for net, found in runs.items():
+                if net in apart:
+                    continue
+                joint = gate_labels[(net, end)]
+                x = snap((bars[end][found[0][0]].left + bars[end][found[0][-1]].right) / 2)
+                y = snap(joint.center().y + sense * (RISER_REACH - PAD_HALF))
+                wire(net, "met1", d.box(cell, "met1", x - SPINE_WIDTH / 2, joint.center().y, x + SPINE_WIDTH / 2, y))
+                result.risers[(net, end)] = wire(net, "met2", d.via1(cell, x, y, lower="x"))
+                wire(net, "via1", kdb.DPoint(x, y))
 
     # labels of the gate nets and ground
+    result.gate_lines = dict(gate_labels)
     for net in runs:
         shape = gate_labels[(net, "top")]
         d.pin(cell, "met2" if net in apart else "met1", net, shape)

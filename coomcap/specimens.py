@@ -10,6 +10,7 @@ from . import spice, switch
 from .matched import current_mirror, diff_pair
 from .mimcap import mimcap_specimen
 from .moscap import Group, moscap_array
+from .stack import stack_specimen
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATICS = ROOT / "schematics"
@@ -208,4 +209,5 @@ SPECIMENS = {
     "switch_p":     switch_specimen,
     "switch_n":     switch_specimen,
     "mimcap_array": mimcap_specimen,
+    "moscap_stack_nvt": stack_specimen,
 }

@@ -147,6 +147,7 @@ class MimRules:
     via3_met4_enc:      float = 0.065
     met4_width:         float = 0.30
     met4_wide_space:    float = 0.40     # met4.5ab, beside metal wider than 3 um
+    via3_met3_enc:      float = 0.09     # via3.5, taken on every side
 
 
 MIM = MimRules()

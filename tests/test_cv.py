@@ -28,7 +28,7 @@ def cases(tmp_path):
     return tmp_path
 
 
-def write_log(cases, name, groups=("nvt", "lvt", "lvt_inv"), vp=VP, extra=""):
+def write_log(cases, name, groups=("nvt", "lvt", "lvt_inv", "stack"), vp=VP, extra=""):
     """A run.log in its own folder, C1a = C1b = 125 fF (1 + 0.1 V), C2 twice that."""
     folder = cases / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -51,10 +51,11 @@ def write_gds(path, width_um, height_um):
 
 
 def run_post(cases, folder):
-    """The post in a project folder of its own, with a 40 x 25 um nvt and a 20 x 25 um lvt array."""
+    """The post in a project folder of its own, with 40 x 25 um nvt, 20 x 25 um lvt and 20 x 10 um stacked arrays."""
     project = cases / "project"
     write_gds(project / "build" / "gds" / "moscap_nvt.gds", 40.0, 25.0)
     write_gds(project / "build" / "gds" / "moscap_lvt.gds", 20.0, 25.0)
+    write_gds(project / "build" / "gds" / "moscap_stack_nvt.gds", 20.0, 10.0)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt")
     return subprocess.run([sys.executable, str(POST)], cwd=project, env=environment, capture_output=True, text=True)
 
@@ -105,7 +106,7 @@ def test_fit_refuses_bad_sweep(v, c):
 
 def test_read_gives_every_group(cases):
     sweeps = cv.read_sweeps(write_log(cases, "good") / "run.log")
-    assert sorted(sweeps) == ["lvt", "lvt_inv", "nvt"]
+    assert sorted(sweeps) == ["lvt", "lvt_inv", "nvt", "stack"]
     assert sweeps["nvt"].vp == pytest.approx(VP)
     assert sweeps["nvt"].total[0] == pytest.approx(4 * 137.5)
 
@@ -191,9 +192,11 @@ def test_post_prints_figures(cases):
     assert float(figures["split_error_nvt_pct"]) == 0
     assert float(figures["density_nvt_ff_um2"]) == pytest.approx(535.0 / 1000.0, rel=1e-5)
     assert float(figures["density_lvt_ff_um2"]) == pytest.approx(535.0 / 500.0, rel=1e-5)
+    assert float(figures["density_stack_ff_um2"]) == pytest.approx(535.0 / 200.0, rel=1e-5)
+    assert float(figures["split_error_stack_pct"]) == 0
 
 
-@pytest.mark.parametrize("case", ["missing_folder", "missing_log", "garbled", "no_lvt", "cut_short"])
+@pytest.mark.parametrize("case", ["missing_folder", "missing_log", "garbled", "no_lvt", "no_stack", "cut_short"])
 def test_post_fails_on_bad_run(case, cases):
     if case == "missing_folder":
         folder = cases / "absent"
@@ -204,7 +207,9 @@ def test_post_fails_on_bad_run(case, cases):
     elif case == "garbled":
         folder = write_log(cases, "post_garbled", extra="cvpoint lvt 0.95 137.5 13x.5 275.0\n")
     elif case == "no_lvt":
-        folder = write_log(cases, "post_no_lvt", groups=("nvt", "lvt_inv"))
+        folder = write_log(cases, "post_no_lvt", groups=("nvt", "lvt_inv", "stack"))
+    elif case == "no_stack":
+        folder = write_log(cases, "post_no_stack", groups=("nvt", "lvt", "lvt_inv"))
     else:
         folder = write_log(cases, "post_cut_short", vp=VP[:-1])
     done = run_post(cases, folder)
