@@ -10,6 +10,7 @@ from . import spice, switch
 from .matched import current_mirror, diff_pair
 from .mimcap import mimcap_specimen
 from .moscap import Group, moscap_array
+from .stack import stack_specimen
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATICS = ROOT / "schematics"
@@ -199,14 +200,15 @@ def switch_specimen(layout, name, schematic=None):
 
 
 SPECIMENS = {
-    "moscap_nvt":   moscap_specimen,
-    "moscap_lvt":   moscap_specimen,
-    "diffpair_cc":  pair_specimen,
-    "mirror_n":     mirror_specimen,
-    "mirror_p":     mirror_specimen,
-    "switch_tg":    switch_specimen,
-    "switch_p":     switch_specimen,
-    "switch_n":     switch_specimen,
-    "mimcap_array": mimcap_specimen,
-    "cap_array":    moscap_specimen,
+    "moscap_nvt":       moscap_specimen,
+    "moscap_lvt":       moscap_specimen,
+    "diffpair_cc":      pair_specimen,
+    "mirror_n":         mirror_specimen,
+    "mirror_p":         mirror_specimen,
+    "switch_tg":        switch_specimen,
+    "switch_p":         switch_specimen,
+    "switch_n":         switch_specimen,
+    "moscap_stack_nvt": stack_specimen,
+    "cap_array":        moscap_specimen,
+    "mimcap_array":     mimcap_specimen,
 }
