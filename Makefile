@@ -9,9 +9,9 @@ GDS       := $(SPECIMENS:%=build/gds/%.gds)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES   := $(wildcard coomcap/*.py)
 
-.PHONY: all layouts rings signoff study study-figures test clean
+.PHONY: all layouts rings capm signoff study study-figures test clean
 
-all: rings signoff
+all: rings capm signoff
 
 # ----------------------------------------------------------------------------
 # Layouts
@@ -30,8 +30,16 @@ build/gds/%.gds: schematics/%.spice $(SOURCES)
 rings: layouts
 	$(PYTHON) -m coomcap.ringcheck signoff/guard_rings.txt $(GDS)
 
+# The kit's rule capm.10 is not in the deck that signoff runs, so MiM cells
+# are checked for it here. moscap_stack_nvt breaks it and is listed in
+# signoff/pending rather than here.
+MIM_CELLS := mimcap_array
+
+capm: layouts
+	$(PYTHON) -m coomcap.capmcheck $(MIM_CELLS:%=build/gds/%.gds)
+
 # Every configuration runs whole, and any that ends in FAIL or ERROR fails make.
-signoff: layouts rings
+signoff: layouts rings capm
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \

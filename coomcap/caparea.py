@@ -9,7 +9,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cv
+from . import capmcheck, cv
 
 PLAIN   = "cap_array"
 MIM     = "mimcap_array"
@@ -287,18 +287,42 @@ def layout_areas(root):
     return {cell: cv.cell_area_um2(root / GDS.format(cell=cell)) for cell in CELLS}
 
 
-def figures(groups, areas, typical=True):
-    """Area ratios at equal C1 + C2, with the capacitances and areas behind them."""
+def capm_edges(root):
+    """Lower-layer edges under capm in each MOS build, zero where it holds no capm."""
+    found = {}
+    for cell in (PLAIN, STACKED):
+        path = Path(root) / GDS.format(cell=cell)
+        try:
+            result = capmcheck.check(path)
+        except ValueError as error:
+            if "holds no capm" not in str(error):
+                raise
+            found[cell] = 0
+            continue
+        found[cell] = sum(edges.count() for edges in result.found.values())
+    return found
+
+
+def figures(groups, areas, typical=True, edges=None):
+    """Area ratios at equal C1 + C2, with the capacitances and areas behind them.
+
+    The best ratio is taken over the builds that keep the kit's rule
+    capm.10, because a build that breaks it cannot be made."""
     check_builds(groups, typical)
+    edges = edges or {PLAIN: 0, STACKED: 0}
     mim_per_ff = areas[MIM] / groups[MIM].total
-    plain   = areas[PLAIN] / groups[PLAIN].total / mim_per_ff
-    stacked = areas[STACKED] / groups[STACKED].total / mim_per_ff
+    ratios = {cell: areas[cell] / groups[cell].total / mim_per_ff for cell in (PLAIN, STACKED)}
+    legal = [ratio for cell, ratio in ratios.items() if edges[cell] == 0]
+    if not legal:
+        raise ValueError("every MOS build breaks capm.10, so no area can be compared")
 
     found = {
-        "mos_to_mim":     min(plain, stacked),
-        "plain_to_mim":   plain,
-        "stacked_to_mim": stacked,
+        "mos_to_mim":     min(legal),
+        "plain_to_mim":   ratios[PLAIN],
+        "stacked_to_mim": ratios[STACKED],
     }
+    for cell in (PLAIN, STACKED):
+        found[f"capm10_edges_{cell}"] = edges[cell]
     for cell, error in total_errors_pct(groups).items():
         found[f"total_error_{cell}_pct"] = error
     for cell in CELLS:
@@ -337,5 +361,6 @@ def run(root, environment, simulate=simulate):
 
     check_cells(netlist)
     areas = layout_areas(root)
+    edges = capm_edges(root)
     groups = read_log(simulate(folder, header, netlist))
-    return figures(groups, areas, typical)
+    return figures(groups, areas, typical, edges)

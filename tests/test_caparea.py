@@ -108,6 +108,19 @@ def test_best_of_two_mos_ratios_in_both_orders(plain_area, stacked_area, best):
     assert max(found["plain_to_mim"], found["stacked_to_mim"]) == pytest.approx(0.75)
 
 
+@pytest.mark.parametrize("edges, best", [({PLAIN: 0, STACKED: 12}, 0.75), ({PLAIN: 12, STACKED: 0}, 0.5)])
+def test_build_that_breaks_capm10_is_not_the_best(edges, best):
+    # plain 450 um2, stacked 300 um2, MiM 600 um2, all at 500 fF
+    found = caparea.figures(groups(), {PLAIN: 450.0, MIM: 600.0, STACKED: 300.0}, edges=edges)
+    assert found["mos_to_mim"] == pytest.approx(best)
+    assert found["stacked_to_mim"] == pytest.approx(0.5)
+
+
+def test_no_legal_build_fails():
+    with pytest.raises(ValueError, match="capm.10"):
+        caparea.figures(groups(), {PLAIN: 450.0, MIM: 600.0, STACKED: 300.0}, edges={PLAIN: 1, STACKED: 1})
+
+
 # ----------------------------------------------------------------------------
 # Equal builds
 # ----------------------------------------------------------------------------
