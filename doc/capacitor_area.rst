@@ -82,7 +82,78 @@ unit, with both plates on VSS.
 3. Stacked build
 ----------------
 
-STACK_TEXT
+``moscap_stack_nvt`` is the dense nvt array of ``coomcap.moscap`` drawn with
+its S/D buses on met1 instead of met3, and with a cap_mim_m3_1 unit over each
+MOS unit, drawn by ``coomcap.stack``. Every MiM unit is in parallel with the
+MOS unit under it, so C1a, C1b and C2 keep their ratio, and the half turn
+still maps each C1a unit onto a C1b unit. The sizes below are read from its
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+   * - MOS units of C1a, C1b, C2
+     - 4, 4, 8 units of 2 fingers x W 3.0 um x L 0.9 um, nfet_03v3_nvt
+   * - Dummies
+     - 8 fingers of unit size, one column at each side
+   * - MiM units of C1a, C1b, C2
+     - 4, 4, 8 units of 2.47 um x 2.47 um, cap_mim_m3_1
+   * - Cell
+     - 17.15 um x 15.87 um = 272.17 um²
+
+The bottom plate (met3) of each MiM unit is on its group's S/D net and the top
+plate (capm, via3, met4) on the gate net. The plates' capacitance to the
+substrate and to the ground tracks below then lands on A, B and F, which the
+switches drive, and not on the summing node X. The extracted X-to-VSS
+capacitance is 4.4 fF, against 7.6 fF in ``moscap_nvt``. The MiM units are as
+large as Magic's 1.34 um rule allows next to the met3 landings of the gate
+nets.
+
+The cv bench of the primitive library prints the figures below
+(``signoff run signoff/primitives.toml`` in ``make`` at commit ed74bf1,
+``build/signoff/primitives/spec/cv/CORNER/post.log``). The MiM share raises
+the density and divides a1 by the ratio of the total to the MOS capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - C1a, C1b, C2 of moscap_stack_nvt
+     - 128.2, 128.2, 256.5 fF
+     - 138.0, 138.0, 276.1 fF
+     - 119.8, 119.8, 239.7 fF
+   * - split_error_stack_pct
+     - 0.000
+     - 0.000
+     - 0.000
+   * - density_stack_ff_um2
+     - 1.884
+     - 2.028
+     - 1.761
+   * - a1_stack_per_v
+     - 0.0609
+     - 0.0680
+     - 0.0506
+   * - a1_nvt_per_v of moscap_nvt
+     - 0.1165
+     - 0.1444
+     - 0.0878
+
+The stacked build breaks the kit's rule capm.10, which keeps every edge of
+nwell, diff, tap, poly, li and met1 from under a capm. The deck that
+``signoff`` runs and Magic's rules do not check it, so ``make`` runs
+``coomcap.capmcheck`` on the MiM cells in its place. It passes
+``mimcap_array``, and it finds 368 edges of diff, poly, li and met1 under the
+MiM units of ``moscap_stack_nvt``, because the poly and the diffusion of the
+MOS columns run under every unit. A MiM unit over a MOS capacitor must lie
+over uniform layers, which these units cannot. The stacked build is therefore
+kept as a drawn study and listed in ``signoff/pending``, and it is left out of
+the best ratio.
 
 4. Method
 ---------
@@ -107,7 +178,54 @@ boxes.
 5. Results
 ----------
 
-RESULT_TEXT
+The caparea bench printed the figures below (``signoff run
+signoff/column.toml`` in ``make`` at commit ed74bf1,
+``build/signoff/column/spec/caparea/CORNER/command.log``). Each ratio is the
+area per fF of the build over that of the MiM twin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - C1 + C2 of cap_array
+     - 511.6 fF
+     - 504.0 fF
+     - 519.7 fF
+   * - C1 + C2 of mimcap_array
+     - 511.6 fF
+     - 594.0 fF
+     - 437.5 fF
+   * - C1 + C2 of moscap_stack_nvt
+     - 512.8 fF
+     - 552.1 fF
+     - 479.2 fF
+   * - plain_to_mim
+     - 0.775
+     - 0.914
+     - 0.653
+   * - stacked_to_mim
+     - 0.553
+     - 0.597
+     - 0.506
+   * - mos_to_mim (capacitor_area)
+     - 0.775
+     - 0.914
+     - 0.653
+
+The areas are 380.6 um² for ``cap_array``, 490.8 um² for ``mimcap_array`` and
+272.2 um² for ``moscap_stack_nvt``.
+
+The stretch row capacitor_area is missed, with a best figure of 0.653 at
+ff_cold and 0.775 at tt. The native device gives about 3.1 fF/um² of
+gate (122.3 fF from the 39.6 um² of C1a's bare fingers in ``benches/cv_unit.sp``
+at tt), but its contacted S/D strips, gate bars and guard ring bring the whole
+cell to 1.34 fF/um², against 1.04 fF/um² for a MiM array
+whose units on different nets must stand 1.48 um apart. Only a MiM share over
+the MOS units could reach 0.5, and the kit's rule capm.10 forbids a capm over
+the edges of the MOS layers, so the stacked build's 0.553 cannot be made.
 
 6. Not run
 ----------

@@ -32,7 +32,11 @@ Extraction cannot see a guard ring, so every cell or region that needs one is li
 
 Every piece of the target must lie in the hole of one closed tap ring of that type, on that net, with no point of the ring farther than 1.0 um from a licon cut that lies on it under li. An entry that cannot be judged fails.
 
-## 4. Sign-off while designing
+## 4. MiM cells
+
+The kit's rule capm.10 keeps every edge of nwell, diff, tap, poly, li and met1 from under a capm. The DRC deck that `signoff` runs and Magic's rules leave it out, so `make capm` runs `python3 -m coomcap.capmcheck` on the GDS of every cell in the Makefile's `MIM_CELLS`. `moscap_stack_nvt` breaks the rule by construction and is listed in `signoff/pending` instead.
+
+## 5. Sign-off while designing
 
 The commands below are the usual ones while a cell is being drawn.
 
@@ -45,7 +49,7 @@ The commands below are the usual ones while a cell is being drawn.
 
 Start a whole run in the background, because it takes minutes. Two runs of one configuration must never overlap, because each run empties `build/signoff/NAME/` first.
 
-## 5. Studies
+## 6. Studies
 
 `make study` runs the studies on the extracted specimens and writes each printed table into `build/study/`. It is not part of CI, and the reports under `doc/` name the commit at which it was run. The steps are listed below.
 

@@ -7,7 +7,7 @@
 
 # coomcap
 
-coomcap is a library of SKY130 layout primitives, drawn in Python with `klayout.db`, and a 9-bit single-ended cyclic ADC column built from them. The column resolves 1.5 bits per cycle at a 1.5 V supply over a 0.3 V to 0.9 V input. Its sampling capacitor is split into two equal halves, C1a and C1b, which form the mid-point reference in the charge domain, so the voltage coefficient of the MOS capacitors appears as a smooth bow in the transfer curve and not as DNL. The library holds the split MOS-capacitor arrays (`moscap_nvt` in nfet_03v3_nvt, `moscap_lvt` in nfet_01v8_lvt), a common-centroid pair (`diffpair_cc`), current mirrors (`mirror_n`, `mirror_p`), switches with their drivers (`switch_tg`, `switch_p`, `switch_n`) and P+ and N+ guard rings, with a layout check that finds each listed ring. A behavioural model of the cyclic loop in the charge domain (`coomcap.loop`) and the C–V and ramp studies on the extracted arrays (`doc/cv_study.rst`, `doc/ramp_study.rst`) fix the gate bias and check the split-capacitor method. The column blocks are not built yet, and `signoff/pending` lists everything that is still open.
+coomcap is a library of SKY130 layout primitives, drawn in Python with `klayout.db`, and a 9-bit single-ended cyclic ADC column built from them. The column resolves 1.5 bits per cycle at a 1.5 V supply over a 0.3 V to 0.9 V input. Its sampling capacitor is split into two equal halves, C1a and C1b, which form the mid-point reference in the charge domain, so the voltage coefficient of the MOS capacitors appears as a smooth bow in the transfer curve and not as DNL. The library holds the split MOS-capacitor arrays (`moscap_nvt` in nfet_03v3_nvt, `moscap_lvt` in nfet_01v8_lvt, and `moscap_stack_nvt` with MiM units over the MOS units), a common-centroid pair (`diffpair_cc`), current mirrors (`mirror_n`, `mirror_p`), switches with their drivers (`switch_tg`, `switch_p`, `switch_n`) and P+ and N+ guard rings, with a layout check that finds each listed ring. The column's capacitor array (`cap_array`) is compared with its MiM twin (`mimcap_array`) by the caparea bench (`doc/capacitor_area.rst`). A behavioural model of the cyclic loop in the charge domain (`coomcap.loop`) and the C–V and ramp studies on the extracted arrays (`doc/cv_study.rst`, `doc/ramp_study.rst`) fix the gate bias and check the split-capacitor method. The column blocks are not built yet, and `signoff/pending` lists everything that is still open.
 
 ## 1. Commands
 
@@ -16,7 +16,7 @@ The project has two commands, run from its root.
 | Command | What it does |
 |---|---|
 | `make test` | runs the unit tests |
-| `make` | builds every layout and netlist from source into `build/`, checks the guard rings listed in `signoff/guard_rings.txt`, then runs `signoff run` on every configuration in `signoff/`, whole |
+| `make` | builds every layout and netlist from source into `build/`, checks the guard rings listed in `signoff/guard_rings.txt` and the MiM cells for the kit's rule capm.10, then runs `signoff run` on every configuration in `signoff/`, whole |
 | `make study` | runs the C–V study, the amplify-phase bench, the ramp study, the window edges and the Monte Carlo of the loop on the extracted specimens, into `build/study/` (outside CI, about 20 minutes) |
 | `make study-figures` | draws the ramp study's figures into `doc/figures/` from the last `make study` |
 
