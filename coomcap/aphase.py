@@ -7,13 +7,12 @@ import argparse
 import csv
 import math
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from coomcap import corners, cv
+from coomcap import corners, cv, ngspice
 
 ROOT      = Path(__file__).resolve().parents[1]
 DECK      = ROOT / "benches" / "aphase.sp"
@@ -141,15 +140,7 @@ def write_run(folder, corner, kind, d, v0, vx, extracted, library):
 
 def simulate(folder):
     """One ngspice run in its folder. Any failure raises."""
-    log = folder / "run.log"
-    try:
-        with log.open("w") as stream:
-            done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, stdout=stream,
-                                  stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise ValueError(f"{folder.name}: ngspice ran past {TIMEOUT_S} s") from None
-    if done.returncode != 0:
-        raise ValueError(f"{folder.name}: ngspice ended with status {done.returncode}, see {log}")
+    log = ngspice.batch(DECK, folder, "run.log", TIMEOUT_S)
     return read_log(log)
 
 

@@ -3,13 +3,12 @@
 # Area of the MOS capacitor builds against their MiM twin
 # ----------------------------------------------------------------------------
 
-import re
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import capmcheck, cv
+from . import ngspice as ngspice_run
 
 PLAIN   = "cap_array"
 MIM     = "mimcap_array"
@@ -47,7 +46,6 @@ LOAD_SECONDS     = 300
 INSTANCE_SECONDS = 20
 TIMEOUT          = LOAD_SECONDS + INSTANCE_SECONDS * len(GROUPS) * len(CELLS)
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)", re.IGNORECASE)
 
 
 @dataclass
@@ -203,21 +201,7 @@ def simulate(folder, header, netlist, ngspice="ngspice"):
     if shutil.which(ngspice) is None:
         raise ValueError(f"{ngspice} is not on the PATH")
     (folder / DECK).write_text(deck(Path(header).resolve(), Path(netlist).resolve()))
-    log = folder / LOG
-    log.unlink(missing_ok=True)
-
-    with log.open("w") as output:
-        try:
-            done = subprocess.run([ngspice, "-b", DECK], cwd=folder, stdout=output,
-                                  stderr=subprocess.STDOUT, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise ValueError(f"ngspice ran past {TIMEOUT} s, see {log}") from None
-    if done.returncode != 0:
-        raise ValueError(f"ngspice exited with {done.returncode}, see {log}")
-    errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if ERROR_LINE.match(line)]
-    if errors:
-        raise ValueError(f"ngspice reported '{errors[0]}', see {log}")
-    return log
+    return ngspice_run.batch(DECK, folder, LOG, TIMEOUT, ngspice, where="caparea")
 
 
 def read_log(path):

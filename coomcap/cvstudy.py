@@ -7,9 +7,7 @@
 
 import csv
 import math
-import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners, cv
+from . import ngspice as ngspice_run
 
 ROOT      = Path(__file__).resolve().parents[1]
 DECK      = ROOT / "benches" / "cv_study.sp"
@@ -48,8 +47,6 @@ WORKERS       = 3
 LOAD_SECONDS  = 300
 POINT_SECONDS = 20
 TIMEOUT       = LOAD_SECONDS + POINT_SECONDS * len(GATE_VX) * len(SWEEP_VP)
-
-ERROR_LINE = re.compile(r"^\s*(error|fatal)", re.IGNORECASE)
 
 
 def group_name(variant, vx):
@@ -174,23 +171,9 @@ def read_run(log):
 def run_corner(ngspice, folder, corner, header, netlist):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    log = folder / "run.log"
-    log.unlink(missing_ok=True)
     (folder / "corner.spice").write_text(header)
     (folder / "cells.spice").write_text(netlist)
-
-    with log.open("w") as output:
-        try:
-            done = subprocess.run([ngspice, "-b", str(DECK)], cwd=folder, stdout=output,
-                                  stderr=subprocess.STDOUT, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise ValueError(f"ngspice at {corner} ran past {TIMEOUT} s, see {log}") from None
-    if done.returncode != 0:
-        raise ValueError(f"ngspice at {corner} exited with {done.returncode}, see {log}")
-    errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if ERROR_LINE.match(line)]
-    if errors:
-        raise ValueError(f"ngspice at {corner} reported '{errors[0]}', see {log}")
-    return read_run(log)
+    return read_run(ngspice_run.batch(DECK, folder, "run.log", TIMEOUT, ngspice, where=f"ngspice at {corner}"))
 
 
 # ----------------------------------------------------------------------------
