@@ -38,6 +38,8 @@ class Row:
     gates:       list = field(default_factory=list)     # (letter, poly over the diffusion)
     tracks:      dict = field(default_factory=dict)     # S/D net: met2 track
     gate_tracks: dict = field(default_factory=dict)     # gate net: met2 track
+    strips:      list = field(default_factory=list)     # (S/D net, met1 strip), left to right
+    dummies:     list = field(default_factory=list)     # net of each end dummy
 
 
 @dataclass
@@ -88,6 +90,40 @@ def centred_pattern(counts):
     return side[::-1] + centre + side
 
 
+def balanced_pattern(counts, order):
+    """A row pattern as near to common-centroid as the counts allow.
+
+    Where at most one count is odd this is centred_pattern. Otherwise the
+    even part of each count is spread over both halves in mirror image, and
+    the units left over stand in the middle, the first letters of order
+    nearest the centre and alternately left and right of it.
+    """
+    if sorted(order) != sorted(counts):
+        raise ValueError(f"order {''.join(order)} must name each letter of {sorted(counts)} once")
+    try:
+        return centred_pattern(counts)
+    except ValueError:
+        pass
+    halves = {letter: count - count % 2 for letter, count in counts.items() if count > 1}
+    side = centred_pattern(halves)[len(centred_pattern(halves)) // 2:] if halves else ""
+    middle = ""
+    for index, letter in enumerate(letter for letter in order if counts[letter] % 2):
+        middle = middle + letter if index % 2 else letter + middle
+    return side[::-1] + middle + side
+
+
+def track_room(model, w):
+    """Half the height of an S/D strip's met1 on a finger of width w."""
+    layout = d.new_layout()
+    strip = mos.sd_strip(layout.create_cell("room"), model, 0.0, 0.0, w)
+    return min(w / 2 - strip.bottom, strip.top - w / 2)
+
+
+def tracks_fit(model, w, count):
+    """Whether count S/D tracks fit over fingers of width w."""
+    return (count - 1) / 2 * TRACK_PITCH + REACH <= track_room(model, w)
+
+
 # ----------------------------------------------------------------------------
 # Finger row
 # ----------------------------------------------------------------------------
@@ -101,16 +137,24 @@ def finger_row(cell, model, w, l, fingers, pattern, terminals, source, x0=0.0, y
     neighbours share their sources. Gates of each unit meet in their own
     poly bar, the first gate net's at the top and the second's at the
     bottom. A device whose drain is its gate net is diode-connected. Dummy
-    gates and both their strips are tied to the source.
+    gates and both their strips are tied to the net of the strip they
+    share, which is the source unless the row ends on a drain.
+
+    With fingers = 1 the pattern is read finger by finger, and a run of one
+    letter is one unit. A unit of an odd count ends on its drain, so it
+    must stand at an end of the row or beside a unit that continues from
+    that drain.
 
     S/D nets run on met2 tracks over the diffusion, gate nets on met2 tracks
     over the bars.
     """
     mos.check(model, w, l, fingers)
-    if fingers % 2:
+    if fingers % 2 and fingers != 1:
         raise ValueError(f"a unit needs an even count of fingers, not {fingers}, to end on its source")
     if DUMMY in pattern:
         raise ValueError(f"'{DUMMY}' is kept for the dummies that the row adds at its ends")
+    if not pattern:
+        raise ValueError("the pattern names no device")
     unknown = sorted(set(pattern) - set(terminals))
     if unknown:
         raise ValueError(f"the pattern holds {', '.join(unknown)}, which name no device")
@@ -120,12 +164,18 @@ def finger_row(cell, model, w, l, fingers, pattern, terminals, source, x0=0.0, y
     end_of = {net: end for net, end in zip(gate_nets, ("top", "bottom"))}
 
     # units, as (letter, first finger, count)
-    units, first = [], 0
-    for letter in DUMMY + pattern + DUMMY:
-        count = 1 if letter == DUMMY else fingers
+    runs = []
+    for letter in pattern:
+        if fingers == 1 and runs and runs[-1][0] == letter:
+            runs[-1][1] += 1
+        else:
+            runs.append([letter, fingers])
+    units, first = [(DUMMY, 0, 1)], 1
+    for letter, count in runs:
         units.append((letter, first, count))
         first += count
-    total = first
+    units.append((DUMMY, first, 1))
+    total = first + 1
 
     pitch = l + mos.SD_LENGTH
     width, _ = mos.size(w, l, total)
@@ -137,12 +187,7 @@ def finger_row(cell, model, w, l, fingers, pattern, terminals, source, x0=0.0, y
     def strip_x(index):
         return x0 + mos.SD_LENGTH / 2 + index * pitch
 
-    # S/D nets of the strips
-    nets = [source] * (total + 1)
-    for letter, first, count in units:
-        if letter != DUMMY:
-            for index in range(first + 1, first + count, 2):
-                nets[index] = terminals[letter].drain
+    nets = strip_nets(units, terminals, source, pattern)
 
     # gates and their bars
     top_low = y0 + w + mos.BAR_GAP
@@ -169,17 +214,29 @@ def finger_row(cell, model, w, l, fingers, pattern, terminals, source, x0=0.0, y
             d.box(cell, "npc", metals[0].left, y - half, metals[-1].right, y + half)
 
     strips = [mos.sd_strip(cell, model, strip_x(index), y0, y0 + w) for index in range(total + 1)]
+    row.strips = list(zip(nets, strips))
+    row.dummies = [nets[0], nets[total]]
 
     # dummy gates to their outer strip, diode drains to their own bar
-    for letter, first, count, end, metal in bars:
+    for position, (letter, first, count, end, metal) in enumerate(bars):
         if letter == DUMMY:
             ties = [0] if first == 0 else [total]
         elif terminals[letter].drain == terminals[letter].gate:
-            ties = range(first + 1, first + count, 2)
+            ties = [index for index in range(first, first + count + 1) if nets[index] == terminals[letter].drain]
         else:
             continue
         for index in ties:
             _tie(cell, strips[index], metal, end)
+
+        # A diode at an end shares its drain strip with the dummy, which is
+        # then on the diode's net: the two bars are joined to keep their
+        # met1 clear of the least space.
+        if letter == DUMMY:
+            inner = bars[1] if first == 0 else bars[-2]
+            if inner[3] == end and terminals[inner[0]].gate == nets[ties[0]]:
+                left, right = sorted((metal, inner[4]), key=lambda box: box.left)
+                d.box(cell, "met1", left.right - RULES.met1_width, metal.bottom,
+                      right.left + RULES.met1_width, metal.top)
 
     # S/D tracks over the diffusion, the source in the middle
     drains = [net for net in dict.fromkeys(nets) if net != source]
@@ -209,6 +266,34 @@ def finger_row(cell, model, w, l, fingers, pattern, terminals, source, x0=0.0, y
     return row
 
 
+def strip_nets(units, terminals, source, pattern=""):
+    """Net of each S/D strip of a row, dummies' outer strips included.
+
+    The strips are walked from the left, each finger passing from its
+    source to its drain or back. The row begins on the first device's
+    source where it can, else on its drain.
+    """
+    first_letter = units[1][0]
+    for start in (source, terminals[first_letter].drain):
+        nets = [start, start]
+        for letter, _, count in units[1:-1]:
+            drain = terminals[letter].drain
+            for _ in range(count):
+                if nets[-1] == source:
+                    nets.append(drain)
+                elif nets[-1] == drain:
+                    nets.append(source)
+                else:
+                    break
+            else:
+                continue
+            break
+        else:
+            return nets + [nets[-1]]
+    raise ValueError(f"pattern {pattern} puts two devices on one strip with no net in common, "
+                     f"so a unit of an odd count must stand at an end of the row")
+
+
 def _tie(cell, strip, bar, end):
     """Join an S/D strip's met1 to a gate bar's met1."""
     half = strip.width() / 2
@@ -225,12 +310,13 @@ def _tie(cell, strip, bar, end):
 # ----------------------------------------------------------------------------
 
 
-def matched_row(layout, name, model, w, l, fingers, pattern, terminals, source, body):
+def matched_row(layout, name, model, w, l, fingers, pattern, terminals, source, body, labels=True):
     """A finger row in its own guard ring, with every net labelled on metal.
 
     NMOS rows sit in a P+ ring on the substrate, PMOS rows in an N+ ring
     whose N-well covers the row. A source on the body net is carried to the
-    ring on both sides.
+    ring on both sides. A row placed in a larger cell is drawn with no
+    labels (labels=False), and the cell above names its nets.
     """
     kind = mos.check(model, w, l, fingers)
     cell = layout.create_cell(name)
@@ -251,14 +337,15 @@ def matched_row(layout, name, model, w, l, fingers, pattern, terminals, source, 
         row.tracks[source] = d.box(cell, "met2", ring_x[0] - REACH, track.bottom, ring_x[1] + REACH, track.top)
 
     # labels
-    for net, track in {**row.tracks, **row.gate_tracks}.items():
-        if net != body:
-            d.pin(cell, "met2", net, track)
-    d.pin(cell, "met1", body, ring.sides["bottom"])
+    if labels:
+        for net, track in {**row.tracks, **row.gate_tracks}.items():
+            if net != body:
+                d.pin(cell, "met2", net, track)
+        d.pin(cell, "met1", body, ring.sides["bottom"])
     return Matched(cell, row, ring, body)
 
 
-def diff_pair(layout, name, model, w, l, fingers, pattern="ABBA", tail="S", body=None):
+def diff_pair(layout, name, model, w, l, fingers, pattern="ABBA", tail="S", body=None, labels=True):
     """A common-centroid pair: devices A (D1, G1) and B (D2, G2) on one tail.
 
     pattern gives the units of each device along the row, and both devices
@@ -269,7 +356,7 @@ def diff_pair(layout, name, model, w, l, fingers, pattern="ABBA", tail="S", body
         raise ValueError(f"a pair's pattern holds A and B, not {pattern}")
     body = body or ("VSS" if mos.check(model, w, l, fingers).polarity == "n" else "VDD")
     terminals = {"A": Terminals("G1", "D1"), "B": Terminals("G2", "D2")}
-    return matched_row(layout, name, model, w, l, fingers, pattern, terminals, tail, body)
+    return matched_row(layout, name, model, w, l, fingers, pattern, terminals, tail, body, labels)
 
 
 def current_mirror(layout, name, model, w, l, fingers, reference_units, ratios, body=None):

@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 from . import spice, switch
+from .amplifier_layout import amplifier_specimen
 from .matched import current_mirror, diff_pair
 from .mimcap import mimcap_specimen
 from .moscap import Group, moscap_array
@@ -211,4 +212,5 @@ SPECIMENS = {
     "moscap_stack_nvt": stack_specimen,
     "cap_array":        moscap_specimen,
     "mimcap_array":     mimcap_specimen,
+    "residue_amp":      amplifier_specimen,
 }

@@ -36,4 +36,17 @@ XB4   BP2   BP2  VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=1   L=2    m=1
 XB7   BN2   BP1  VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1    m=1
 XB6   BN2   BN2  VSS   VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=2    m=1
 
+* end dummies of the layout's rows, each shorted on the strip it shares
+XD_M12      TAIL  TAIL  TAIL  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 m=2
+XD_M0_IBIAS IBIAS IBIAS IBIAS VSS sky130_fd_pr__nfet_01v8     W=2 L=1   m=1
+XD_M0_BP1   BP1   BP1   BP1   VSS sky130_fd_pr__nfet_01v8     W=2 L=1   m=1
+XD_B5       VSS   VSS   VSS   VSS sky130_fd_pr__nfet_01v8     W=1 L=1   m=2
+XD_M34      VDD   VDD   VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1   m=2
+XD_M5       FOLD1 FOLD1 FOLD1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 m=2
+XD_M6       FOLD2 FOLD2 FOLD2 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 m=2
+XD_M7       N1    N1    N1    VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 m=2
+XD_M8       N2    N2    N2    VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 m=2
+XD_M910_N1  N1    N1    N1    VSS sky130_fd_pr__nfet_01v8     W=2 L=1   m=1
+XD_M910_N2  N2    N2    N2    VSS sky130_fd_pr__nfet_01v8     W=2 L=1   m=1
+
 .ends

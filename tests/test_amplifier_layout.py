@@ -1,0 +1,265 @@
+# ----------------------------------------------------------------------------
+# test_amplifier_layout.py
+# Residue amplifier layout, its sizes and its rows
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from coomcap import draw
+from coomcap.amplifier_layout import PORTS, amplifier_specimen, mirror_rows
+from coomcap.connect import Connectivity
+from coomcap.matched import DUMMY, Terminals, balanced_pattern, finger_row, strip_nets
+from coomcap.tech import GRID
+from conftest import SCHEMATICS, built, edited, on_metal, region
+
+NAME = "residue_amp"
+XB4 = "XB4   BP2   BP2  VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=1   L=2 "
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    return built(tmp_path_factory.mktemp("gds"), [NAME])[NAME]
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return amplifier_specimen(draw.new_layout(), NAME)
+
+
+def rewritten(tmp_path, *edits):
+    """A copy of the schematic with each (old, new) replaced in turn."""
+    text = (SCHEMATICS / f"{NAME}.spice").read_text()
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / f"{NAME}.spice"
+    path.write_text(text)
+    return path
+
+
+def part_of(amplifier, instance):
+    for band in amplifier.bands:
+        for part, row in zip(band.parts, band.rows):
+            if instance in part.devices.values():
+                return part, row
+    raise KeyError(instance)
+
+
+# ----------------------------------------------------------------------------
+# Sizes from the schematic
+# ----------------------------------------------------------------------------
+
+
+def test_changed_width_reaches_the_layout(tmp_path):
+    path = edited(tmp_path, NAME, XB4, XB4.replace("W=1 ", "W=1.5"))
+    part, row = part_of(amplifier_specimen(draw.new_layout(), NAME, path), "XB4")
+    assert part.w == 1.5
+    assert [shape.height() for _, shape in row.gates] == [pytest.approx(1.5)]
+
+
+def test_drawn_width_of_each_device_is_its_schematic_width(drawn):
+    for instance, (_, w, _, count) in drawn.sizes.items():
+        part, row = part_of(drawn, instance)
+        letter = next(letter for letter, name in part.devices.items() if name == instance)
+        total = sum(shape.height() for mark, shape in row.gates if mark == letter)
+        assert total == pytest.approx(w * count), instance
+
+
+@pytest.mark.parametrize("length, passes", [("0.35", True), ("0.345", False)])
+def test_pfet_lvt_length_limit(tmp_path, length, passes):
+    path = edited(tmp_path, NAME, XB4, XB4.replace("L=2", f"L={length}"))
+    if passes:
+        amplifier_specimen(draw.new_layout(), NAME, path)
+    else:
+        with pytest.raises(ValueError, match="outside the model's range"):
+            amplifier_specimen(draw.new_layout(), NAME, path)
+
+
+def test_missing_instance_fails(tmp_path):
+    path = edited(tmp_path, NAME, "XB7   BN2   BP1  VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1    m=1\n", "")
+    with pytest.raises(ValueError, match="no instance XB7"):
+        amplifier_specimen(draw.new_layout(), NAME, path)
+
+
+def test_rewired_instance_fails(tmp_path):
+    path = edited(tmp_path, NAME, "XM2   FOLD2 INN  TAIL", "XM2   FOLD2 INP  TAIL")
+    with pytest.raises(ValueError, match="XM2 is wired"):
+        amplifier_specimen(draw.new_layout(), NAME, path)
+
+
+def test_unequal_pair_fails(tmp_path):
+    path = edited(tmp_path, NAME, "XM2   FOLD2 INN  TAIL  VSS sky130_fd_pr__nfet_01v8_lvt W=4 ",
+                  "XM2   FOLD2 INN  TAIL  VSS sky130_fd_pr__nfet_01v8_lvt W=5 ")
+    with pytest.raises(ValueError, match="XM1 and XM2 must have one size"):
+        amplifier_specimen(draw.new_layout(), NAME, path)
+
+
+def test_mirror_of_unequal_lengths_fails(tmp_path):
+    path = edited(tmp_path, NAME, "XB7   BN2   BP1  VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ",
+                  "XB7   BN2   BP1  VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=2 ")
+    with pytest.raises(ValueError, match="must share flavour, W and L"):
+        amplifier_specimen(draw.new_layout(), NAME, path)
+
+
+def test_stale_dummy_fails(tmp_path):
+    path = rewritten(tmp_path, ("W=4   L=0.5  m=2", "W=6   L=0.5  m=2"))
+    with pytest.raises(ValueError, match="XD_M12 must read 'XD_M12 TAIL TAIL TAIL VSS "
+                                         "sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 m=2'"):
+        amplifier_specimen(draw.new_layout(), NAME, path)
+
+
+def test_updated_dummy_passes(tmp_path):
+    path = rewritten(tmp_path, ("W=4   L=0.5  m=2", "W=6   L=0.5  m=2"),
+                     ("XD_M12      TAIL  TAIL  TAIL  VSS sky130_fd_pr__nfet_01v8_lvt W=2 ",
+                      "XD_M12      TAIL  TAIL  TAIL  VSS sky130_fd_pr__nfet_01v8_lvt W=3 "))
+    part, _ = part_of(amplifier_specimen(draw.new_layout(), NAME, path), "XM1")
+    assert (part.w, part.fingers) == (3.0, 2)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("XD_M7       N1    N1    N1    VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 m=2\n", ""), "lacks the drawn dummy"),
+    (("\n.ends", "\nXD_EXTRA VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 m=1\n.ends"), "XD_EXTRA of the schematic"),
+    (("\n.ends", "\nXM11 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 m=1\n.ends"), "XM11 is neither"),
+])
+def test_schematic_dummies_must_be_the_drawn_ones(tmp_path, edit, message):
+    with pytest.raises(ValueError, match=message):
+        amplifier_specimen(draw.new_layout(), NAME, rewritten(tmp_path, edit))
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        amplifier_specimen(draw.new_layout(), NAME, tmp_path / "none.spice")
+
+
+# ----------------------------------------------------------------------------
+# Built cell
+# ----------------------------------------------------------------------------
+
+
+def test_every_port_is_labelled_once_on_metal(written):
+    (top,) = written.top_cells()
+    found = draw.labels(top)
+    assert sorted(found) == sorted(PORTS)
+    for port, places in found.items():
+        assert len(places) == 1, port
+        layer_name, x, y = places[0]
+        assert layer_name.startswith("met"), port
+        assert on_metal(top, layer_name, x, y), port
+
+
+def test_input_pair_is_common_centroid(written):
+    (top,) = written.top_cells()
+    nets = Connectivity(written, top)
+    boxes = {"INP": [], "INN": []}
+    for polygon in (region(top, "poly") & region(top, "diff")).each():
+        shape = polygon.bbox().to_dtype(written.dbu)
+        net = nets.net_at("poly", shape.center().x, shape.center().y)
+        if net in boxes:
+            boxes[net].append(shape)
+    assert len(boxes["INP"]) == len(boxes["INN"]) == 4
+
+    def centre(shapes):
+        area = sum(shape.area() for shape in shapes)
+        return (sum(shape.center().x * shape.area() for shape in shapes) / area,
+                sum(shape.center().y * shape.area() for shape in shapes) / area)
+
+    (x1, y1), (x2, y2) = centre(boxes["INP"]), centre(boxes["INN"])
+    assert abs(x1 - x2) < GRID and abs(y1 - y2) < GRID
+
+
+def test_cell_fits_the_column(written):
+    (top,) = written.top_cells()
+    assert top.dbbox().width() <= 40.0
+
+
+def test_fold_risers_are_mirror_images(drawn):
+    first, second = drawn.risers["FOLD1"], drawn.risers["FOLD2"]
+    assert first.center().x == pytest.approx(-second.center().x)
+    assert first.top == pytest.approx(second.top)
+
+
+def test_out_and_bias_risers_stay_clear_of_the_pair(drawn):
+    pair = drawn.bands[-1]
+    top_of_pair = pair.ring.outer.moved(pair.offset).top
+    for net, riser in drawn.risers.items():
+        if net not in ("FOLD1", "FOLD2", "TAIL"):
+            assert riser.bottom > top_of_pair, net
+
+
+# ----------------------------------------------------------------------------
+# Rows with odd units
+# ----------------------------------------------------------------------------
+
+TERMINALS = {"R": Terminals("G", "R"), "a": Terminals("G", "DA"), "b": Terminals("G", "DB")}
+
+
+def units(pattern):
+    runs = []
+    for letter in pattern:
+        if runs and runs[-1][0] == letter:
+            runs[-1][2] += 1
+        else:
+            runs.append([letter, 0, 1])
+    return [(DUMMY, 0, 1)] + [tuple(run) for run in runs] + [(DUMMY, 0, 1)]
+
+
+def test_odd_units_at_the_ends_begin_on_their_drains():
+    assert strip_nets(units("Raaaab"), TERMINALS, "S") == ["R", "R", "S", "DA", "S", "DA", "S", "DB", "DB"]
+
+
+def test_even_units_begin_on_the_source():
+    assert strip_nets(units("aabb"), TERMINALS, "S") == ["S", "S", "DA", "S", "DB", "S", "S"]
+
+
+def test_odd_unit_inside_a_row_fails():
+    with pytest.raises(ValueError, match="must stand at an end"):
+        strip_nets(units("aRab"), TERMINALS, "S")
+
+
+def test_odd_single_fingers_draw_with_dummies_on_the_end_strips():
+    layout = draw.new_layout()
+    row = finger_row(layout.create_cell("trial"), "nfet_01v8", 2.0, 1.0, 1, "Raaaab", TERMINALS, "S")
+    assert row.dummies == ["R", "DB"]
+    assert [net for net, _ in row.strips] == ["R", "R", "S", "DA", "S", "DA", "S", "DB", "DB"]
+
+
+def test_three_fingers_of_a_unit_still_fail():
+    with pytest.raises(ValueError, match="even count of fingers"):
+        finger_row(draw.new_layout().create_cell("trial"), "nfet_01v8", 2.0, 1.0, 3, "ab", TERMINALS, "S")
+
+
+@pytest.mark.parametrize("counts, order, pattern", [
+    ({"R": 1, "a": 4}, "aR", "aaRaa"),
+    ({"R": 1, "a": 3, "b": 3, "c": 1}, "abRc", "baRabcab"),
+    ({"a": 1, "b": 1}, "ab", "ab"),
+    ({"a": 1, "b": 1}, "ba", "ba"),
+])
+def test_balanced_patterns(counts, order, pattern):
+    assert balanced_pattern(counts, order) == pattern
+
+
+def test_balanced_pattern_needs_every_letter_in_its_order():
+    with pytest.raises(ValueError, match="must name each letter"):
+        balanced_pattern({"a": 1, "b": 1}, "a")
+
+
+def sizes(width, counts):
+    names = ["XB1", "XM0", "XB2", "XB5"]
+    return {name: ("nfet_01v8", width, 1.0, count) for name, count in zip(names, counts)}
+
+
+def test_bias_mirror_of_even_counts_is_one_row():
+    (row,) = mirror_rows("M0", "bias", sizes(2.0, [2, 8, 2, 2]))
+    assert (row.w, row.fingers, row.pattern) == (2.0, 2, "aacRbaa")
+
+
+def test_bias_mirror_halves_its_width_where_five_tracks_fit():
+    (row,) = mirror_rows("M0", "bias", sizes(4.0, [1, 4, 1, 1]))
+    assert (row.w, row.fingers) == (2.0, 2)
+    assert sorted(row.pattern) == sorted("Raaaabc")
+
+
+def test_bias_mirror_of_narrow_odd_devices_puts_them_at_ends():
+    main, apart = mirror_rows("M0", "bias", sizes(2.0, [1, 4, 1, 1]))
+    assert (main.w, main.fingers, main.pattern) == (2.0, 1, "Raaaab")
+    assert (apart.name, apart.w, apart.fingers, apart.pattern) == ("B5", 1.0, 2, "c")
