@@ -83,6 +83,13 @@ LANDING_REACH = RULES.via2 / 2 + RULES.via2_met2_enc
 RAIL_WIDTH = 0.50
 RAIL_SPACE = 0.60
 
+# The column is 40 um wide. A band's rows keep clear of that by the rails,
+# the ring and its N-well, and 0.4 um for what a row draws past its
+# diffusion.
+CELL_WIDTH = 40.0
+ROW_LIMIT = snap(CELL_WIDTH - 2 * (RAIL_SPACE + RAIL_WIDTH)
+                 - 2 * (CLEARANCE + guardring.TAP_WIDTH + guardring.NWELL_ENC[False]) - 0.4)
+
 
 @dataclass
 class Part:
@@ -206,15 +213,36 @@ def _spread(pattern):
     return total
 
 
-def mirror_rows(name, group, sizes):
-    """Rows of devices that share gate and source, as few as the counts allow.
+def shares(counts, pieces):
+    """Split each count over pieces as evenly as it goes, the remainders spread round."""
+    split = [dict() for _ in range(pieces)]
+    turn = 0
+    for letter, count in counts.items():
+        for index in range(pieces):
+            share = count // pieces + (1 if (index - turn) % pieces < count % pieces else 0)
+            if share:
+                split[index][letter] = share
+        turn = (turn + count % pieces) % pieces
+    return split
+
+
+def _letters(pattern, devices):
+    return {letter: instance for letter, instance in devices.items() if letter in pattern}
+
+
+def mirror_rows(name, group, sizes, limit=None):
+    """Bands of rows of devices that share gate and source, each band a list of rows.
 
     Each m is one finger of W. Where every m is even the devices form one
     row of two-finger units. Otherwise two fingers of W / 2 stand for each
     m where the S/D tracks fit on that width. Failing that, a device of odd
     m keeps one finger at an end of the row, and the devices that find no
-    end go to rows of their own.
+    end go to rows of their own beside it.
+
+    A row of units wider than limit is folded into as many rows as it
+    needs, each in a band of its own, every other one in mirror image.
     """
+    limit = limit or ROW_LIMIT
     letters, order = LETTERS[group]
     instances = MIRRORS[group]
     model, w, l, _ = sizes[instances[0]]
@@ -224,12 +252,24 @@ def mirror_rows(name, group, sizes):
     counts = {letters[name]: sizes[name][3] for name in instances}
     tracks = 1 + len({terminal.drain for terminal in terminals.values()} - {source})
 
-    if all(count % 2 == 0 for count in counts.values()):
-        units = {letter: count // 2 for letter, count in counts.items()}
-        return [Part(name, model, w, l, 2, balanced_pattern(units, order), terminals, source, devices)]
     half = _half(model, w, tracks)
-    if half is not None:
-        return [Part(name, model, half, l, 2, balanced_pattern(counts, order), terminals, source, devices)]
+    if all(count % 2 == 0 for count in counts.values()):
+        width, units = w, {letter: count // 2 for letter, count in counts.items()}
+    elif half is not None:
+        width, units = half, counts
+    else:
+        units = None
+    if units is not None:
+        for pieces in range(1, sum(units.values()) + 1):
+            rows = []
+            for index, part_counts in enumerate(shares(units, pieces)):
+                pattern = balanced_pattern(part_counts, [letter for letter in order if letter in part_counts])
+                pattern = pattern[::-1] if index % 2 else pattern
+                label = name if pieces == 1 else f"{name}{chr(ord('a') + index)}"
+                rows.append(Part(label, model, width, l, 2, pattern, terminals, source, _letters(pattern, devices)))
+            if max(row.width for row in rows) <= limit:
+                return [[row] for row in rows]
+        raise ValueError(f"{', '.join(instances)}: no fold of the mirror fits in {limit:g} um")
 
     singles = [letter for letter in order if counts[letter] % 2]
     ends, apart = singles[:2], singles[2:]
@@ -240,12 +280,68 @@ def mirror_rows(name, group, sizes):
         pattern = (ends[0] if ends else "") + "".join(letter * 2 for letter in inner) + "".join(ends[1:])
         choices.append(pattern)
     pattern = min(choices, key=_spread)
-    drawn = {letter: instance for letter, instance in devices.items() if letter in pattern}
-    rows = [Part(name, model, w, l, 1, pattern, terminals, source, drawn)]
+    rows = [Part(name, model, w, l, 1, pattern, terminals, source, _letters(pattern, devices))]
     for letter in apart:
         instance = devices[letter]
         rows.append(lone_row(instance[1:], instance, sizes[instance], letter))
+    return pack(rows, limit)
+
+
+def fold(part, pieces):
+    """A row of one device split into pieces rows, as evenly as its units go."""
+    if pieces == 1:
+        return [part]
+    letter = part.pattern[0]
+    step = part.fingers if part.fingers > 1 else 2
+    total = len(part.pattern) * part.fingers
+    units = total // step
+    rows = []
+    for index, share in enumerate(shares({letter: units}, pieces)):
+        count = share.get(letter, 0) * step + (total % step if index == 0 else 0)
+        if not count:
+            continue
+        fingers = part.fingers
+        pattern = letter * (count // fingers)
+        rows.append(Part(f"{part.name}{chr(ord('a') + index)}", part.model, part.w, part.l, fingers,
+                         pattern, part.terminals, part.source, part.devices, part.diode))
     return rows
+
+
+def pieces_for(part, limit):
+    """The fewest rows that a one-device row folds into within limit."""
+    for pieces in range(1, len(part.pattern) + 1):
+        if max(row.width for row in fold(part, pieces)) <= limit:
+            return pieces
+    raise ValueError(f"{', '.join(part.devices.values())}: no fold fits in {limit:g} um")
+
+
+def pack(parts, limit):
+    """Rows side by side, broken into bands where they would pass limit."""
+    bands, width = [], 0.0
+    for part in parts:
+        if part.width > limit:
+            raise ValueError(f"{part.name} is {part.width:.2f} um wide, over the {limit:g} um of a band")
+        if bands and width + ROW_SPACE + part.width <= limit:
+            bands[-1].append(part)
+            width += ROW_SPACE + part.width
+        else:
+            bands.append([part])
+            width = part.width
+    return bands
+
+
+def pair_rows(left, right, extra, limit):
+    """Bands of two matched devices side by side, folded alike, and a diode after them.
+
+    The first band's gap between the two is centred on x = 0.
+    """
+    pieces = max(pieces_for(left, (limit - ROW_SPACE) / 2), pieces_for(right, (limit - ROW_SPACE) / 2))
+    bands = [list(pair) for pair in zip(fold(left, pieces), fold(right, pieces))]
+    if sum(part.width for part in bands[-1]) + 2 * ROW_SPACE + extra.width <= limit:
+        bands[-1].append(extra)
+    else:
+        bands.append([extra])
+    return bands
 
 
 # ----------------------------------------------------------------------------
@@ -348,18 +444,24 @@ def plan(layout, name, sizes):
     upper half, and the input pair at the bottom, so INN leaves the cell
     beside nothing but the pair.
     """
-    return [
-        band(layout, f"{name}_cascode_n",
-             [lone_row("M7", "XM7", sizes["XM7"]), lone_row("M8", "XM8", sizes["XM8"]),
-              diode("B6", "XB6", sizes["XB6"])], "VSS", axis=0),
-        band(layout, f"{name}_mirror_n", mirror_rows("M910", "mirror_n", sizes), "VSS"),
-        band(layout, f"{name}_cascode_p",
-             [lone_row("M5", "XM5", sizes["XM5"]), lone_row("M6", "XM6", sizes["XM6"]),
-              diode("B4", "XB4", sizes["XB4"])], "VDD", axis=0),
-        band(layout, f"{name}_mirror_p", mirror_rows("M34", "mirror_p", sizes), "VDD"),
-        band(layout, f"{name}_bias", mirror_rows("M0", "bias", sizes), "VSS"),
-        pair_band(layout, f"{name}_pair", sizes["XM1"]),
+    groups = [
+        ("cascode_n", "VSS", pair_rows(lone_row("M7", "XM7", sizes["XM7"]), lone_row("M8", "XM8", sizes["XM8"]),
+                                       diode("B6", "XB6", sizes["XB6"]), ROW_LIMIT)),
+        ("mirror_n",  "VSS", mirror_rows("M910", "mirror_n", sizes)),
+        ("cascode_p", "VDD", pair_rows(lone_row("M5", "XM5", sizes["XM5"]), lone_row("M6", "XM6", sizes["XM6"]),
+                                       diode("B4", "XB4", sizes["XB4"]), ROW_LIMIT)),
+        ("mirror_p",  "VDD", mirror_rows("M34", "mirror_p", sizes)),
+        ("bias",      "VSS", mirror_rows("M0", "bias", sizes)),
     ]
+    bands = []
+    for group, body, rows in groups:
+        for index, parts in enumerate(rows):
+            matched = group.startswith("cascode") and len(parts) > 1 and not parts[1].diode
+            axis = 0 if matched else None
+            label = group if len(rows) == 1 else f"{group}{index + 1}"
+            bands.append(band(layout, f"{name}_{label}", parts, body, axis))
+    bands.append(pair_band(layout, f"{name}_pair", sizes["XM1"]))
+    return bands
 
 
 # ----------------------------------------------------------------------------

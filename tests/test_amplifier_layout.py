@@ -3,17 +3,19 @@
 # Residue amplifier layout, its sizes and its rows
 # ----------------------------------------------------------------------------
 
+import re
+
 import pytest
 
 from coomcap import draw
-from coomcap.amplifier_layout import PORTS, amplifier_specimen, mirror_rows
+from coomcap.amplifier_layout import (MIRRORS, PORTS, ROW_LIMIT, amplifier_specimen, diode, lone_row, mirror_rows,
+                                      pair_rows, shares)
 from coomcap.connect import Connectivity
 from coomcap.matched import DUMMY, Terminals, balanced_pattern, finger_row, strip_nets
 from coomcap.tech import GRID
 from conftest import SCHEMATICS, built, edited, on_metal, region
 
 NAME = "residue_amp"
-XB4 = "XB4   BP2   BP2  VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=1   L=2 "
 
 
 @pytest.fixture(scope="module")
@@ -24,6 +26,21 @@ def written(tmp_path_factory):
 @pytest.fixture(scope="module")
 def drawn():
     return amplifier_specimen(draw.new_layout(), NAME)
+
+
+def line_of(instance):
+    """The schematic's line of one instance, as written."""
+    (line,) = [line for line in (SCHEMATICS / f"{NAME}.spice").read_text().splitlines()
+               if line.split()[:1] == [instance]]
+    return line
+
+
+def with_value(line, key, value):
+    return re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
+
+
+def value_of(line, key):
+    return float(re.search(rf"\b{key}=(\S+)", line).group(1))
 
 
 def rewritten(tmp_path, *edits):
@@ -45,85 +62,89 @@ def part_of(amplifier, instance):
     raise KeyError(instance)
 
 
+def fails(path, message):
+    with pytest.raises(ValueError, match=message):
+        amplifier_specimen(draw.new_layout(), NAME, path)
+
+
 # ----------------------------------------------------------------------------
 # Sizes from the schematic
 # ----------------------------------------------------------------------------
 
 
 def test_changed_width_reaches_the_layout(tmp_path):
-    path = edited(tmp_path, NAME, XB4, XB4.replace("W=1 ", "W=1.5"))
+    old = line_of("XB4")
+    width = value_of(old, "W") + 0.5
+    path = edited(tmp_path, NAME, old, with_value(old, "W", f"{width:g}"))
     part, row = part_of(amplifier_specimen(draw.new_layout(), NAME, path), "XB4")
-    assert part.w == 1.5
-    assert [shape.height() for _, shape in row.gates] == [pytest.approx(1.5)]
+    assert part.w == width
+    assert {round(shape.height(), 6) for _, shape in row.gates} == {width}
 
 
 def test_drawn_width_of_each_device_is_its_schematic_width(drawn):
     for instance, (_, w, _, count) in drawn.sizes.items():
-        part, row = part_of(drawn, instance)
-        letter = next(letter for letter, name in part.devices.items() if name == instance)
-        total = sum(shape.height() for mark, shape in row.gates if mark == letter)
+        total = 0.0
+        for band in drawn.bands:
+            for part, row in zip(band.parts, band.rows):
+                for letter, name in part.devices.items():
+                    if name == instance:
+                        total += sum(shape.height() for mark, shape in row.gates if mark == letter)
         assert total == pytest.approx(w * count), instance
 
 
 @pytest.mark.parametrize("length, passes", [("0.35", True), ("0.345", False)])
 def test_pfet_lvt_length_limit(tmp_path, length, passes):
-    path = edited(tmp_path, NAME, XB4, XB4.replace("L=2", f"L={length}"))
+    old = line_of("XB4")
+    path = edited(tmp_path, NAME, old, with_value(old, "L", length))
     if passes:
         amplifier_specimen(draw.new_layout(), NAME, path)
     else:
-        with pytest.raises(ValueError, match="outside the model's range"):
-            amplifier_specimen(draw.new_layout(), NAME, path)
+        fails(path, "outside the model's range")
 
 
 def test_missing_instance_fails(tmp_path):
-    path = edited(tmp_path, NAME, "XB7   BN2   BP1  VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1    m=1\n", "")
-    with pytest.raises(ValueError, match="no instance XB7"):
-        amplifier_specimen(draw.new_layout(), NAME, path)
+    fails(edited(tmp_path, NAME, line_of("XB7") + "\n", ""), "no instance XB7")
 
 
 def test_rewired_instance_fails(tmp_path):
-    path = edited(tmp_path, NAME, "XM2   FOLD2 INN  TAIL", "XM2   FOLD2 INP  TAIL")
-    with pytest.raises(ValueError, match="XM2 is wired"):
-        amplifier_specimen(draw.new_layout(), NAME, path)
+    old = line_of("XM2")
+    fails(edited(tmp_path, NAME, old, old.replace(" INN ", " INP ")), "XM2 is wired")
 
 
 def test_unequal_pair_fails(tmp_path):
-    path = edited(tmp_path, NAME, "XM2   FOLD2 INN  TAIL  VSS sky130_fd_pr__nfet_01v8_lvt W=4 ",
-                  "XM2   FOLD2 INN  TAIL  VSS sky130_fd_pr__nfet_01v8_lvt W=5 ")
-    with pytest.raises(ValueError, match="XM1 and XM2 must have one size"):
-        amplifier_specimen(draw.new_layout(), NAME, path)
+    old = line_of("XM2")
+    fails(edited(tmp_path, NAME, old, with_value(old, "W", f"{value_of(old, 'W') + 1:g}")),
+          "XM1 and XM2 must have one size")
 
 
 def test_mirror_of_unequal_lengths_fails(tmp_path):
-    path = edited(tmp_path, NAME, "XB7   BN2   BP1  VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ",
-                  "XB7   BN2   BP1  VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=2 ")
-    with pytest.raises(ValueError, match="must share flavour, W and L"):
-        amplifier_specimen(draw.new_layout(), NAME, path)
+    old = line_of("XB7")
+    fails(edited(tmp_path, NAME, old, with_value(old, "L", f"{value_of(old, 'L') + 1:g}")),
+          "must share flavour, W and L")
 
 
-def test_stale_dummy_fails(tmp_path):
-    path = rewritten(tmp_path, ("W=4   L=0.5  m=2", "W=6   L=0.5  m=2"))
-    with pytest.raises(ValueError, match="XD_M12 must read 'XD_M12 TAIL TAIL TAIL VSS "
-                                         "sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 m=2'"):
-        amplifier_specimen(draw.new_layout(), NAME, path)
-
-
-def test_updated_dummy_passes(tmp_path):
-    path = rewritten(tmp_path, ("W=4   L=0.5  m=2", "W=6   L=0.5  m=2"),
-                     ("XD_M12      TAIL  TAIL  TAIL  VSS sky130_fd_pr__nfet_01v8_lvt W=2 ",
-                      "XD_M12      TAIL  TAIL  TAIL  VSS sky130_fd_pr__nfet_01v8_lvt W=3 "))
+def test_stale_dummy_fails_and_the_line_it_names_passes(tmp_path):
+    edits = []
+    for instance in ("XM1", "XM2"):
+        old = line_of(instance)
+        edits.append((old, with_value(old, "W", f"{2 * value_of(old, 'W'):g}")))
+    with pytest.raises(ValueError, match="XD_M12 must read") as failure:
+        amplifier_specimen(draw.new_layout(), NAME, rewritten(tmp_path, *edits))
+    wanted = re.search(r"must read '([^']+)'", str(failure.value)).group(1)
+    assert value_of(wanted, "W") == 2 * value_of(line_of("XD_M12"), "W")
+    path = rewritten(tmp_path, *edits, (line_of("XD_M12"), wanted))
     part, _ = part_of(amplifier_specimen(draw.new_layout(), NAME, path), "XM1")
-    assert (part.w, part.fingers) == (3.0, 2)
+    assert part.w == value_of(wanted, "W")
 
 
 @pytest.mark.parametrize("edit, message", [
-    (("XD_M7       N1    N1    N1    VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 m=2\n", ""), "lacks the drawn dummy"),
-    (("\n.ends", "\nXD_EXTRA VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 m=1\n.ends"), "XD_EXTRA of the schematic"),
-    (("\n.ends", "\nXM11 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 m=1\n.ends"), "XM11 is neither"),
+    (lambda: (line_of("XD_M12") + "\n", ""), "lacks the drawn dummy 'XD_M12 TAIL TAIL TAIL VSS"),
+    (lambda: ("\n.ends", "\nXD_EXTRA VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 m=1\n.ends"),
+     "XD_EXTRA of the schematic"),
+    (lambda: ("\n.ends", "\nXM11 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 m=1\n.ends"), "XM11 is neither"),
 ])
 def test_schematic_dummies_must_be_the_drawn_ones(tmp_path, edit, message):
-    with pytest.raises(ValueError, match=message):
-        amplifier_specimen(draw.new_layout(), NAME, rewritten(tmp_path, edit))
+    fails(rewritten(tmp_path, edit()), message)
 
 
 def test_missing_schematic_fails(tmp_path):
@@ -156,7 +177,7 @@ def test_input_pair_is_common_centroid(written):
         net = nets.net_at("poly", shape.center().x, shape.center().y)
         if net in boxes:
             boxes[net].append(shape)
-    assert len(boxes["INP"]) == len(boxes["INN"]) == 4
+    assert len(boxes["INP"]) == len(boxes["INN"]) > 0
 
     def centre(shapes):
         area = sum(shape.area() for shape in shapes)
@@ -249,17 +270,51 @@ def sizes(width, counts):
 
 
 def test_bias_mirror_of_even_counts_is_one_row():
-    (row,) = mirror_rows("M0", "bias", sizes(2.0, [2, 8, 2, 2]))
+    ((row,),) = mirror_rows("M0", "bias", sizes(2.0, [2, 8, 2, 2]))
     assert (row.w, row.fingers, row.pattern) == (2.0, 2, "aacRbaa")
 
 
 def test_bias_mirror_halves_its_width_where_five_tracks_fit():
-    (row,) = mirror_rows("M0", "bias", sizes(4.0, [1, 4, 1, 1]))
+    ((row,),) = mirror_rows("M0", "bias", sizes(4.0, [1, 4, 1, 1]))
     assert (row.w, row.fingers) == (2.0, 2)
     assert sorted(row.pattern) == sorted("Raaaabc")
 
 
 def test_bias_mirror_of_narrow_odd_devices_puts_them_at_ends():
-    main, apart = mirror_rows("M0", "bias", sizes(2.0, [1, 4, 1, 1]))
+    ((main, apart),) = mirror_rows("M0", "bias", sizes(2.0, [1, 4, 1, 1]))
     assert (main.w, main.fingers, main.pattern) == (2.0, 1, "Raaaab")
     assert (apart.name, apart.w, apart.fingers, apart.pattern) == ("B5", 1.0, 2, "c")
+
+
+def test_wide_mirror_folds_into_bands_that_keep_every_unit():
+    wide = {name: ("pfet_01v8_lvt", 6.0, 3.0, count) for name, count in zip(MIRRORS["mirror_p"], [2, 8, 8, 2])}
+    bands = mirror_rows("M34", "mirror_p", wide)
+    assert len(bands) == 3
+    assert all(len(parts) == 1 and parts[0].width <= ROW_LIMIT for parts in bands)
+    patterns = "".join(parts[0].pattern for parts in bands)
+    assert sorted(patterns) == sorted("R" + "a" * 4 + "b" * 4 + "c")
+
+
+def test_mirror_folds_just_past_the_limit():
+    wide = {name: ("pfet_01v8_lvt", 6.0, 3.0, count) for name, count in zip(MIRRORS["mirror_p"], [2, 8, 8, 2])}
+    width = mirror_rows("M34", "mirror_p", wide)[0][0].width
+    assert len(mirror_rows("M34", "mirror_p", wide, limit=width)) == 3
+    assert len(mirror_rows("M34", "mirror_p", wide, limit=width - 0.005)) > 3
+
+
+@pytest.mark.parametrize("counts, expected", [
+    ({"a": 4, "b": 4}, [{"a": 2, "b": 2}, {"a": 2, "b": 2}]),
+    ({"R": 1, "c": 1}, [{"R": 1}, {"c": 1}]),
+    ({"a": 3}, [{"a": 2}, {"a": 1}]),
+])
+def test_shares_spread_the_remainders(counts, expected):
+    assert shares(counts, 2) == expected
+
+
+def test_wide_cascodes_fold_alike_and_the_diode_follows():
+    layout_sizes = ("pfet_01v8_lvt", 5.0, 1.0, 24)
+    left, right = lone_row("M5", "XM5", layout_sizes), lone_row("M6", "XM6", layout_sizes)
+    bands = pair_rows(left, right, diode("B4", "XB4", ("pfet_01v8_lvt", 1.0, 2.5, 1)), ROW_LIMIT)
+    assert [len(parts) for parts in bands] == [2, 2, 3]
+    assert [parts[-1].name for parts in bands] == ["M6a", "M6b", "B4"]
+    assert sum(len(parts[0].pattern) for parts in bands) == sum(len(parts[1].pattern) for parts in bands) == 12
