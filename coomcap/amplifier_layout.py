@@ -10,8 +10,8 @@ import klayout.db as kdb
 
 from . import draw as d
 from . import guardring, mos
-from .matched import (CLEARANCE, REACH, Terminals, _tie, balanced_pattern, diff_pair, finger_row,
-                      tracks_fit, Row)
+from .matched import (CLEARANCE, REACH, Row, Terminals, balanced_pattern, diff_pair, finger_row, tie,
+                      tracks_fit)
 from .moscap import TRACK_WIDTH
 from .tech import RULES, flavour, snap
 
@@ -331,10 +331,7 @@ def pack(parts, limit):
 
 
 def pair_rows(left, right, extra, limit):
-    """Bands of two matched devices side by side, folded alike, and a diode after them.
-
-    The first band's gap between the two is centred on x = 0.
-    """
+    """Bands of two matched devices side by side, folded alike, and a diode after them."""
     pieces = max(pieces_for(left, (limit - ROW_SPACE) / 2), pieces_for(right, (limit - ROW_SPACE) / 2))
     bands = [list(pair) for pair in zip(fold(left, pieces), fold(right, pieces))]
     if sum(part.width for part in bands[-1]) + 2 * ROW_SPACE + extra.width <= limit:
@@ -355,7 +352,7 @@ def _diode_row(cell, part, x0, y0):
     bar = device.bars["top"]
     gate = part.terminals["A"].gate
     for strip in device.strips[1::2]:
-        _tie(cell, strip, bar, "top")
+        tie(cell, strip, bar, "top")
     x, y = bar.center().x, bar.center().y
     d.via1(cell, x, y, lower="x")
     landing = d.box(cell, "met2", x - REACH, y - TRACK_WIDTH / 2, x + REACH, y + TRACK_WIDTH / 2)
@@ -686,6 +683,8 @@ def residue_amp(layout, name, sizes):
         d.pin(top, layer, port, box)
 
     top.flatten(-1, True)
+    if top.dbbox().width() > CELL_WIDTH + 1e-9:
+        raise ValueError(f"{name} is {top.dbbox().width():.2f} um wide, over the column's {CELL_WIDTH:g} um")
     return amplifier
 
 

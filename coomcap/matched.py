@@ -226,7 +226,7 @@ def finger_row(cell, model, w, l, fingers, pattern, terminals, source, x0=0.0, y
         else:
             continue
         for index in ties:
-            _tie(cell, strips[index], metal, end)
+            tie(cell, strips[index], metal, end)
 
         # A diode at an end shares its drain strip with the dummy, which is
         # then on the diode's net: the two bars are joined to keep their
@@ -294,7 +294,7 @@ def strip_nets(units, terminals, source, pattern=""):
                      f"so a unit of an odd count must stand at an end of the row")
 
 
-def _tie(cell, strip, bar, end):
+def tie(cell, strip, bar, end):
     """Join an S/D strip's met1 to a gate bar's met1."""
     half = strip.width() / 2
     x = strip.center().x

@@ -147,6 +147,14 @@ def test_schematic_dummies_must_be_the_drawn_ones(tmp_path, edit, message):
     fails(rewritten(tmp_path, edit()), message)
 
 
+def test_pair_too_wide_for_the_column_fails(tmp_path):
+    edits = []
+    for instance in ("XM1", "XM2"):
+        old = line_of(instance)
+        edits.append((old, with_value(old, "m", "40")))
+    fails(rewritten(tmp_path, *edits), "over the column's 40 um")
+
+
 def test_missing_schematic_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         amplifier_specimen(draw.new_layout(), NAME, tmp_path / "none.spice")
