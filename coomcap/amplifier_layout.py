@@ -12,8 +12,9 @@ from . import draw as d
 from . import guardring, mos
 from .matched import (CLEARANCE, REACH, Row, Terminals, balanced_pattern, diff_pair, finger_row, tie,
                       tracks_fit)
+from .mimcap import INSET
 from .moscap import TRACK_WIDTH
-from .tech import RULES, flavour, snap
+from .tech import MIM, RULES, flavour, snap
 
 # ----------------------------------------------------------------------------
 # Circuit
@@ -58,6 +59,11 @@ LETTERS = {
     "mirror_n": ({"XM9": "A", "XM10": "B"}, "AB"),
 }
 
+# an optional MiM load on the output, top plate first
+LOAD = "XCC"
+LOAD_NETS = ["OUT", "VSS"]
+LOAD_MODEL = "cap_mim_m3_1"
+
 # nets of the pair primitive's ports
 PAIR_NETS = {"D1": "FOLD1", "D2": "FOLD2", "S": "TAIL", "G1": "INP", "G2": "INN"}
 PAIR_PATTERN = "ABBA"
@@ -82,6 +88,11 @@ LANDING_REACH = RULES.via2 / 2 + RULES.via2_met2_enc
 # supply rails outside the rings, on met1
 RAIL_WIDTH = 0.50
 RAIL_SPACE = 0.60
+
+# The OUT riser rises this far above the top band to its via3, and the
+# load's capm keeps Magic's capm.11 space from that via's met3 pad.
+LOAD_RISE = 0.60
+LOAD_STRAP = 0.40
 
 # The column is 40 um wide. A band's rows keep clear of that by the rails,
 # the ring and its N-well, and 0.4 um for what a row draws past its
@@ -136,6 +147,7 @@ class Amplifier:
     dummies:  dict = field(default_factory=dict)    # instance: (net, flavour, W, L, count, body)
     risers:   dict = field(default_factory=dict)    # net: met3 box
     labels:   dict = field(default_factory=dict)    # port: (layer, box)
+    load:     kdb.DBox = None                       # capm of the MiM load
 
 
 # ----------------------------------------------------------------------------
@@ -532,12 +544,13 @@ def _choose(spans, low, high, placed, hint):
     return None
 
 
-def plan_risers(found):
+def plan_risers(found, tops=None):
     """x of a met3 riser for each net that lands in more than one band.
 
-    FOLD1 and FOLD2 are placed first, in mirror image, and then the nets
-    with the least room.
+    tops carries the riser of a net up to a given y. FOLD1 and FOLD2 are
+    placed first, in mirror image, and then the nets with the least room.
     """
+    tops = tops or {}
     nets = {}
     for site in found:
         nets.setdefault(site.net, {}).setdefault(site.band, []).append(site)
@@ -549,7 +562,7 @@ def plan_risers(found):
         if not spans[net]:
             raise ValueError(f"no riser of {net} reaches its tracks in every band")
         ys = [site.box.center().y for group in groups for site in group]
-        extents[net] = (min(ys) - RISER_WIDTH / 2, max(ys) + RISER_WIDTH / 2)
+        extents[net] = (min(ys) - RISER_WIDTH / 2, max([max(ys) + RISER_WIDTH / 2, *tops.get(net, ())]))
 
     chosen, placed = {}, []
 
@@ -579,8 +592,12 @@ def plan_risers(found):
     return chosen, routed
 
 
-def draw_risers(cell, chosen, routed):
-    """Land each riser on one track of every band it joins; returns the met3 boxes."""
+def draw_risers(cell, chosen, routed, tops=None):
+    """Land each riser on one track of every band it joins; returns the met3 boxes.
+
+    tops carries the riser of a net up to a given y.
+    """
+    tops = tops or {}
     risers = {}
     for net, x in chosen.items():
         ys = []
@@ -593,7 +610,7 @@ def draw_risers(cell, chosen, routed):
             d.via2(cell, x, y, alone=False)
             ys.append(y)
         half = RISER_WIDTH / 2
-        risers[net] = d.box(cell, "met3", x - half, min(ys) - half, x + half, max(ys) + half)
+        risers[net] = d.box(cell, "met3", x - half, min(ys) - half, x + half, max([max(ys) + half, *tops.get(net, ())]))
     return risers
 
 
@@ -616,8 +633,51 @@ def dummies(bands):
     return found
 
 
-def residue_amp(layout, name, sizes):
+def draw_load(cell, size, riser, rail):
+    """A MiM load above the top band, its top plate on the OUT riser and its bottom plate on the VSS rail.
+
+    The OUT riser ends past the top band in a via3, and met4 joins it to
+    the top plate. A met3 tab from the bottom plate reaches a via2 and via1
+    over the VSS rail, which is carried up to meet it. Returns the capm box
+    and the rail as lengthened.
+    """
+    w, l = size
+    x = riser.center().x
+    half = MIM.via3 / 2
+    met3_half = half + MIM.via3_met3_enc
+    pad_y = snap(riser.top - met3_half)
+    d.box(cell, "met3", x - met3_half, pad_y - met3_half, x + met3_half, pad_y + met3_half)
+    d.box(cell, "via3", x - half, pad_y - half, x + half, pad_y + half)
+    met4_half = max(half + MIM.via3_met4_enc, LOAD_STRAP / 2)
+
+    # capm, bottom plate, via3 array and top plate
+    bottom = snap(pad_y + met3_half + MIM.capm_plate_space + 0.1)
+    capm = d.box(cell, "capm", -w / 2, bottom, w / 2, bottom + l)
+    plate = d.draw(cell, "met3", d.grow(capm, MIM.capm_met3_enc))
+    d.cuts(cell, "via3", d.grow(capm, -MIM.capm_via3_enc), MIM.via3, MIM.via3_space)
+    top_plate = d.draw(cell, "met4", d.grow(capm, -INSET))
+    d.box(cell, "met4", x - met4_half, pad_y - met4_half, x + met4_half, top_plate.bottom + met4_half)
+    if not top_plate.left + met4_half <= x <= top_plate.right - met4_half:
+        d.box(cell, "met4", min(x - met4_half, top_plate.left), top_plate.bottom,
+              max(x + met4_half, top_plate.right), top_plate.bottom + 2 * met4_half)
+
+    # bottom plate to the VSS rail
+    rail_x = rail.center().x
+    tab_y = plate.center().y
+    tab_half = max(RULES.via2 / 2 + RULES.via2_met3_enc, RULES.met3_width / 2)
+    d.box(cell, "met3", min(rail_x - tab_half, plate.left), tab_y - tab_half,
+          max(rail_x + tab_half, plate.right), tab_y + tab_half)
+    d.via2(cell, rail_x, tab_y, lower="x", alone=False)
+    d.via1(cell, rail_x, tab_y, lower="x", upper="x")
+    rail = d.box(cell, "met1", rail.left, rail.bottom, rail.right, max(rail.top, tab_y + RAIL_WIDTH / 2))
+    return capm, rail
+
+
+def residue_amp(layout, name, sizes, load=None):
     """Draw the amplifier from sizes, {instance: (flavour, W, L, m)}.
+
+    load gives W and L of a MiM capacitor from OUT to VSS, drawn above the
+    top band, or None.
 
     Bands of rows are stacked from the top, each in its own guard ring,
     NMOS in P+ rings on VSS and PMOS in N+ rings on VDD. Nets between bands
@@ -666,11 +726,14 @@ def residue_amp(layout, name, sizes):
 
     # risers between bands
     found = sites(bands)
-    chosen, routed = plan_risers(found)
-    risers = draw_risers(top, chosen, routed)
+    tops = {"OUT": (snap(top.dbbox().top + LOAD_RISE),)} if load else {}
+    chosen, routed = plan_risers(found, tops)
+    risers = draw_risers(top, chosen, routed, tops)
+    amplifier = Amplifier(top, bands, dict(sizes), dummies(bands), risers)
+    if load:
+        amplifier.load, rails["VSS"] = draw_load(top, load, risers["OUT"], rails["VSS"])
 
     # labels
-    amplifier = Amplifier(top, bands, dict(sizes), dummies(bands), risers)
     for port in ("INP", "INN", "IBIAS", "OUT"):
         if port in risers:
             amplifier.labels[port] = ("met3", risers[port])
@@ -693,21 +756,43 @@ def dummy_line(name, dummy):
     return f"{name} {net} {net} {net} {body} sky130_fd_pr__{model} W={w:g} L={l:g} m={count}"
 
 
+def load_size(subckt):
+    """W and L of the MiM load, which must be one capacitor from OUT to VSS."""
+    instance = subckt.instance(LOAD)
+    if instance.model != f"sky130_fd_pr__{LOAD_MODEL}" or instance.nets != LOAD_NETS:
+        raise ValueError(f"{subckt.name}: {LOAD} must be a {LOAD_MODEL} from {' to '.join(LOAD_NETS)}, "
+                         f"not a {instance.model} on {' '.join(instance.nets)}")
+    missing = [key for key in ("w", "l") if key not in instance.params]
+    if missing:
+        raise ValueError(f"{subckt.name}: {LOAD} gives no {', '.join(missing)}")
+    if instance.params.get("m", 1) != 1:
+        raise ValueError(f"{subckt.name}: {LOAD} must be one capacitor (m = 1)")
+    w, l = instance.params["w"], instance.params["l"]
+    if min(w, l) < MIM.capm_width - 1e-9 or snap(w) != round(w, 6) or snap(l) != round(l, 6):
+        raise ValueError(f"{subckt.name}: {LOAD} must be {MIM.capm_width:g} um wide at least, on the grid")
+    if w > ROW_LIMIT:
+        raise ValueError(f"{subckt.name}: {LOAD} is {w:g} um wide, over the {ROW_LIMIT:g} um of a band")
+    return w, l
+
+
 def amplifier_specimen(layout, name, schematic=None):
     """Draw the residue amplifier sized from its schematic."""
     from .specimens import device, subcircuit
 
     subckt = subcircuit(name, schematic, PORTS)
     for instance in subckt.instances:
-        if instance.name not in NETS and not instance.name.startswith("XD_"):
+        if instance.name not in NETS and instance.name != LOAD and not instance.name.startswith("XD_"):
             raise ValueError(f"{name}: {instance.name} is neither a device of the amplifier nor a dummy")
+    load = None
+    if any(instance.name == LOAD for instance in subckt.instances):
+        load = load_size(subckt)
     sizes = {}
     for instance, nets in NETS.items():
         sizes[instance] = device(subckt, instance)
         wired = subckt.instance(instance).nets
         if wired != list(nets):
             raise ValueError(f"{name}: {instance} is wired {' '.join(wired)}, not {' '.join(nets)} as drawn")
-    amplifier = residue_amp(layout, name, sizes)
+    amplifier = residue_amp(layout, name, sizes, load)
 
     # the schematic's dummies must be the drawn ones
     listed = {instance.name for instance in subckt.instances if instance.name.startswith("XD_")}

@@ -12,7 +12,7 @@ from coomcap.amplifier_layout import (MIRRORS, PORTS, ROW_LIMIT, amplifier_speci
                                       pair_rows, shares)
 from coomcap.connect import Connectivity
 from coomcap.matched import DUMMY, Terminals, balanced_pattern, finger_row, strip_nets
-from coomcap.tech import GRID
+from coomcap.tech import GRID, LAYERS
 from conftest import SCHEMATICS, built, edited, on_metal, region
 
 NAME = "residue_amp"
@@ -153,6 +153,47 @@ def test_pair_too_wide_for_the_column_fails(tmp_path):
         old = line_of(instance)
         edits.append((old, with_value(old, "m", "40")))
     fails(rewritten(tmp_path, *edits), "over the column's 40 um")
+
+
+def with_load(tmp_path, line):
+    """A copy of the schematic whose MiM load is the given line, or none."""
+    text = (SCHEMATICS / f"{NAME}.spice").read_text()
+    text = "\n".join(row for row in text.splitlines() if row.split()[:1] != ["XCC"])
+    head, _, tail = text.rpartition("\n.ends")
+    path = tmp_path / f"{NAME}.spice"
+    path.write_text(head + ("\n" + line if line else "") + "\n.ends" + tail + "\n")
+    return path
+
+
+def test_mim_load_is_drawn_above_the_bands(tmp_path):
+    line = "XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=8 m=1"
+    layout = draw.new_layout()
+    amplifier = amplifier_specimen(layout, NAME, with_load(tmp_path, line))
+    capm = region(amplifier.cell, "capm")
+    assert capm.count() == 1
+    assert capm.bbox().to_dtype(0.001).width() == pytest.approx(10)
+    assert capm.bbox().to_dtype(0.001).height() == pytest.approx(8)
+    assert amplifier.load.bottom > amplifier.risers["OUT"].top
+    assert (region(amplifier.cell, "met1") & capm).is_empty()
+
+
+def test_no_load_draws_no_capm(tmp_path):
+    layout = draw.new_layout()
+    amplifier = amplifier_specimen(layout, NAME, with_load(tmp_path, ""))
+    assert amplifier.load is None
+    index = layout.find_layer(*LAYERS["capm"])
+    assert index is None or amplifier.cell.bbox_per_layer(index).empty()
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XCC OUT VDD sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1", "from OUT to VSS"),
+    ("XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=2", "one capacitor"),
+    ("XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=0.995 L=12 m=1", "1 um wide at least"),
+    ("XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=36 L=12 m=1", "over the"),
+    ("XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 L=12", "gives no w"),
+])
+def test_bad_mim_load_fails(tmp_path, line, message):
+    fails(with_load(tmp_path, line), message)
 
 
 def test_missing_schematic_fails(tmp_path):
