@@ -33,7 +33,7 @@ rings: layouts
 # The kit's rule capm.10 is not in the deck that signoff runs, so MiM cells
 # are checked for it here. moscap_stack_nvt breaks it and is listed in
 # signoff/pending rather than here.
-MIM_CELLS := mimcap_array
+MIM_CELLS := mimcap_array residue_amp
 
 capm: layouts
 	$(PYTHON) -m coomcap.capmcheck $(MIM_CELLS:%=build/gds/%.gds)
