@@ -6,9 +6,10 @@ Open-loop gain, loop stability, settling and supply of residue_amp
 *
 * Each measurement has its own amplifier, and each loop has twins for the
 * voltage and the current injection, so one AC run serves all of them.
-* Every amplifier sits inside a DC servo, a 1e9 H inductor with a level
-* shift from OUT to the summing node, that holds OUT at its level in the
-* operating point and is open at every frequency that is measured.
+* Every amplifier sits inside a DC servo, an inductor with a level shift
+* from OUT to the summing node, that holds OUT at 0.60 V in the operating
+* point and is open at every frequency that is measured (1e12 H for the
+* gain amplifier, 1e9 H elsewhere).
 *
 * The open-loop gain is v(out)/v(inn) at 1 Hz, driven through 1 F at INN,
 * at each output level from 0.28 V to 0.92 V in 20 mV steps. The loop gain
@@ -17,6 +18,12 @@ Open-loop gain, loop stability, settling and supply of residue_amp
 * (the reverse path through Cgd of XM2 ends on the low-impedance fold), so
 * T = -(v1 - 1 - i2) / (v1 - 2 - i2), with v1 the summing node voltage
 * under voltage injection and i2 the probe current under current injection.
+*
+* The A-phase steps move both C1 halves from 0.60 V to VRH or VRL, so OUT
+* moves by about 0.3 V either way, and settle_ns is the later of the two
+* last crossings of 0.1 mV from the value at 1 us. CLOAD stands for the
+* comparators and switches on OUT. Noise is input-referred and integrated
+* from 1 kHz to the A loop's unity-gain frequency.
 
 .param vx     = 1.30
 .param vrh    = 0.90

@@ -64,11 +64,3 @@ def figures(log):
         "gain_092_db": gain_at(points, HIGH_V),
     }
 
-
-def hand_gain_db(gm_input, gds_input, gds_fold, gm_cascode_p, gds_cascode_p,
-                 gm_cascode_n, gds_cascode_n, gds_sink):
-    """gm1 Rout of the folded cascode from its operating point, in dB."""
-    r_up   = gm_cascode_p / gds_cascode_p / (gds_input + gds_fold) + 1 / gds_cascode_p
-    r_down = gm_cascode_n / gds_cascode_n / gds_sink + 1 / gds_cascode_n
-    r_out  = 1 / (1 / r_up + 1 / r_down)
-    return 20 * math.log10(gm_input * r_out)

@@ -1,0 +1,39 @@
+Operating point of residue_amp at OUT = 0.60 V, tt
+* ----------------------------------------------------------------------------
+* op.sp
+* Small-signal parameters for the hand gain of residue_amp
+* ----------------------------------------------------------------------------
+*
+* Run from this folder with ngspice -b op.sp; op.txt holds its output.
+
+.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.include ../../../schematics/residue_amp.spice
+.temp 27
+
+vdd      vdd   0     dc 1.5
+vvx      vxr   0     dc 1.30
+ib       vdd   ib    dc 2u
+xamp     vxr   inn   out   ib    vdd   0     residue_amp
+vlev     lev   out   dc 0.70
+lsrv     lev   inn   1e12
+cac      inn   ac    1
+vac      ac    0     dc 0 ac 1
+
+.control
+set num_threads=1
+op
+echo opvalue gm2  $&@m.xamp.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo opvalue gds2 $&@m.xamp.xm2.msky130_fd_pr__nfet_01v8_lvt[gds]
+echo opvalue gds4 $&@m.xamp.xm4.msky130_fd_pr__pfet_01v8_lvt[gds]
+echo opvalue gm6  $&@m.xamp.xm6.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo opvalue gds6 $&@m.xamp.xm6.msky130_fd_pr__pfet_01v8_lvt[gds]
+echo opvalue gm8  $&@m.xamp.xm8.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo opvalue gds8 $&@m.xamp.xm8.msky130_fd_pr__nfet_01v8_lvt[gds]
+echo opvalue gds10 $&@m.xamp.xm10.msky130_fd_pr__nfet_01v8[gds]
+echo opvalue vout $&v(out)
+ac lin 1 1 1
+let gain = db(v(out) / v(inn))
+echo opvalue gain_db $&gain
+.endc
+
+.end
