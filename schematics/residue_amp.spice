@@ -11,8 +11,9 @@
 *
 * With all three capacitors in feedback in the H phase, OUT carries little
 * load, and the fold and mirror poles leave under 30 degrees of phase
-* margin. XCC, a MiM capacitor of about 0.3 pF over the amplifier, sets
-* the output pole for the H phase and costs the A phase about 40 ns.
+* margin. XCC, a MiM capacitor of about 0.2 pF beside the amplifier, sets
+* the output pole for the H phase. At 0.3 pF the extracted cell settled
+* in 187 ns at ss_hot, over the 180 ns that the A phase allows.
 
 .subckt residue_amp INP INN OUT IBIAS VDD VSS
 
@@ -43,7 +44,7 @@ XB7   BN2   BP1   VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=8    L=3    m=2
 XB6   BN2   BN2   VSS   VSS sky130_fd_pr__nfet_01v8_lvt W=0.7  L=1    m=1
 
 * output load for the H phase
-XCC   OUT   VSS             sky130_fd_pr__cap_mim_m3_1  W=12   L=12   m=1
+XCC   OUT   VSS             sky130_fd_pr__cap_mim_m3_1  W=10   L=10   m=1
 
 * end dummies of the layout's rows, each shorted on the strip it shares
 XD_M7       N1    N1    N1    VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1   m=2
