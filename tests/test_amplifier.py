@@ -124,6 +124,8 @@ def test_post_script_prints_figures(tmp_path):
 def read_op(path):
     values = {}
     for line in path.read_text().splitlines():
+        if line.startswith("*"):
+            continue
         name, number = line.split()
         values[name] = float(number)
     return values
@@ -138,7 +140,7 @@ def hand_gain_db(op, gm_scale=1.0):
 
 
 def simulated_gain_db():
-    return amplifier.gain_at(amplifier.read_gains(CASES / "gain_tt.log"), 0.60)
+    return amplifier.gain_at(amplifier.read_gains(CASES / "gain_tt.txt"), 0.60)
 
 
 def test_hand_gain_matches_simulation():
