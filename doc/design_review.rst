@@ -140,10 +140,12 @@ The findings, their fixes and the tests that cover them are listed below.
        overdrives the range by the offset budget and judges DNL on the codes
        reached, and the datasheet states the input range that all samples
        reach.
-     - Not built yet. The offset and the codes at 0.300 V and 0.900 V for
-       each of 30 seeds in the linearity bench (unbuilt:bench:linearity),
-       and the amplifier bench at 0.28 V and 0.92 V at ss_hot
-       (unbuilt:block:amplifier).
+     - Partly. The amplifier bench on the extracted residue_amp gives
+       62.84 dB at OUT = 0.28 V and 61.39 dB at 0.92 V at ss_hot, and an
+       offset of −0.11 mV ± 8.35 mV at 3 sigma over 30 samples at tt
+       (Residue amplifier, Section 4). The codes at 0.300 V and 0.900 V for
+       each of 30 seeds wait for the linearity bench
+       (unbuilt:bench:linearity).
    * - R8. No row judged the transistor-level conversion
      - A 150 ns settling time at ss_hot would have printed 370 kS/s although
        no conversion ran at that speed. A transistor-level code 2 LSB away
@@ -174,9 +176,10 @@ The findings, their fixes and the tests that cover them are listed below.
      - The patch reduces W and L together. If the smallest legal pair still
        meets 60 dB, the fault is listed as a miss with both gains, and the
        clean design is not made weaker.
-     - Not built yet. The amplifier bench on the clean and the shrunk pair at
-       three corners (unbuilt:block:amplifier,
-       unbuilt:fault:shrunk_input_pair).
+     - The shrunk-pair fault, W and L of the pair reduced together to the
+       smallest pair that the pair primitive draws, gives 58.46, 54.70 and
+       58.41 dB at tt, ss_hot and ff_cold against 64.64, 61.39 and 64.46 dB
+       clean, so amplifier_gain catches it (Residue amplifier, Section 5).
    * - R11. MOS array not denser than MiM
      - A 25 fF nfet_03v3_nvt unit at L = 0.9 um with contacted S/D takes
        about 15.5 um² (1.6 fF/um²), against about 1.4 fF/um² for cap_mim_m3_1
@@ -238,7 +241,11 @@ load_current. The findings are listed below with the part that covers each.
      - high
      - The conversion bench records the residue at the end of every A phase
        on both sides of each carry, and the loop takes in their deviations.
-     - Not built yet (unbuilt:bench:conversion, unbuilt:bench:linearity).
+     - Partly. The settle row holds the A-phase settling of the extracted
+       residue_amp with the extracted array to 180 ns at every corner
+       (154.6 ns at ss_hot, Residue amplifier, Section 4). The full-rate
+       residues at the carries wait for unbuilt:bench:conversion and
+       unbuilt:bench:linearity.
    * - S4. Load and pixel source unchecked
      - A voltage source at VIN hides a load cascode that collapses at a
        0.3 V line at ss_hot, and 500 fF needs 60 ns of S0 at 5 uA.
