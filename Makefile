@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 PYTHON    ?= python3
-SPECIMENS := moscap_nvt moscap_lvt diffpair_cc mirror_n mirror_p switch_tg switch_p switch_n moscap_stack_nvt cap_array mimcap_array residue_amp
+SPECIMENS := moscap_nvt moscap_lvt diffpair_cc mirror_n mirror_p switch_tg switch_p switch_n moscap_stack_nvt cap_array mimcap_array residue_amp comparator_pair
 GDS       := $(SPECIMENS:%=build/gds/%.gds)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES   := $(wildcard coomcap/*.py)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import spice, switch
 from .amplifier_layout import amplifier_specimen
+from .comparator_layout import comparator_specimen
 from .matched import current_mirror, diff_pair
 from .mimcap import mimcap_specimen
 from .moscap import Group, moscap_array
@@ -213,4 +214,5 @@ SPECIMENS = {
     "cap_array":        moscap_specimen,
     "mimcap_array":     mimcap_specimen,
     "residue_amp":      amplifier_specimen,
+    "comparator_pair":  comparator_specimen,
 }

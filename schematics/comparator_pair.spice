@@ -69,4 +69,22 @@ XH_M14  H_QB    QH      VSS     VSS  sky130_fd_pr__nfet_01v8     W=1.5  L=2     
 XH_M15  QH      H_QB    VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.5  L=1     m=2
 XH_M16  H_QB    QH      VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.5  L=1     m=2
 
+* end dummies of the layout's rows, each shorted on the strip it shares
+XD_L_hold_n     VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8     W=1.5  L=2     m=2
+XD_H_hold_n     VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8     W=1.5  L=2     m=2
+XD_L_hold_p     VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.5  L=1     m=2
+XD_H_hold_p     VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.5  L=1     m=2
+XD_L_pullup     VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35  m=2
+XD_H_pullup     VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35  m=2
+XD_L_precharge  VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35  m=2
+XD_H_precharge  VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35  m=2
+XD_L_latch_on   L_P     L_P     L_P     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.5   m=2
+XD_H_latch_on   H_P     H_P     H_P     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.5   m=2
+XD_L_latch_op   L_N     L_N     L_N     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.5   m=2
+XD_H_latch_op   H_N     H_N     H_N     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.5   m=2
+XD_L_tail       VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15  m=2
+XD_H_tail       VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15  m=2
+XD_L_pair       L_TAIL  L_TAIL  L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1.5  L=0.8   m=2
+XD_H_pair       H_TAIL  H_TAIL  H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1.5  L=0.8   m=2
+
 .ends

@@ -1,0 +1,448 @@
+# ----------------------------------------------------------------------------
+# comparator_layout.py
+# Layout of the two latched comparators
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from . import draw as d
+from . import guardring, mos
+from .amplifier_layout import (BAND_SPACE, CELL_WIDTH, RAIL_SPACE, RAIL_WIDTH, RISER_PITCH, RISER_WIDTH,
+                               ROW_SPACE, Band, Part, Site,
+                               _choose, _feasible, _intersect, dummies, draw_risers, dummy_line)
+from .matched import CLEARANCE, REACH, Terminals, diff_pair, finger_row, tie, tracks_fit
+from .tech import flavour, snap
+
+# ----------------------------------------------------------------------------
+# Circuit
+# ----------------------------------------------------------------------------
+
+PORTS = ["VIN", "VCL", "VCH", "STROBE", "QL", "QH", "VDD", "VSS"]
+
+# prefix of each comparator's instances and nets, its reference and its output
+SIDES = {
+    "L": ("VCL", "QL"),
+    "H": ("VCH", "QH"),
+}
+
+# drain, gate, source and body of every device of one comparator
+DEVICES = {
+    "M0":  ("{s}_TAIL", "STROBE",  "VSS",      "VSS"),
+    "M1":  ("{s}_P",    "VIN",     "{s}_TAIL", "VSS"),
+    "M2":  ("{s}_N",    "{ref}",   "{s}_TAIL", "VSS"),
+    "M3":  ("{s}_ON",   "{s}_OP",  "{s}_P",    "VSS"),
+    "M4":  ("{s}_OP",   "{s}_ON",  "{s}_N",    "VSS"),
+    "M5":  ("{s}_ON",   "{s}_OP",  "VDD",      "VDD"),
+    "M6":  ("{s}_OP",   "{s}_ON",  "VDD",      "VDD"),
+    "M7":  ("{s}_ON",   "STROBE",  "VDD",      "VDD"),
+    "M8":  ("{s}_OP",   "STROBE",  "VDD",      "VDD"),
+    "M9":  ("{s}_P",    "STROBE",  "VDD",      "VDD"),
+    "M10": ("{s}_N",    "STROBE",  "VDD",      "VDD"),
+    "M11": ("{q}",      "{s}_ON",  "VDD",      "VDD"),
+    "M12": ("{s}_QB",   "{s}_OP",  "VDD",      "VDD"),
+    "M13": ("{q}",      "{s}_QB",  "VSS",      "VSS"),
+    "M14": ("{s}_QB",   "{q}",     "VSS",      "VSS"),
+    "M15": ("{q}",      "{s}_QB",  "VDD",      "VDD"),
+    "M16": ("{s}_QB",   "{q}",     "VDD",      "VDD"),
+}
+
+# the output latch may use standard-threshold devices
+LATCH = ("M13", "M14", "M15", "M16")
+
+
+def instance(side, device):
+    return f"X{side}_{device}"
+
+
+def nets_of(side, device):
+    reference, output = SIDES[side]
+    return tuple(net.format(s=side, ref=reference, q=output) for net in DEVICES[device])
+
+
+NETS = {instance(side, device): nets_of(side, device) for side in SIDES for device in DEVICES}
+
+# Bands from the top down, each holding one row of every comparator. A row's
+# devices share flavour, W, L and source, and each m is drawn in units of
+# two fingers.
+ROWS = [
+    ("hold_n",    ["M13", "M14"]),
+    ("hold_p",    ["M15", "M16"]),
+    ("pullup",    ["M11", "M5", "M6", "M12"]),
+    ("precharge", ["M9", "M7", "M8", "M10"]),
+    ("latch_on",  ["M3"]),
+    ("latch_op",  ["M4"]),
+    ("tail",      ["M0"]),
+]
+PAIR = ("M1", "M2")
+
+# pattern letters of a row's devices in order, DUMMY left out
+LETTERS = "ABCEFG"
+PAIR_PATTERN = "ABBA"
+UNIT = 2
+
+# ----------------------------------------------------------------------------
+# Geometry
+# ----------------------------------------------------------------------------
+
+# landing of a via2 on a met2 track, as the amplifier's risers use it
+LANDING_MARGIN = 0.20
+
+
+@dataclass
+class Comparators:
+    """The drawn cell and where its parts lie."""
+
+    cell:     kdb.Cell
+    bands:    list
+    sizes:    dict
+    dummies:  dict = field(default_factory=dict)    # instance: (net, flavour, W, L, count, body)
+    risers:   dict = field(default_factory=dict)    # net: met3 box
+    labels:   dict = field(default_factory=dict)    # port: (layer, box)
+
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+
+def check_sizes(sizes):
+    """Raise ValueError unless sizes gives a fitting device for every instance."""
+    missing = [name for name in NETS if name not in sizes]
+    if missing:
+        raise ValueError(f"comparator_pair needs sizes for {', '.join(missing)}")
+    for name, (model, w, l, count) in sizes.items():
+        kind = mos.check(model, w, l, count)
+        body = NETS[name][3]
+        if kind.polarity != ("n" if body == "VSS" else "p"):
+            raise ValueError(f"{name} has its body on {body}, so it cannot be a {model}")
+        if kind.thick_oxide:
+            raise ValueError(f"{name}: the comparators take thin-oxide devices only, not {model}")
+        if name.split("_")[1] not in LATCH and not model.endswith("_lvt"):
+            raise ValueError(f"{name} must be a low-threshold device, not {model}")
+        if count % UNIT:
+            raise ValueError(f"{name}: m = {count} is not a whole count of {UNIT}-finger units")
+    for device in DEVICES:
+        first, second = (sizes[instance(side, device)] for side in SIDES)
+        if first != second:
+            raise ValueError(f"{instance('L', device)} and {instance('H', device)} must have one size, "
+                             f"not {first} and {second}")
+    first, second = (sizes[instance("L", device)] for device in PAIR)
+    if first != second:
+        raise ValueError(f"XL_M1 and XL_M2 must have one size, not {first} and {second}")
+    for label, devices in ROWS:
+        shapes = {device: sizes[instance("L", device)][:3] for device in devices}
+        if len(set(shapes.values())) > 1:
+            raise ValueError(f"the {label} row's devices {', '.join(devices)} must share flavour, W and L, "
+                             f"not {shapes}")
+
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
+
+def row_part(side, label, devices, sizes):
+    """One comparator's row of a band, each device in units of two fingers."""
+    model, w, l, _ = sizes[instance(side, devices[0])]
+    letters = dict(zip(devices, LETTERS))
+    terminals, members, pattern = {}, {}, ""
+    sources = {nets_of(side, device)[2] for device in devices}
+    if len(sources) > 1:
+        raise ValueError(f"the {label} row's devices must share a source, not {', '.join(sorted(sources))}")
+    for device in devices:
+        drain, gate, _, _ = nets_of(side, device)
+        letter = letters[device]
+        terminals[letter] = Terminals(gate, drain)
+        members[letter] = instance(side, device)
+        pattern += letter * (sizes[instance(side, device)][3] // UNIT)
+    tracks = 1 + len({terminal.drain for terminal in terminals.values()})
+    if not tracks_fit(model, w, tracks):
+        raise ValueError(f"{', '.join(members.values())}: W = {w:g} um is too narrow for the row's "
+                         f"{tracks} S/D tracks")
+    return Part(f"{side}_{label}", model, w, l, UNIT, pattern, terminals, sources.pop(), members)
+
+
+def band(layout, name, parts, body):
+    """The rows of both comparators in one guard ring, either side of x = 0.
+
+    A gate net of neighbouring rows is joined on one met2 line. A source on
+    the body net drops to the ring's bottom side on met1 where the row has
+    no bottom gate bar, and otherwise runs on its met2 track to the ring's
+    outer side.
+    """
+    cell = layout.create_cell(name)
+    left, right = parts
+    places = [snap(-ROW_SPACE / 2 - left.width), snap(ROW_SPACE / 2)]
+    rows = [finger_row(cell, part.model, part.w, part.l, part.fingers, part.pattern, part.terminals, part.source,
+                       x0, -part.w) for part, x0 in zip(parts, places)]
+
+    # gate lines across the axis
+    for net in set(rows[0].gate_tracks) & set(rows[1].gate_tracks):
+        first, second = rows[0].gate_tracks[net], rows[1].gate_tracks[net]
+        if abs(first.center().y - second.center().y) < 1e-6:
+            line = d.box(cell, "met2", first.left, first.bottom, second.right, first.top)
+            for row in rows:
+                row.gate_tracks[net] = line
+
+    inner = d.grow(cell.dbbox(), CLEARANCE)
+    kind = flavour(left.model)
+    ring = guardring.draw_ring(cell, inner, "p" if kind.polarity == "n" else "n")
+    guardring.fill_inside(cell, ring, [(kind, row.diff) for row in rows])
+
+    # sources on the body net to the ring
+    strap = ring.sides["bottom"]
+    for part, row, side in zip(parts, rows, ("left", "right")):
+        if part.source != body:
+            continue
+        if len({terminal.gate for terminal in part.terminals.values()}) == 1:
+            for net, strip in row.strips:
+                if net == body:
+                    d.box(cell, "met1", strip.left, strap.center().y, strip.right, strip.center().y)
+        else:
+            track = row.tracks[body]
+            x = ring.sides[side].center().x
+            d.via1(cell, x, track.center().y)
+            row.tracks[body] = d.box(cell, "met2", min(x - REACH, track.left), track.bottom,
+                                     max(x + REACH, track.right), track.top)
+    return Band(name, cell, body, parts, rows, ring)
+
+
+def pair_bands(layout, name, sizes):
+    """Each comparator's input pair in its own ring, the two rings sharing the side on x = 0."""
+    model, w, l, count = sizes["XL_M1"]
+    if count % (2 * UNIT):
+        raise ValueError(f"XL_M1: m = {count} does not fill the {PAIR_PATTERN} pattern in units of {UNIT} fingers")
+    pattern = PAIR_PATTERN * (count // (2 * UNIT))
+    pair = diff_pair(layout, f"{name}_pair", model, w, l, UNIT, pattern, labels=False)
+    outer = pair.ring.outer
+    half = guardring.TAP_WIDTH / 2
+    bands = []
+    for side, x in (("L", snap(half - outer.right)), ("H", snap(-half - outer.left))):
+        drain_a, gate_a, tail, _ = nets_of(side, "M1")
+        drain_b, gate_b, _, _ = nets_of(side, "M2")
+        part = Part(f"{side}_pair", model, w, l, UNIT, pattern,
+                    {"A": Terminals(gate_a, drain_a), "B": Terminals(gate_b, drain_b)}, tail,
+                    {"A": instance(side, "M1"), "B": instance(side, "M2")})
+        nets = {"D1": drain_a, "D2": drain_b, "S": tail, "G1": gate_a, "G2": gate_b}
+        placed = Band(f"{name}_pair_{side}", pair.cell, "VSS", [part], [pair.row], pair.ring, nets)
+        placed.offset = kdb.DVector(x, 0)
+        bands.append(placed)
+    return bands
+
+
+def plan(layout, name, sizes):
+    """Every band from the top down, the input pairs last."""
+    levels = []
+    for label, devices in ROWS:
+        parts = [row_part(side, label, devices, sizes) for side in SIDES]
+        body = NETS[instance("L", devices[0])][3]
+        levels.append([band(layout, f"{name}_{label}", parts, body)])
+    levels.append(pair_bands(layout, name, sizes))
+    return levels
+
+
+# ----------------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------------
+
+
+def sites(bands, skip=()):
+    """Landing sites of every net, each in a group of its own, in the top cell's um."""
+    found = []
+    for placed in bands:
+        for row in placed.rows:
+            # a net may be both a drain and a gate of one row, so both dicts are walked
+            for net, box in [*row.tracks.items(), *row.gate_tracks.items()]:
+                net = placed.nets.get(net, net)
+                if net == placed.body or net in skip:
+                    continue
+                moved = box.moved(placed.offset)
+                diff = row.diff.moved(placed.offset)
+                lo = min(diff.left, moved.left) + LANDING_MARGIN
+                hi = max(diff.right, moved.right) - LANDING_MARGIN
+                found.append(Site(net, len(found), moved, lo, hi))
+    return found
+
+
+def twin(net):
+    """The other comparator's net, or the net itself where both share it."""
+    for side, (reference, output) in SIDES.items():
+        other = "H" if side == "L" else "L"
+        if net.startswith(f"{side}_"):
+            return f"{other}_{net[2:]}"
+        if net in (reference, output):
+            return SIDES[other][(reference, output).index(net)]
+    return net
+
+
+def plan_risers(found):
+    """x of a met3 riser for each net with more than one site, the H risers the mirror of the L ones.
+
+    A riser lands on every site of its net, so it must lie over each of
+    them. Shared nets take the axis first.
+    """
+    nets = {}
+    for site in found:
+        nets.setdefault(site.net, []).append([site])
+    routed = {net: groups for net, groups in nets.items() if len(groups) > 1}
+
+    spans, extents = {}, {}
+    for net, groups in routed.items():
+        spans[net] = _feasible(groups)
+        if not spans[net]:
+            raise ValueError(f"no riser of {net} lies over all of its tracks")
+        ys = [site.box.center().y for group in groups for site in group]
+        extents[net] = (min(ys) - RISER_WIDTH / 2, max(ys) + RISER_WIDTH / 2)
+
+    chosen, placed = {}, []
+    shared = [net for net in routed if twin(net) == net]
+    for net in sorted(shared):
+        x = _choose(spans[net], *extents[net], placed, 0.0)
+        if x is None:
+            raise ValueError(f"no room for the riser of {net} clear of the others")
+        chosen[net] = x
+        placed.append((x, *extents[net]))
+
+    def room(net):
+        return sum(hi - lo for lo, hi in spans[net])
+
+    left = [net for net in routed if net not in shared and (net.startswith("L_") or net in SIDES["L"])]
+    for net in sorted(left, key=room):
+        other = twin(net)
+        if other not in routed:
+            raise ValueError(f"{net} has a riser but {other} has none")
+        mirrored = _intersect(spans[net], [(-hi, -lo) for lo, hi in spans[other]])
+        mirrored = [(lo, min(hi, -RISER_PITCH / 2)) for lo, hi in mirrored if lo <= -RISER_PITCH / 2]
+        if not mirrored:
+            raise ValueError(f"{net} and {other} find no risers in mirror image")
+        lo, hi = max(mirrored, key=lambda span: span[1] - span[0])
+        x = _choose(mirrored, *extents[net], placed, hi)
+        if x is None:
+            raise ValueError(f"no room for the risers of {net} and {other} clear of the others")
+        for name, at in ((net, x), (other, -x)):
+            chosen[name] = at
+            placed.append((at, *extents[name]))
+    return chosen, routed
+
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+
+def comparator_pair(layout, name, sizes):
+    """Draw both comparators from sizes, {instance: (flavour, W, L, m)}.
+
+    Bands are stacked from the top, each holding the VCL comparator's row
+    left of x = 0 and the VCH comparator's copy right of it, NMOS in P+
+    rings on VSS and PMOS in N+ rings on VDD. Nets between bands run on met3
+    risers, those of VCH the mirror image of those of VCL. VIN joins both
+    pairs on met2. VSS meets its rings on a met1 rail at the left, VDD on
+    one at the right.
+    """
+    check_sizes(sizes)
+    top = layout.create_cell(name)
+    levels = plan(layout, name, sizes)
+
+    # bands from the top down
+    cursor = 0.0
+    for level in levels:
+        extent_top = max(placed.cell.dbbox().top for placed in level)
+        height = max(placed.cell.dbbox().height() for placed in level)
+        for placed in level:
+            placed.offset = kdb.DVector(placed.offset.x, snap(cursor - extent_top))
+            top.insert(kdb.DCellInstArray(placed.cell.cell_index(), kdb.DTrans(placed.offset)))
+        cursor = snap(cursor - height - BAND_SPACE)
+    bands = [placed for level in levels for placed in level]
+    pairs = levels[-1]
+
+    # one N-well over neighbouring PMOS bands
+    for upper, lower in zip(levels, levels[1:]):
+        if len(upper) == len(lower) == 1 and upper[0].body == lower[0].body == "VDD":
+            wells = [d.grow(level[0].ring.outer.moved(level[0].offset), guardring.NWELL_ENC[False])
+                     for level in (upper, lower)]
+            d.box(top, "nwell", min(well.left for well in wells), wells[1].bottom,
+                  max(well.right for well in wells), wells[0].top)
+
+    # supply rails and their stubs to the rings
+    extents = [placed.cell.dbbox().moved(placed.offset) for placed in bands]
+    rails = {}
+    for net, side in (("VSS", "left"), ("VDD", "right")):
+        ringed = [placed for placed in bands if placed.body == net]
+        outers = [placed.ring.outer.moved(placed.offset) for placed in ringed]
+        if side == "left":
+            inner = min(extent.left for extent in extents) - RAIL_SPACE
+            x0, x1 = inner - RAIL_WIDTH, inner
+        else:
+            inner = max(extent.right for extent in extents) + RAIL_SPACE
+            x0, x1 = inner, inner + RAIL_WIDTH
+        rails[net] = d.box(top, "met1", x0, min(outer.bottom for outer in outers), x1,
+                           max(outer.top for outer in outers))
+        for placed in ringed:
+            if placed in pairs and placed is not pairs[0]:
+                continue
+            strap = placed.ring.sides[side].moved(placed.offset)
+            y = strap.center().y
+            d.box(top, "met1", min(x0, strap.left), y - RAIL_WIDTH / 2, max(x1, strap.right), y + RAIL_WIDTH / 2)
+
+    # VIN across both pairs
+    gates = [placed.rows[0].gate_tracks["G1"].moved(placed.offset) for placed in pairs]
+    vin = d.box(top, "met2", gates[0].left, gates[0].bottom, gates[1].right, gates[0].top)
+
+    # risers between bands
+    found = sites(bands, skip=("VIN",))
+    chosen, routed = plan_risers(found)
+    risers = draw_risers(top, chosen, routed)
+    comparators = Comparators(top, bands, dict(sizes), dummies(bands), risers)
+
+    # labels
+    comparators.labels["VIN"] = ("met2", vin)
+    for port in ("VCL", "VCH", "STROBE", "QL", "QH"):
+        if port in risers:
+            comparators.labels[port] = ("met3", risers[port])
+        else:
+            lone = [site for site in found if site.net == port]
+            comparators.labels[port] = ("met2", lone[0].box)
+    comparators.labels["VDD"] = ("met1", rails["VDD"])
+    comparators.labels["VSS"] = ("met1", rails["VSS"])
+    for port, (layer, box) in comparators.labels.items():
+        d.pin(top, layer, port, box)
+
+    top.flatten(-1, True)
+    if top.dbbox().width() > CELL_WIDTH + 1e-9:
+        raise ValueError(f"{name} is {top.dbbox().width():.2f} um wide, over the column's {CELL_WIDTH:g} um")
+    return comparators
+
+
+def comparator_specimen(layout, name, schematic=None):
+    """Draw the comparator pair sized from its schematic."""
+    from .specimens import device, subcircuit
+
+    subckt = subcircuit(name, schematic, PORTS)
+    for one in subckt.instances:
+        if one.name not in NETS and not one.name.startswith("XD_"):
+            raise ValueError(f"{name}: {one.name} is neither a device of the comparators nor a dummy")
+    sizes = {}
+    for instance_name, nets in NETS.items():
+        sizes[instance_name] = device(subckt, instance_name)
+        wired = subckt.instance(instance_name).nets
+        if wired != list(nets):
+            raise ValueError(f"{name}: {instance_name} is wired {' '.join(wired)}, not {' '.join(nets)} as drawn")
+    comparators = comparator_pair(layout, name, sizes)
+
+    # the schematic's dummies must be the drawn ones
+    listed = {one.name for one in subckt.instances if one.name.startswith("XD_")}
+    for instance_name, dummy in comparators.dummies.items():
+        line = dummy_line(instance_name, dummy)
+        if instance_name not in listed:
+            raise ValueError(f"{name}: the schematic lacks the drawn dummy '{line}'")
+        net, model, w, l, count, body = dummy
+        if subckt.instance(instance_name).nets != [net, net, net, body] or \
+                device(subckt, instance_name) != (model, w, l, count):
+            raise ValueError(f"{name}: {instance_name} must read '{line}', as drawn")
+    extra = sorted(listed - set(comparators.dummies))
+    if extra:
+        raise ValueError(f"{name}: {', '.join(extra)} of the schematic are not drawn")
+    return comparators
