@@ -9,10 +9,10 @@ import klayout.db as kdb
 
 from . import draw as d
 from . import guardring, mos
-from .amplifier_layout import (BAND_SPACE, CELL_WIDTH, RAIL_SPACE, RAIL_WIDTH, RISER_PITCH, RISER_WIDTH,
-                               ROW_SPACE, Band, Part, Site,
-                               _choose, _feasible, _intersect, dummies, draw_risers, dummy_line)
-from .matched import CLEARANCE, REACH, Terminals, diff_pair, finger_row, tie, tracks_fit
+from .amplifier_layout import (BAND_SPACE, CELL_WIDTH, LANDING_REACH, RAIL_SPACE, RAIL_WIDTH, RISER_PITCH, RISER_WIDTH,
+                               ROW_SPACE, Band, Part, Site, _choose, _feasible, _intersect, draw_risers, dummies,
+                               dummy_line)
+from .matched import CLEARANCE, REACH, Terminals, diff_pair, finger_row, tracks_fit
 from .tech import flavour, snap
 
 # ----------------------------------------------------------------------------
@@ -86,8 +86,8 @@ UNIT = 2
 # Geometry
 # ----------------------------------------------------------------------------
 
-# landing of a via2 on a met2 track, as the amplifier's risers use it
-LANDING_MARGIN = 0.20
+# a riser keeps this far inside the diffusion it lands over
+LANDING_MARGIN = LANDING_REACH + 0.02
 
 
 @dataclass
