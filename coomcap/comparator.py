@@ -1,0 +1,138 @@
+# ----------------------------------------------------------------------------
+# comparator.py
+# Figures of the comparator bench from its log
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+from coomcap import corners, ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "comparator.sp"
+
+SIDES     = ("l", "h")
+SENSES    = ("rise", "fall")
+LIMIT_MV  = 60.0
+WINDOW_MV = 75.0
+SETTLED   = 0.9
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_number(word, where):
+    try:
+        value = float(word)
+    except ValueError:
+        raise ValueError(f"{where}: '{word}' is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where}: '{word}' is not a finite number")
+    return value
+
+
+def read_rows(log):
+    """Every bench row of the log, keyed by its tag and its words."""
+    log = Path(log)
+    if not log.is_file():
+        raise ValueError(f"no log at {log}")
+
+    shapes = {"threshold": 3, "decision": 5, "kickback": 3, "current": 3}
+    rows = {}
+    for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words or words[0] not in shapes:
+            continue
+        where = f"{log}:{number}"
+        tag = words[0]
+        if tag == "threshold" and words[2:] == ["unbracketed"]:
+            raise ValueError(f"{where}: the search of comparator {words[1]} never found "
+                             f"its threshold inside +-204.8 mV")
+        if len(words) != shapes[tag]:
+            raise ValueError(f"{where}: garbled row '{line.strip()}'")
+        if tag == "decision":
+            key, numbers = (tag, words[1], words[2]), words[3:]
+        else:
+            key, numbers = (tag, words[1]), words[2:]
+        if key in rows:
+            raise ValueError(f"{where}: repeated row '{line.strip()}'")
+        rows[key] = [read_number(word, where) for word in numbers]
+    return rows
+
+
+def need(rows, key, log):
+    if key not in rows:
+        raise ValueError(f"{log}: no '{' '.join(key)}' row")
+    return rows[key]
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def worse(first, second):
+    """The value of larger magnitude, its sign kept; the first on a tie."""
+    return second if abs(second) > abs(first) else first
+
+
+def within_limit(offset_mv, limit=LIMIT_MV):
+    return -limit <= offset_mv <= limit
+
+
+def figures(log):
+    rows = read_rows(log)
+
+    offsets = {side: need(rows, ("threshold", side), log)[0] for side in SIDES}
+
+    delays = []
+    for side in SIDES:
+        for sense in SENSES:
+            delay, end = need(rows, ("decision", side, sense), log)
+            if delay <= 0:
+                raise ValueError(f"{log}: comparator {side} {sense} decided before its strobe ({delay} ns)")
+            held = end > SETTLED if sense == "rise" else end < 1 - SETTLED
+            if not held:
+                raise ValueError(f"{log}: comparator {side} did not hold its {sense} decision "
+                                 f"(output at {end:.3f} of VDD)")
+            delays.append(delay)
+
+    kicks = [need(rows, ("kickback", sense), log)[0] for sense in SENSES]
+    supplies = [need(rows, ("current", sense), log)[0] for sense in SENSES]
+    if min(kicks) < 0 or min(supplies) <= 0:
+        raise ValueError(f"{log}: a negative kickback or supply row")
+
+    return {
+        "offset_mv":   worse(offsets["l"], offsets["h"]),
+        "offset_l_mv": offsets["l"],
+        "offset_h_mv": offsets["h"],
+        "decision_ns": max(delays),
+        "kickback_mv": max(kicks),
+        "supply_ua":   max(supplies),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Runs outside signoff
+# ----------------------------------------------------------------------------
+
+def write_deck(folder, corner, cells, shift=0.0):
+    """The bench at one corner with the given cell files and input shift."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = DECK.read_text().splitlines(keepends=True)
+    body = "".join(lines[1:])
+    default = ".param vshift  = 0\n"
+    if body.count(default) != 1:
+        raise ValueError(f"{DECK}: no single '{default.strip()}' line")
+    body = body.replace(default, f".param vshift  = {shift:.6f}\n")
+
+    includes = "".join(f".include {Path(cell).resolve()}\n" for cell in cells)
+    deck = folder / "comparator.sp"
+    deck.write_text(lines[0] + corners.header(corner) + includes + body)
+    return deck
+
+
+def simulate(folder, corner, cells, shift=0.0, timeout=900):
+    deck = write_deck(folder, corner, cells, shift)
+    return figures(ngspice.batch(deck.name, folder, "run.log", timeout))

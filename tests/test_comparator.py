@@ -1,0 +1,210 @@
+# ----------------------------------------------------------------------------
+# test_comparator.py
+# Comparator bench figures, search check and threshold fault
+# ----------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from coomcap import comparator
+
+ROOT      = Path(__file__).resolve().parents[1]
+POST      = ROOT / "benches" / "comparator_post.py"
+CELL      = ROOT / "schematics" / "comparator_pair.spice"
+FAULT     = ROOT / "tests" / "faults" / "comparator_threshold.patch"
+OTHERS    = [ROOT / "schematics" / "residue_amp.spice", ROOT / "schematics" / "cap_array.spice"]
+SHIFT_V   = 0.020
+
+
+def write_log(path, low=-3.0, high=2.0, delays=(10.0, 11.0, 2.0, 3.0), kicks=(21.0, 35.0),
+              currents=(0.9, 3.4), extra=""):
+    rise_l, fall_l, rise_h, fall_h = delays
+    path.write_text(
+        "delay_l_s           =  1.046e-08 targ=  2.15e-07 trig=  2.05e-07\n"
+        f"threshold l {low}\n"
+        f"threshold h {high}\n"
+        f"decision l rise {rise_l} 1\n"
+        f"decision h rise {rise_h} 1\n"
+        f"kickback rise {kicks[0]}\n"
+        f"current rise {currents[0]}\n"
+        f"decision l fall {fall_l} 2.99e-05\n"
+        f"decision h fall {fall_h} 2.99e-05\n"
+        f"kickback fall {kicks[1]}\n"
+        f"current fall {currents[1]}\n" + extra)
+    return path
+
+
+def replaced(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Worse offset and worst dynamics
+# ----------------------------------------------------------------------------
+
+def test_worse_offset_on_the_low_comparator(tmp_path):
+    found = comparator.figures(write_log(tmp_path / "run.log", low=-21.4, high=12.0))
+    assert found["offset_mv"] == -21.4
+    assert (found["offset_l_mv"], found["offset_h_mv"]) == (-21.4, 12.0)
+
+
+def test_worse_offset_on_the_high_comparator(tmp_path):
+    found = comparator.figures(write_log(tmp_path / "run.log", low=12.0, high=-21.4))
+    assert found["offset_mv"] == -21.4
+
+
+def test_worse_offset_keeps_a_positive_sign(tmp_path):
+    assert comparator.figures(write_log(tmp_path / "run.log", low=-8.0, high=8.2))["offset_mv"] == 8.2
+    assert comparator.figures(write_log(tmp_path / "run.log", low=8.2, high=-8.0))["offset_mv"] == 8.2
+
+
+@pytest.mark.parametrize("low, high, expected", [(60.1, 10.0, 60.1), (10.0, -60.1, -60.1)])
+def test_offset_just_past_the_limit(tmp_path, low, high, expected):
+    offset = comparator.figures(write_log(tmp_path / "run.log", low=low, high=high))["offset_mv"]
+    assert offset == expected
+    assert not comparator.within_limit(offset)
+
+
+@pytest.mark.parametrize("low, high", [(59.9, 10.0), (10.0, -59.9)])
+def test_offset_just_inside_the_limit(tmp_path, low, high):
+    offset = comparator.figures(write_log(tmp_path / "run.log", low=low, high=high))["offset_mv"]
+    assert comparator.within_limit(offset)
+
+
+@pytest.mark.parametrize("delays", [(81.0, 11.0, 2.0, 3.0), (10.0, 11.0, 2.0, 81.0)])
+def test_slowest_decision_in_either_comparator(tmp_path, delays):
+    assert comparator.figures(write_log(tmp_path / "run.log", delays=delays))["decision_ns"] == 81.0
+
+
+@pytest.mark.parametrize("kicks", [(5.1, 4.0), (4.0, 5.1)])
+def test_larger_kickback_of_either_level(tmp_path, kicks):
+    assert comparator.figures(write_log(tmp_path / "run.log", kicks=kicks))["kickback_mv"] == 5.1
+
+
+@pytest.mark.parametrize("currents", [(0.9, 3.4), (3.4, 0.9)])
+def test_larger_supply_of_either_transient(tmp_path, currents):
+    assert comparator.figures(write_log(tmp_path / "run.log", currents=currents))["supply_ua"] == 3.4
+
+
+# ----------------------------------------------------------------------------
+# Missing, garbled or failed logs
+# ----------------------------------------------------------------------------
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(ValueError, match="no log"):
+        comparator.figures(tmp_path / "run.log")
+
+
+def test_garbled_threshold_fails(tmp_path):
+    log = replaced(write_log(tmp_path / "run.log"), "threshold h 2.0", "threshold h 2.0x")
+    with pytest.raises(ValueError, match="not a number"):
+        comparator.figures(log)
+
+
+def test_threshold_without_value_fails(tmp_path):
+    log = replaced(write_log(tmp_path / "run.log"), "threshold h 2.0", "threshold h")
+    with pytest.raises(ValueError, match="garbled"):
+        comparator.figures(log)
+
+
+def test_missing_threshold_fails(tmp_path):
+    log = replaced(write_log(tmp_path / "run.log"), "threshold l -3.0\n", "")
+    with pytest.raises(ValueError, match="no 'threshold l' row"):
+        comparator.figures(log)
+
+
+def test_unbracketed_search_fails(tmp_path):
+    log = replaced(write_log(tmp_path / "run.log"), "threshold l -3.0", "threshold l unbracketed")
+    with pytest.raises(ValueError, match="never found"):
+        comparator.figures(log)
+
+
+def test_repeated_row_fails(tmp_path):
+    log = write_log(tmp_path / "run.log", extra="threshold l 1.0\n")
+    with pytest.raises(ValueError, match="repeated"):
+        comparator.figures(log)
+
+
+def test_decision_that_was_not_held_fails(tmp_path):
+    log = replaced(write_log(tmp_path / "run.log"), "decision h rise 2.0 1", "decision h rise 2.0 0.5")
+    with pytest.raises(ValueError, match="did not hold"):
+        comparator.figures(log)
+
+
+def test_decision_before_the_strobe_fails(tmp_path):
+    log = write_log(tmp_path / "run.log", delays=(10.0, -40.0, 2.0, 3.0))
+    with pytest.raises(ValueError, match="before its strobe"):
+        comparator.figures(log)
+
+
+def test_post_script_fails_without_log(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(POST)], env=env, cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "no log" in result.stderr
+
+
+def test_post_script_prints_figures(tmp_path):
+    write_log(tmp_path / "run.log", low=-3.0, high=-27.5)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(POST)], env=env, cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert "offset_mv = -27.5" in result.stdout
+    assert "offset_h_mv = -27.5" in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Search check and threshold fault, on the schematic at tt
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Clean, shifted and faulted runs of the bench, three ngspice at once."""
+    if shutil.which("ngspice") is None:
+        raise ValueError("ngspice is not on the PATH")
+    if not CELL.is_file():
+        raise ValueError(f"no comparator schematic at {CELL}")
+    if shutil.which("patch") is None:
+        raise ValueError("patch is not on the PATH")
+
+    base = tmp_path_factory.mktemp("comparator")
+    faulted = base / "faulted"
+    (faulted / "schematics").mkdir(parents=True)
+    shutil.copy(CELL, faulted / "schematics")
+    done = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=faulted,
+                          capture_output=True, text=True, timeout=60)
+    if done.returncode != 0:
+        raise ValueError(f"the threshold fault does not apply: {done.stdout}{done.stderr}")
+
+    cases = {
+        "clean":   ([CELL, *OTHERS], 0.0),
+        "shifted": ([CELL, *OTHERS], SHIFT_V),
+        "faulted": ([faulted / "schematics" / "comparator_pair.spice", *OTHERS], 0.0),
+    }
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        futures = {name: pool.submit(comparator.simulate, base / name, "tt", cells, shift)
+                   for name, (cells, shift) in cases.items()}
+    return {name: future.result() for name, future in futures.items()}
+
+
+def test_known_shift_moves_both_thresholds(runs):
+    for side in comparator.SIDES:
+        moved = runs["shifted"][f"offset_{side}_mv"] - runs["clean"][f"offset_{side}_mv"]
+        assert moved == pytest.approx(-SHIFT_V * 1e3, abs=1.0)
+
+
+def test_threshold_fault_moves_past_the_window(runs):
+    assert runs["clean"]["offset_l_mv"] < comparator.WINDOW_MV
+    assert runs["faulted"]["offset_l_mv"] > comparator.WINDOW_MV
+    assert runs["faulted"]["offset_mv"] == runs["faulted"]["offset_l_mv"]
