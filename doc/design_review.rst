@@ -113,9 +113,10 @@ The findings, their fixes and the tests that cover them are listed below.
      - Partly. The narrow side of the window lies at +69 mV to +71 mV at the
        three corners (C–V study of the MOS capacitors, Section 6), so the
        50 mV budget closes there. The linearity bench with measured thresholds and
-       offsets at 30 samples (unbuilt:bench:linearity), and the comparator
-       bench's 3 sigma figure held against 25 mV (unbuilt:block:comparator),
-       are not built yet.
+       offsets at 30 samples is unbuilt:bench:linearity. The comparator
+       bench gives −24.9 mV to +21.6 mV at 3 sigma at tt on the schematic,
+       near the 25 mV target (Comparator pair, Section 3), and the row
+       comparator_offset holds it on the extracted cell.
    * - R6. Redundancy window not symmetric
      - The conversion is linear in q, not in V. With a1 near 0.1/V the lower
        threshold can move +70 mV or −79 mV before a residue runs past VRL or
@@ -164,10 +165,12 @@ The findings, their fixes and the tests that cover them are listed below.
        instant C1 samples VOUT, this is about 0.2 LSB at each D2 transition.
      - medium
      - The comparators are strobed at mid-phase in H and S phases.
-     - Not built yet. A transistor-level conversion with VIN stepped by
-       0.25 LSB across 0.5625 V compares the charge sampled on C1 with the
-       strobe enabled and disabled (unbuilt:block:comparator,
-       unbuilt:bench:conversion).
+     - Partly. The comparator bench measures 37 mV to 46 mV of kickback
+       per strobe with the amplifier and C1 as load, far above the plan's
+       estimate and the 5 mV budget, which stays listed as
+       miss:block:comparator_kickback (Comparator pair, Section 3). The
+       conversion with the strobe enabled and disabled is
+       unbuilt:bench:conversion.
    * - R10. Shrunk input pair may still meet 60 dB
      - The pair sits near moderate inversion at 10 uA. Shrinking it to
        W = 0.42 um costs about 5 dB and a shorter L a few dB more, so an
