@@ -44,3 +44,22 @@ def edited(tmp_path, name, old, new):
     schematic = tmp_path / f"{name}.spice"
     schematic.write_text(text.replace(old, new))
     return schematic
+
+
+def turned(items, centre):
+    """Wiring items (layer, box or point) turned by 180 degrees about centre."""
+    found = set()
+    for layer, shape in items:
+        if isinstance(shape, kdb.DPoint):
+            found.add((layer, round(2 * centre.x - shape.x, 3), round(2 * centre.y - shape.y, 3)))
+        else:
+            found.add((layer, round(2 * centre.x - shape.right, 3), round(2 * centre.y - shape.top, 3),
+                       round(2 * centre.x - shape.left, 3), round(2 * centre.y - shape.bottom, 3)))
+    return found
+
+
+def plain(items):
+    """The same items unturned, in the same form."""
+    return {(layer, round(shape.x, 3), round(shape.y, 3)) if isinstance(shape, kdb.DPoint)
+            else (layer, round(shape.left, 3), round(shape.bottom, 3), round(shape.right, 3), round(shape.top, 3))
+            for layer, shape in items}

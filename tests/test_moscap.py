@@ -14,7 +14,7 @@ from coomcap.moscap import (GROUP_PROPERTY, TRACK_PITCH, Group, centroid, check_
                             column_gates, half_turn, moscap_array, track_slots)
 from coomcap.specimens import SPLIT_PATTERN, moscap_specimen
 from coomcap.tech import GRID
-from conftest import built, edited, on_metal, region
+from conftest import built, edited, on_metal, plain, region, turned
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECIMENS = ["moscap_nvt", "moscap_lvt"]
@@ -138,28 +138,6 @@ def test_two_odd_middle_nets_fail():
 @pytest.mark.parametrize("name", SPECIMENS)
 def test_live_tracks_lie_between_ground_tracks(drawn, name):
     assert drawn[name].tracks == ["VSS", "A", "F", "F", "B", "VSS"]
-
-
-def turned(items, centre):
-    """Wiring items turned by 180 degrees about centre, rounded to the grid."""
-    found = set()
-    for layer, shape in items:
-        if isinstance(shape, kdb.DPoint):
-            found.add((layer, round(2 * centre.x - shape.x, 3), round(2 * centre.y - shape.y, 3)))
-        else:
-            found.add((layer, round(2 * centre.x - shape.right, 3), round(2 * centre.y - shape.top, 3),
-                       round(2 * centre.x - shape.left, 3), round(2 * centre.y - shape.bottom, 3)))
-    return found
-
-
-def plain(items):
-    found = set()
-    for layer, shape in items:
-        if isinstance(shape, kdb.DPoint):
-            found.add((layer, round(shape.x, 3), round(shape.y, 3)))
-        else:
-            found.add((layer, round(shape.left, 3), round(shape.bottom, 3), round(shape.right, 3), round(shape.top, 3)))
-    return found
 
 
 @pytest.mark.parametrize("name", SPECIMENS)

@@ -18,7 +18,7 @@ from coomcap.specimens import SPECIMENS, SPLIT_PATTERN, moscap_specimen
 from coomcap.stack import (ISLAND_LONG, ISLAND_SHORT, MIM_MARK, MIM_PROPERTY, capm_places, check_over_own,
                            clear_of, moscap_stack, stack_specimen)
 from coomcap.tech import GRID, MIM, RULES
-from conftest import built, edited, on_metal, region
+from conftest import built, edited, on_metal, plain, region, turned
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "stack"
@@ -130,23 +130,6 @@ def test_placement_is_common_centroid():
 # ----------------------------------------------------------------------------
 # Half turn
 # ----------------------------------------------------------------------------
-
-
-def turned(items, centre):
-    found = set()
-    for layer, shape in items:
-        if isinstance(shape, kdb.DPoint):
-            found.add((layer, round(2 * centre.x - shape.x, 3), round(2 * centre.y - shape.y, 3)))
-        else:
-            found.add((layer, round(2 * centre.x - shape.right, 3), round(2 * centre.y - shape.top, 3),
-                       round(2 * centre.x - shape.left, 3), round(2 * centre.y - shape.bottom, 3)))
-    return found
-
-
-def plain(items):
-    return {(layer, round(shape.x, 3), round(shape.y, 3)) if isinstance(shape, kdb.DPoint)
-            else (layer, round(shape.left, 3), round(shape.bottom, 3), round(shape.right, 3), round(shape.top, 3))
-            for layer, shape in items}
 
 
 def wiring(result):
