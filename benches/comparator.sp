@@ -1,4 +1,4 @@
-Offset, kickback, decision time and supply of comparator_pair
+Offset, decision time and supply of comparator_pair
 * ----------------------------------------------------------------------------
 * comparator.sp
 * Strobed offset search and dynamics of the comparators
@@ -16,20 +16,16 @@ Offset, kickback, decision time and supply of comparator_pair
 *
 * The decision time is taken at 1 mV past each instance's own threshold,
 * after a first strobe 50 mV on the other side, in both directions. The
-* same two transients give the supply of XSL over the first strobe period
-* and the kickback on XK. XK sits on a residue_amp held by a DC servo at
-* 0.525 V in the first transient and 0.675 V in the second, in the S-phase
-* configuration: C2 from OUT to the summing node and C1 from OUT to a gate
-* node held at VX. The kickback is the largest move of OUT from the strobe's
-* rising edge to 30 ns after its falling edge, so both edges count.
+* same two transients give the supply of XSL over the first strobe period.
+* The kickback on the column's residue node is run by its own bench,
+* comparator_kickback.sp, because its load is the extracted amplifier and
+* array, and it needs no mismatch samples.
 *
 * VSHIFT sits in series with both search inputs, so a known shift must move
 * the found thresholds by the same amount.
 
 .param vcl     = 0.525
 .param vch     = 0.675
-.param vx      = 1.30
-.param ibias   = 2u
 .param period  = 200n
 .param tstrobe = 100n
 .param tedge   = 0.5n
@@ -41,11 +37,9 @@ Offset, kickback, decision time and supply of comparator_pair
 * The held outputs are bistable while the strobe is low, so the operating
 * point is steered to one state.
 .nodeset v(ql_sl)=0 v(qh_sl)=0 v(ql_sh)=0 v(qh_sh)=0
-.nodeset v(ql_k)=0  v(qh_k)=0
 
 .csparam vcl     = {vcl}
 .csparam vch     = {vch}
-.csparam vx      = {vx}
 .csparam tstrobe = {tstrobe}
 .csparam tdecide = {tdecide}
 .csparam period  = {period}
@@ -57,7 +51,6 @@ Offset, kickback, decision time and supply of comparator_pair
 vdd      vdd    0      dc {vdd}
 vvcl     vcl    0      dc {vcl}
 vvch     vch    0      dc {vch}
-vvx      vxr    0      dc {vx}
 vstb     stb    0      pulse(0 {vdd} 5n {tedge} {tedge} {tstrobe} {period})
 
 * ----------------------------------------------------------------------------
@@ -78,17 +71,6 @@ bpreh    vin_sh 0      v = v(vin_h) + v(vsh) + v(pre) * u(150n - time)
 xsh      vin_sh vcl    vch    stb   ql_sh qh_sh vdd   0     comparator_pair
 
 * ----------------------------------------------------------------------------
-* Kickback instance on the amplifier output
-* ----------------------------------------------------------------------------
-
-ibk      vdd    ib_k   dc {ibias}
-xamp     vxr    x_k    out_k  ib_k  vdd   0     residue_amp
-xcap     vxr    x_k    out_k  out_k out_k 0     cap_array
-vlev     lev_k  out_k  dc {vx - vcl}
-lsrv     lev_k  x_k    1e5
-xk       out_k  vcl    vch    stb   ql_k  qh_k  vdd   0     comparator_pair
-
-* ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
 
@@ -96,7 +78,6 @@ xk       out_k  vcl    vch    stb   ql_k  qh_k  vdd   0     comparator_pair
 set num_threads=1
 let tread = 5n + tdecide
 let tlong = 5n + period + tdecide
-let tkick = 5n + tstrobe + 30n
 
 * offset search of both instances at once
 * The rows are echoed without an equals sign, so they are not figures.
@@ -150,22 +131,18 @@ else
   echo threshold h $&offset_h
 end
 
-* decision time 1 mV past each threshold, kickback and supply
+* decision time 1 mV past each threshold, and supply
 let over_rise  = 1m
 let over_fall  = -1m
 let away_rise  = -51m
 let away_fall  = 51m
-let level_rise = vcl
-let level_fall = vch
 foreach sense rise fall
   let drive_l = found_l + over_{$sense}
   let drive_h = found_h + over_{$sense}
   let away    = away_{$sense}
-  let servo   = vx - level_{$sense}
   alter vinl dc = $&drive_l
   alter vinh dc = $&drive_h
   alter vpre dc = $&away
-  alter vlev dc = $&servo
   tran 1n $&tlong 0 2n
 
   let last  = length(time) - 1
@@ -178,12 +155,6 @@ foreach sense rise fall
   let end_h = v(qh_sh)[last] / v(vdd)[last]
   echo decision l $sense $&delay_l_ns $&end_l
   echo decision h $sense $&delay_h_ns $&end_h
-
-  meas tran base_v find v(out_k) at=4n
-  let deviation = abs(v(out_k) - base_v)
-  meas tran kick_v max deviation from=5n to=$&tkick
-  let kick_mv = kick_v * 1e3
-  echo kickback $sense $&kick_mv
 
   meas tran supply_a avg i(vsupp) from=0 to=$&period
   let supply_ua = supply_a * 1e6

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
 # comparator_post.py
-# Offset, decision, kickback and supply figures from the log
+# Figures of either comparator bench from its log
 # ----------------------------------------------------------------------------
 
 import os
@@ -12,12 +12,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from coomcap import comparator  # noqa: E402
 
 
-def main():
+# the figures of each bench, by the post script's one argument
+READERS = {
+    "comparator": comparator.figures,
+    "kickback":   comparator.kick_figures,
+}
+
+
+def main(argv):
     folder = os.environ.get("SIGNOFF_DIR")
     try:
+        if len(argv) != 1 or argv[0] not in READERS:
+            raise ValueError(f"give one of {', '.join(READERS)}")
         if not folder:
             raise ValueError("SIGNOFF_DIR is not set")
-        found = comparator.figures(Path(folder) / "run.log")
+        found = READERS[argv[0]](Path(folder) / "run.log")
     except ValueError as error:
         print(f"comparator_post: {error}", file=sys.stderr)
         return 1
@@ -28,4 +37,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

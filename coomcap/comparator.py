@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # comparator.py
-# Figures of the comparator bench from its log
+# Figures of the comparator benches from their logs
 # ----------------------------------------------------------------------------
 
 import math
@@ -10,12 +10,15 @@ from coomcap import corners, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "comparator.sp"
+KICK_DECK = ROOT / "benches" / "comparator_kickback.sp"
 
 SIDES     = ("l", "h")
 SENSES    = ("rise", "fall")
 LIMIT_MV  = 60.0
 WINDOW_MV = 75.0
 SETTLED   = 0.9
+HELD_MV   = 1.0
+LEVELS    = 5
 
 
 # ----------------------------------------------------------------------------
@@ -38,7 +41,7 @@ def read_rows(log):
     if not log.is_file():
         raise ValueError(f"no log at {log}")
 
-    shapes = {"threshold": 3, "decision": 5, "kickback": 3, "current": 3}
+    shapes = {"threshold": 3, "decision": 5, "kickback": 5, "current": 3, "loaded": 4}
     rows = {}
     for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
         words = line.split()
@@ -46,13 +49,15 @@ def read_rows(log):
             continue
         where = f"{log}:{number}"
         tag = words[0]
-        if tag == "threshold" and words[2:] == ["unbracketed"]:
+        if tag in ("threshold", "loaded") and words[2:] == ["unbracketed"]:
             raise ValueError(f"{where}: the search of comparator {words[1]} never found "
                              f"its threshold inside +-204.8 mV")
         if len(words) != shapes[tag]:
             raise ValueError(f"{where}: garbled row '{line.strip()}'")
         if tag == "decision":
             key, numbers = (tag, words[1], words[2]), words[3:]
+        elif tag == "kickback":
+            key, numbers = (tag, f"{read_number(words[1], where):.1f}"), words[2:]
         else:
             key, numbers = (tag, words[1]), words[2:]
         if key in rows:
@@ -97,18 +102,42 @@ def figures(log):
                                  f"(output at {end:.3f} of VDD)")
             delays.append(delay)
 
-    kicks = [need(rows, ("kickback", sense), log)[0] for sense in SENSES]
     supplies = [need(rows, ("current", sense), log)[0] for sense in SENSES]
-    if min(kicks) < 0 or min(supplies) <= 0:
-        raise ValueError(f"{log}: a negative kickback or supply row")
+    if min(supplies) <= 0:
+        raise ValueError(f"{log}: a supply row that is not positive")
 
     return {
         "offset_mv":   worse(offsets["l"], offsets["h"]),
         "offset_l_mv": offsets["l"],
         "offset_h_mv": offsets["h"],
         "decision_ns": max(delays),
-        "kickback_mv": max(kicks),
         "supply_ua":   max(supplies),
+    }
+
+
+def kick_figures(log):
+    """Worst peak and left-over kickback over the levels, and worse threshold shift."""
+    rows = read_rows(log)
+    shifts = {}
+    for side in SIDES:
+        loaded, ideal = need(rows, ("loaded", side), log)
+        shifts[side] = loaded - ideal
+    kicks = [value for key, value in rows.items() if key[0] == "kickback"]
+    if len(kicks) != LEVELS:
+        raise ValueError(f"{log}: {len(kicks)} kickback rows, not {LEVELS}")
+    for level, (peak, left, drift) in ((key[1], value) for key, value in rows.items()
+                                       if key[0] == "kickback"):
+        if peak < 0 or left < 0:
+            raise ValueError(f"{log}: a negative kickback at {level} mV")
+        if left > peak:
+            raise ValueError(f"{log}: the move left at {level} mV exceeds its peak")
+        if abs(drift) > HELD_MV:
+            raise ValueError(f"{log}: the output sat {drift:+.2f} mV off {level} mV "
+                             f"before the strobe, so the servo did not hold it")
+    return {
+        "kickback_mv":   max(peak for peak, _, _ in kicks),
+        "kick_left_mv":  max(left for _, left, _ in kicks),
+        "kick_shift_mv": worse(shifts["l"], shifts["h"]),
     }
 
 

@@ -18,12 +18,11 @@ ROOT      = Path(__file__).resolve().parents[1]
 POST      = ROOT / "benches" / "comparator_post.py"
 CELL      = ROOT / "schematics" / "comparator_pair.spice"
 FAULT     = ROOT / "tests" / "faults" / "comparator_threshold.patch"
-OTHERS    = [ROOT / "schematics" / "residue_amp.spice", ROOT / "schematics" / "cap_array.spice"]
 SHIFT_V   = 0.020
 
 
-def write_log(path, low=-3.0, high=2.0, delays=(10.0, 11.0, 2.0, 3.0), kicks=(21.0, 35.0),
-              currents=(0.9, 3.4), extra=""):
+def write_log(path, low=-3.0, high=2.0, delays=(10.0, 11.0, 2.0, 3.0), currents=(0.9, 3.4),
+              extra=""):
     rise_l, fall_l, rise_h, fall_h = delays
     path.write_text(
         "delay_l_s           =  1.046e-08 targ=  2.15e-07 trig=  2.05e-07\n"
@@ -31,12 +30,23 @@ def write_log(path, low=-3.0, high=2.0, delays=(10.0, 11.0, 2.0, 3.0), kicks=(21
         f"threshold h {high}\n"
         f"decision l rise {rise_l} 1\n"
         f"decision h rise {rise_h} 1\n"
-        f"kickback rise {kicks[0]}\n"
         f"current rise {currents[0]}\n"
         f"decision l fall {fall_l} 2.99e-05\n"
         f"decision h fall {fall_h} 2.99e-05\n"
-        f"kickback fall {kicks[1]}\n"
         f"current fall {currents[1]}\n" + extra)
+    return path
+
+
+# peak, left and drift of the five levels of the kickback bench, in mV
+KICKS = [(19.6, 0.06, 0.05), (25.6, 0.07, 0.02), (30.4, 0.05, -0.01), (37.3, 0.01, -0.05),
+         (46.4, 0.11, -0.08)]
+
+
+def write_kick_log(path, kicks=KICKS, loaded=((25.1, 4.5), (31.3, 2.1)), extra=""):
+    rows = [f"kickback {level} {peak} {left} {drift}"
+            for level, (peak, left, drift) in zip((450, 525, 600, 675, 750), kicks)]
+    rows += [f"loaded {side} {found} {ideal}" for side, (found, ideal) in zip("lh", loaded)]
+    path.write_text("peak_v              =  1.9556e-02 at=  1.0100e-07\n" + "\n".join(rows) + "\n" + extra)
     return path
 
 
@@ -85,14 +95,106 @@ def test_slowest_decision_in_either_comparator(tmp_path, delays):
     assert comparator.figures(write_log(tmp_path / "run.log", delays=delays))["decision_ns"] == 81.0
 
 
-@pytest.mark.parametrize("kicks", [(5.1, 4.0), (4.0, 5.1)])
-def test_larger_kickback_of_either_level(tmp_path, kicks):
-    assert comparator.figures(write_log(tmp_path / "run.log", kicks=kicks))["kickback_mv"] == 5.1
-
-
 @pytest.mark.parametrize("currents", [(0.9, 3.4), (3.4, 0.9)])
 def test_larger_supply_of_either_transient(tmp_path, currents):
     assert comparator.figures(write_log(tmp_path / "run.log", currents=currents))["supply_ua"] == 3.4
+
+
+# ----------------------------------------------------------------------------
+# Kickback bench
+# ----------------------------------------------------------------------------
+
+def test_kickback_figures_of_the_worst_levels(tmp_path):
+    found = comparator.kick_figures(write_kick_log(tmp_path / "run.log"))
+    assert found["kickback_mv"] == 46.4
+    assert found["kick_left_mv"] == 0.11
+    assert found["kick_shift_mv"] == pytest.approx(29.2)
+
+
+@pytest.mark.parametrize("first, last", [((5.1, 0.2, 0.0), (4.0, 0.3, 0.0)),
+                                         ((4.0, 0.3, 0.0), (5.1, 0.2, 0.0))])
+def test_worst_kick_at_either_end_of_the_levels(tmp_path, first, last):
+    middle = [(3.0, 0.1, 0.0)] * 3
+    found = comparator.kick_figures(write_kick_log(tmp_path / "run.log", kicks=[first, *middle, last]))
+    assert found["kickback_mv"] == 5.1
+    assert found["kick_left_mv"] == 0.3
+
+
+@pytest.mark.parametrize("loaded, expected", [(((9.0, 4.0), (-1.0, 2.0)), 5.0),
+                                              (((1.0, 4.0), (9.1, 2.0)), 7.1)])
+def test_worse_threshold_shift_of_either_comparator(tmp_path, loaded, expected):
+    found = comparator.kick_figures(write_kick_log(tmp_path / "run.log", loaded=loaded))
+    assert found["kick_shift_mv"] == pytest.approx(expected)
+
+
+def test_negative_threshold_shift_keeps_its_sign(tmp_path):
+    found = comparator.kick_figures(write_kick_log(tmp_path / "run.log", loaded=((4.0, 9.5), (2.0, 1.0))))
+    assert found["kick_shift_mv"] == pytest.approx(-5.5)
+
+
+def test_kickback_level_missing_fails(tmp_path):
+    with pytest.raises(ValueError, match="4 kickback rows"):
+        comparator.kick_figures(write_kick_log(tmp_path / "run.log", kicks=KICKS[:4]))
+
+
+def test_kickback_repeated_level_fails(tmp_path):
+    log = write_kick_log(tmp_path / "run.log", extra="kickback 450.0 1 0 0\n")
+    with pytest.raises(ValueError, match="repeated"):
+        comparator.kick_figures(log)
+
+
+def test_kickback_garbled_row_fails(tmp_path):
+    log = replaced(write_kick_log(tmp_path / "run.log"), "kickback 600 30.4", "kickback 600 30.4x")
+    with pytest.raises(ValueError, match="not a number"):
+        comparator.kick_figures(log)
+
+
+def test_kickback_without_servo_hold_fails(tmp_path):
+    kicks = [*KICKS[:4], (46.4, 0.11, -1.2)]
+    with pytest.raises(ValueError, match="servo did not hold"):
+        comparator.kick_figures(write_kick_log(tmp_path / "run.log", kicks=kicks))
+
+
+def test_kickback_left_above_its_peak_fails(tmp_path):
+    kicks = [*KICKS[:4], (0.1, 0.2, 0.0)]
+    with pytest.raises(ValueError, match="exceeds its peak"):
+        comparator.kick_figures(write_kick_log(tmp_path / "run.log", kicks=kicks))
+
+
+def test_loaded_search_unbracketed_fails(tmp_path):
+    log = replaced(write_kick_log(tmp_path / "run.log"), "loaded h 31.3 2.1", "loaded h unbracketed")
+    with pytest.raises(ValueError, match="never found"):
+        comparator.kick_figures(log)
+
+
+def test_loaded_search_missing_fails(tmp_path):
+    log = replaced(write_kick_log(tmp_path / "run.log"), "loaded l 25.1 4.5\n", "")
+    with pytest.raises(ValueError, match="no 'loaded l' row"):
+        comparator.kick_figures(log)
+
+
+def test_kickback_missing_log_fails(tmp_path):
+    with pytest.raises(ValueError, match="no log"):
+        comparator.kick_figures(tmp_path / "run.log")
+
+
+def test_post_script_prints_kickback_figures(tmp_path):
+    write_kick_log(tmp_path / "run.log")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(POST), "kickback"], env=env, cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert "kickback_mv = 46.4" in result.stdout
+    assert "kick_shift_mv = 29.2" in result.stdout
+
+
+def test_post_script_fails_without_bench_name(tmp_path):
+    write_kick_log(tmp_path / "run.log")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(POST)], env=env, cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "give one of" in result.stderr
 
 
 # ----------------------------------------------------------------------------
@@ -148,7 +250,7 @@ def test_decision_before_the_strobe_fails(tmp_path):
 
 def test_post_script_fails_without_log(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(POST)], env=env, cwd=ROOT,
+    result = subprocess.run([sys.executable, str(POST), "comparator"], env=env, cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "no log" in result.stderr
@@ -157,7 +259,7 @@ def test_post_script_fails_without_log(tmp_path):
 def test_post_script_prints_figures(tmp_path):
     write_log(tmp_path / "run.log", low=-3.0, high=-27.5)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(POST)], env=env, cwd=ROOT,
+    result = subprocess.run([sys.executable, str(POST), "comparator"], env=env, cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert "offset_mv = -27.5" in result.stdout
@@ -188,9 +290,9 @@ def runs(tmp_path_factory):
         raise ValueError(f"the threshold fault does not apply: {done.stdout}{done.stderr}")
 
     cases = {
-        "clean":   ([CELL, *OTHERS], 0.0),
-        "shifted": ([CELL, *OTHERS], SHIFT_V),
-        "faulted": ([faulted / "schematics" / "comparator_pair.spice", *OTHERS], 0.0),
+        "clean":   ([CELL], 0.0),
+        "shifted": ([CELL], SHIFT_V),
+        "faulted": ([faulted / "schematics" / "comparator_pair.spice"], 0.0),
     }
     with ThreadPoolExecutor(max_workers=3) as pool:
         futures = {name: pool.submit(comparator.simulate, base / name, "tt", cells, shift)
