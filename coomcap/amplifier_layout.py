@@ -378,7 +378,10 @@ def band(layout, name, parts, body, axis=None):
 
     The gap after parts[axis] is centred on x = 0, or the whole band where
     axis is None. A gate net of neighbouring rows is joined on one met2
-    line, and sources on the body net drop to the ring's bottom side.
+    line. Sources on the body net drop to the ring's bottom side on met1,
+    except in a row of two gate nets, whose bottom gate bar is in the way.
+    Such a row must stand at an end of the band, and its body track runs
+    on met2 to the ring's outer side there.
     """
     cell = layout.create_cell(name)
     lefts, right = [], 0.0
@@ -389,14 +392,14 @@ def band(layout, name, parts, body, axis=None):
     lefts = [snap(left - centre) for left in lefts]
 
     rows = []
-    for part, x0 in zip(parts, lefts):
+    for index, (part, x0) in enumerate(zip(parts, lefts)):
         if part.diode:
             rows.append(_diode_row(cell, part, x0, -part.w))
-        else:
-            if len({part.terminals[letter].gate for letter in part.pattern}) > 1:
-                raise ValueError(f"{part.name}: a row of a band takes one gate net")
-            rows.append(finger_row(cell, part.model, part.w, part.l, part.fingers, part.pattern,
-                                   part.terminals, part.source, x0, -part.w))
+            continue
+        if len({part.terminals[letter].gate for letter in part.pattern}) > 1 and 0 < index < len(parts) - 1:
+            raise ValueError(f"{part.name}: a row of two gate nets must stand at an end of its band")
+        rows.append(finger_row(cell, part.model, part.w, part.l, part.fingers, part.pattern,
+                               part.terminals, part.source, x0, -part.w))
 
     # gate lines across neighbouring rows
     for left, right in zip(rows, rows[1:]):
@@ -415,10 +418,17 @@ def band(layout, name, parts, body, axis=None):
 
     # sources on the body net to the ring
     strap = ring.sides["bottom"]
-    for row in rows:
-        for net, strip in row.strips:
-            if net == body:
-                d.box(cell, "met1", strip.left, strap.center().y, strip.right, strip.center().y)
+    for index, row in enumerate(rows):
+        if len(row.gate_tracks) == 1:
+            for net, strip in row.strips:
+                if net == body:
+                    d.box(cell, "met1", strip.left, strap.center().y, strip.right, strip.center().y)
+        elif body in row.tracks:
+            track = row.tracks[body]
+            x = ring.sides["left" if index == 0 else "right"].center().x
+            d.via1(cell, x, track.center().y)
+            row.tracks[body] = d.box(cell, "met2", min(x - REACH, track.left), track.bottom,
+                                     max(x + REACH, track.right), track.top)
     return Band(name, cell, body, parts, rows, ring)
 
 
@@ -489,15 +499,23 @@ class Site:
     hi:   float
 
 
-def sites(bands):
-    """Landing sites of every net, in the top cell's um."""
+def sites(bands, skip=()):
+    """Landing sites of every net but the bodies and those in skip, in the top cell's um.
+
+    Every S/D track and every gate track is a site, and each site carries
+    the index of its band. A net that is both a drain and a gate of one
+    row has two sites there, its gate track's first, so that a riser over
+    both lands on the gate track and a lone port is labelled on it.
+    """
     found = []
     margin = LANDING_REACH + 0.02
     for index, placed in enumerate(bands):
         for row in placed.rows:
-            for net, box in {**row.tracks, **row.gate_tracks}.items():
+            tracks = {**row.tracks, **row.gate_tracks}
+            drains = [(net, row.tracks[net]) for net in row.tracks if net in row.gate_tracks]
+            for net, box in [*tracks.items(), *drains]:
                 net = placed.nets.get(net, net)
-                if net == placed.body:
+                if net == placed.body or net in skip:
                     continue
                 moved = box.moved(placed.offset)
                 diff = row.diff.moved(placed.offset)

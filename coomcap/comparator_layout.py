@@ -9,11 +9,10 @@ import klayout.db as kdb
 
 from . import draw as d
 from . import guardring, mos
-from .amplifier_layout import (BAND_SPACE, CELL_WIDTH, LANDING_REACH, RAIL_SPACE, RAIL_WIDTH, RISER_PITCH, RISER_WIDTH,
-                               ROW_SPACE, Band, Part, Site, _choose, _feasible, _intersect, draw_risers, dummies,
-                               dummy_line)
-from .matched import CLEARANCE, REACH, Terminals, diff_pair, finger_row, tracks_fit
-from .tech import flavour, snap
+from .amplifier_layout import (BAND_SPACE, CELL_WIDTH, RAIL_SPACE, RAIL_WIDTH, RISER_PITCH, RISER_WIDTH, Band, Part,
+                               _choose, _feasible, _intersect, band, draw_risers, dummies, dummy_line, sites)
+from .matched import Terminals, diff_pair, tracks_fit
+from .tech import snap
 
 # ----------------------------------------------------------------------------
 # Circuit
@@ -85,9 +84,6 @@ UNIT = 2
 # ----------------------------------------------------------------------------
 # Geometry
 # ----------------------------------------------------------------------------
-
-# a riser keeps this far inside the diffusion it lands over
-LANDING_MARGIN = LANDING_REACH + 0.02
 
 
 @dataclass
@@ -164,51 +160,6 @@ def row_part(side, label, devices, sizes):
     return Part(f"{side}_{label}", model, w, l, UNIT, pattern, terminals, sources.pop(), members)
 
 
-def band(layout, name, parts, body):
-    """The rows of both comparators in one guard ring, either side of x = 0.
-
-    A gate net of neighbouring rows is joined on one met2 line. A source on
-    the body net drops to the ring's bottom side on met1 where the row has
-    no bottom gate bar, and otherwise runs on its met2 track to the ring's
-    outer side.
-    """
-    cell = layout.create_cell(name)
-    left, right = parts
-    places = [snap(-ROW_SPACE / 2 - left.width), snap(ROW_SPACE / 2)]
-    rows = [finger_row(cell, part.model, part.w, part.l, part.fingers, part.pattern, part.terminals, part.source,
-                       x0, -part.w) for part, x0 in zip(parts, places)]
-
-    # gate lines across the axis
-    for net in set(rows[0].gate_tracks) & set(rows[1].gate_tracks):
-        first, second = rows[0].gate_tracks[net], rows[1].gate_tracks[net]
-        if abs(first.center().y - second.center().y) < 1e-6:
-            line = d.box(cell, "met2", first.left, first.bottom, second.right, first.top)
-            for row in rows:
-                row.gate_tracks[net] = line
-
-    inner = d.grow(cell.dbbox(), CLEARANCE)
-    kind = flavour(left.model)
-    ring = guardring.draw_ring(cell, inner, "p" if kind.polarity == "n" else "n")
-    guardring.fill_inside(cell, ring, [(kind, row.diff) for row in rows])
-
-    # sources on the body net to the ring
-    strap = ring.sides["bottom"]
-    for part, row, side in zip(parts, rows, ("left", "right")):
-        if part.source != body:
-            continue
-        if len({terminal.gate for terminal in part.terminals.values()}) == 1:
-            for net, strip in row.strips:
-                if net == body:
-                    d.box(cell, "met1", strip.left, strap.center().y, strip.right, strip.center().y)
-        else:
-            track = row.tracks[body]
-            x = ring.sides[side].center().x
-            d.via1(cell, x, track.center().y)
-            row.tracks[body] = d.box(cell, "met2", min(x - REACH, track.left), track.bottom,
-                                     max(x + REACH, track.right), track.top)
-    return Band(name, cell, body, parts, rows, ring)
-
-
 def pair_bands(layout, name, sizes):
     """Each comparator's input pair in its own ring, the two rings sharing the side on x = 0."""
     model, w, l, count = sizes["XL_M1"]
@@ -238,7 +189,7 @@ def plan(layout, name, sizes):
     for label, devices in ROWS:
         parts = [row_part(side, label, devices, sizes) for side in SIDES]
         body = NETS[instance("L", devices[0])][3]
-        levels.append([band(layout, f"{name}_{label}", parts, body)])
+        levels.append([band(layout, f"{name}_{label}", parts, body, axis=0)])
     levels.append(pair_bands(layout, name, sizes))
     return levels
 
@@ -246,24 +197,6 @@ def plan(layout, name, sizes):
 # ----------------------------------------------------------------------------
 # Routing
 # ----------------------------------------------------------------------------
-
-
-def sites(bands, skip=()):
-    """Landing sites of every net, each in a group of its own, in the top cell's um."""
-    found = []
-    for placed in bands:
-        for row in placed.rows:
-            # a net may be both a drain and a gate of one row, so both dicts are walked
-            for net, box in [*row.tracks.items(), *row.gate_tracks.items()]:
-                net = placed.nets.get(net, net)
-                if net == placed.body or net in skip:
-                    continue
-                moved = box.moved(placed.offset)
-                diff = row.diff.moved(placed.offset)
-                lo = min(diff.left, moved.left) + LANDING_MARGIN
-                hi = max(diff.right, moved.right) - LANDING_MARGIN
-                found.append(Site(net, len(found), moved, lo, hi))
-    return found
 
 
 def twin(net):
@@ -280,8 +213,9 @@ def twin(net):
 def plan_risers(found):
     """x of a met3 riser for each net with more than one site, the H risers the mirror of the L ones.
 
-    A riser lands on every site of its net, so it must lie over each of
-    them. Shared nets take the axis first.
+    Every site is a group of its own, whatever its band, so a riser lands
+    on every site of its net and must lie over each of them. Shared nets
+    take the axis first.
     """
     nets = {}
     for site in found:

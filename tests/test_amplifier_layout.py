@@ -8,8 +8,8 @@ import re
 import pytest
 
 from coomcap import draw
-from coomcap.amplifier_layout import (MIRRORS, PORTS, ROW_LIMIT, amplifier_specimen, diode, lone_row, mirror_rows,
-                                      pair_rows, shares)
+from coomcap.amplifier_layout import (MIRRORS, PORTS, ROW_LIMIT, Part, amplifier_specimen, band, diode, lone_row,
+                                      mirror_rows, pair_rows, shares, sites)
 from coomcap.connect import Connectivity
 from coomcap.matched import DUMMY, Terminals, balanced_pattern, finger_row, strip_nets
 from coomcap.tech import GRID, LAYERS
@@ -367,3 +367,44 @@ def test_wide_cascodes_fold_alike_and_the_diode_follows():
     assert [len(parts) for parts in bands] == [2, 2, 3]
     assert [parts[-1].name for parts in bands] == ["M6a", "M6b", "B4"]
     assert sum(len(parts[0].pattern) for parts in bands) == sum(len(parts[1].pattern) for parts in bands) == 12
+
+
+# ----------------------------------------------------------------------------
+# Bands and landing sites
+# ----------------------------------------------------------------------------
+
+# G is the drain and gate of the mirror's reference, P a drain and a gate of the second row
+MIRROR = Part("M", "nfet_01v8", 2.0, 0.5, 2, "RaaR", {"R": Terminals("G", "G"), "a": Terminals("G", "D")}, "VSS",
+              {"R": "XR", "a": "XA"})
+CROSS = Part("X", "nfet_01v8", 2.0, 0.5, 2, "AB", {"A": Terminals("G", "P"), "B": Terminals("P", "Q")}, "VSS",
+             {"A": "XP", "B": "XQ"})
+
+
+@pytest.mark.parametrize("part, net", [(MIRROR, "G"), (CROSS, "P")])
+def test_net_on_a_drain_and_a_gate_of_one_row_lands_on_both(part, net):
+    placed = band(draw.new_layout(), "trial", [part], "VSS")
+    (row,) = placed.rows
+    boxes = [site.box for site in sites([placed]) if site.net == net]
+    assert boxes == [row.gate_tracks[net], row.tracks[net]]
+
+
+def test_skip_leaves_a_net_out():
+    placed = band(draw.new_layout(), "trial", [CROSS], "VSS")
+    every = [site.net for site in sites([placed])]
+    kept = [site.net for site in sites([placed], skip=("P",))]
+    assert "P" in every and "VSS" not in every
+    assert kept == [net for net in every if net != "P"]
+
+
+@pytest.mark.parametrize("parts, side, other", [((CROSS, MIRROR), "left", "right"),
+                                                ((MIRROR, CROSS), "right", "left")])
+def test_body_track_of_a_row_of_two_gate_nets_reaches_the_ring_beside_it(parts, side, other):
+    placed = band(draw.new_layout(), "trial", list(parts), "VSS")
+    track = placed.rows[parts.index(CROSS)].tracks["VSS"]
+    assert track.left < placed.ring.sides[side].center().x < track.right
+    assert not track.left < placed.ring.sides[other].center().x < track.right
+
+
+def test_row_of_two_gate_nets_inside_a_band_fails():
+    with pytest.raises(ValueError, match="must stand at an end"):
+        band(draw.new_layout(), "trial", [MIRROR, CROSS, MIRROR], "VSS")
