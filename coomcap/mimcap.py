@@ -457,6 +457,26 @@ def labels(cell):
 # ----------------------------------------------------------------------------
 
 
+def check_line(where, instance, single=True):
+    """W, L, m, top plate and bottom plate of one cap_mim_m3_1 line of a schematic.
+
+    Raises ValueError unless the line names the model, gives W and L and
+    joins two plates, and, where single is set, stands for one unit.
+    """
+    if instance.model != MODEL:
+        raise ValueError(f"{where}: {instance.name} is a {instance.model}, not a {MODEL}")
+    missing = [key for key in ("w", "l") if key not in instance.params]
+    if missing:
+        raise ValueError(f"{where}: {instance.name} gives no {', '.join(missing)}")
+    if len(instance.nets) != 2:
+        raise ValueError(f"{where}: {instance.name} must have two plates, not {len(instance.nets)} nets")
+    count = instance.params.get("m", 1)
+    if single and count != 1:
+        raise ValueError(f"{where}: {instance.name} must be one unit, not m = {count:g}")
+    top, bottom = instance.nets
+    return instance.params["w"], instance.params["l"], count, top, bottom
+
+
 def unit_instances(subckt):
     """Groups, unit W and L, and the dummies of a MiM array schematic.
 
@@ -464,33 +484,23 @@ def unit_instances(subckt):
     lists none.
     """
     # specimens imports this module, so its helpers are taken at call time
-    from .specimens import DUMMY_INSTANCE, GROUPS, KIT_PREFIX
+    from .specimens import DUMMY_INSTANCE, GROUPS
 
     found, sizes, dummies = {}, set(), None
     for instance in subckt.instances:
-        if instance.model != MODEL:
-            raise ValueError(f"{subckt.name}: {instance.name} is a {instance.model}, not a {MODEL[len(KIT_PREFIX):]}")
-        missing = [key for key in ("w", "l") if key not in instance.params]
-        if missing:
-            raise ValueError(f"{subckt.name}: {instance.name} gives no {', '.join(missing)}")
-        if len(instance.nets) != 2:
-            raise ValueError(f"{subckt.name}: {instance.name} must have two plates, not {len(instance.nets)} nets")
-        size = (instance.params["w"], instance.params["l"])
-        count = instance.params.get("m", 1)
         if instance.name == DUMMY_INSTANCE:
-            if instance.nets != ["VSS", "VSS"] or count != int(count) or count < 1:
+            w, l, count, top, bottom = check_line(subckt.name, instance, single=False)
+            if (top, bottom) != ("VSS", "VSS") or count != int(count) or count < 1:
                 raise ValueError(f"{subckt.name}: {DUMMY_INSTANCE} must be a whole count of dummies "
                                  f"with both plates on VSS")
-            dummies = (*size, int(count))
+            dummies = (w, l, int(count))
             continue
-        sizes.add(size)
+        w, l, _, top, bottom = check_line(subckt.name, instance)
+        sizes.add((w, l))
         prefix = next((key for key in GROUPS if instance.name.startswith(key)), None)
         if prefix is None or not instance.name[len(prefix):].isdigit():
             raise ValueError(f"{subckt.name}: {instance.name} belongs to no capacitor group")
-        if count != 1:
-            raise ValueError(f"{subckt.name}: {instance.name} must be one unit, not m = {count:g}")
         name, letter = GROUPS[prefix]
-        top, bottom = instance.nets
         seen = found.setdefault(name, [letter, top, bottom, 0])
         if (seen[1], seen[2]) != (top, bottom):
             raise ValueError(f"{subckt.name}: the units of {name} do not share one top and one bottom plate net")

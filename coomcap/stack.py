@@ -9,7 +9,8 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from . import draw as d
-from .mimcap import INSET, MODEL, PLATE_GAP, SAME_GAP, TAB, UNIT_STEP, _draw_unit, check_layout, runs
+from .mimcap import (INSET, MODEL, PLATE_GAP, SAME_GAP, TAB, UNIT_STEP, _draw_unit, check_layout, check_line,
+                     runs)
 from .moscap import GROUP_PROPERTY, Group, check_split, moscap_array
 from .spice import Subckt
 from .tech import GRID, MIM, RULES, snap
@@ -316,19 +317,9 @@ def mim_units(name, instances):
         prefix = next((key for key in MIM_GROUPS if instance.name.startswith(key)), None)
         if prefix is None or not instance.name[len(prefix):].isdigit():
             raise ValueError(f"{name}: {instance.name} belongs to no MiM group")
-        if instance.model != MODEL:
-            raise ValueError(f"{name}: {instance.name} is a {instance.model}, not a {MODEL}")
-        missing = [key for key in ("w", "l") if key not in instance.params]
-        if missing:
-            raise ValueError(f"{name}: {instance.name} gives no {', '.join(missing)}")
-        if len(instance.nets) != 2:
-            raise ValueError(f"{name}: {instance.name} must have two plates, not {len(instance.nets)} nets")
-        count = instance.params.get("m", 1)
-        if count != 1:
-            raise ValueError(f"{name}: {instance.name} must be one unit, not m = {count:g}")
-        sizes.add((instance.params["w"], instance.params["l"]))
+        w, l, _, top, bottom = check_line(name, instance)
+        sizes.add((w, l))
         group = MIM_GROUPS[prefix]
-        top, bottom = instance.nets
         seen = found.setdefault(group, [top, bottom, 0])
         if (seen[0], seen[1]) != (top, bottom):
             raise ValueError(f"{name}: the MiM units of {group} do not share one top and one bottom plate net")

@@ -10,11 +10,11 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from coomcap import draw, mimcap
+from coomcap import draw, mimcap, spice, stack
 from coomcap.connect import Connectivity
 from coomcap.mimcap import (BUS_EDGE, DUMMY_WIDTH, PATTERN, PLATE_GAP, PORTS, SAME_GAP, TAB, TAB_GAP, TARGETS,
-                            capacitance, check_layout, check_targets, gaps, half_turn, labels, mimcap_array,
-                            mimcap_specimen, unit_side)
+                            capacitance, check_layout, check_line, check_targets, gaps, half_turn, labels,
+                            mimcap_array, mimcap_specimen, unit_instances, unit_side)
 from coomcap.moscap import DUMMY_GROUP, GROUP_PROPERTY, Group, centroid, check_pattern
 from coomcap.tech import GRID, LAYERS
 from conftest import built, edited, on_metal, region
@@ -292,13 +292,10 @@ HEADER = ".subckt mimcap_array T1 X A B F VSS"
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (UNIT_LINE, "XC2_8 X F sky130_fd_pr__cap_mim_m3_1 L=3.85", "gives no w"),
     ("XC1b_4 T1 B", "XC1a_5 T1 A", "split halves differ"),
     (HEADER, ".subckt mimcap_array T1 X A B F", "ports must be"),
     (HEADER, ".subckt mimcap_array T1 X B A F VSS", "ports must be"),
     ("XC1a_2 T1 A", "XC1a_2 A T1", "one top and one bottom plate net"),
-    (UNIT_LINE, UNIT_LINE.replace("m3_1", "m3_2"), "not a cap_mim_m3_1"),
-    (UNIT_LINE, UNIT_LINE + " m=2", "must be one unit"),
     ("W=3.74 L=3.74", "W=3.75 L=3.75", "needs W = L = 3.74"),
     ("m=8", "m=7", "must be the drawn dummies, W=1 L=3.74 m=8, not W=1 L=3.74 m=7"),
     ("m=8", "m=9", "must be the drawn dummies"),
@@ -313,6 +310,58 @@ def test_bad_schematic_fails(tmp_path, old, new, message):
     schematic = edited(tmp_path, NAME, old, new)
     with pytest.raises(ValueError, match=message):
         mimcap_specimen(draw.new_layout(), NAME, schematic)
+
+
+# cap_mim_m3_1 lines as both schematic readers take them, named per reader
+LINE = "T1 A sky130_fd_pr__cap_mim_m3_1 W=3.74 L=3.74"
+READERS = {
+    "line":    ("XC1a_1", lambda instance: check_line("trial", instance)[:2]),
+    "mimcap":  ("XC1a_1", lambda instance: unit_instances(spice.Subckt("trial", [], [instance]))[1:3]),
+    "stack":   ("XM1a_1", lambda instance: stack.mim_units("trial", [instance])[1:]),
+}
+
+
+def read_line(tmp_path, text):
+    schematic = tmp_path / "line.spice"
+    schematic.write_text(f".subckt trial T1 A VSS\n{text}\n.ends\n")
+    return spice.read(schematic)["trial"].instances[0]
+
+
+@pytest.mark.parametrize("reader", READERS)
+@pytest.mark.parametrize("extra", ["", " m=1"])
+def test_good_line_gives_its_size(tmp_path, reader, extra):
+    name, read = READERS[reader]
+    assert read(read_line(tmp_path, f"{name} {LINE}{extra}")) == (3.74, 3.74)
+
+
+@pytest.mark.parametrize("reader", READERS)
+@pytest.mark.parametrize("old, new, message", [
+    ("m3_1", "m3_2", "is a sky130_fd_pr__cap_mim_m3_2, not a sky130_fd_pr__cap_mim_m3_1"),
+    (" sky130_fd_pr__cap_mim_m3_1", "", "is a A, not a sky130_fd_pr__cap_mim_m3_1"),
+    (" W=3.74", "", "gives no w$"),
+    (" L=3.74", "", "gives no l$"),
+    (" W=3.74 L=3.74", "", "gives no w, l$"),
+    ("T1 A", "T1 A VSS", "must have two plates, not 3 nets"),
+    ("T1 A", "T1", "must have two plates, not 1 nets"),
+    ("L=3.74", "L=3.74 m=2", "must be one unit, not m = 2$"),
+    ("L=3.74", "L=3.74 m=0", "must be one unit, not m = 0$"),
+])
+def test_bad_line_fails(tmp_path, reader, old, new, message):
+    name, read = READERS[reader]
+    with pytest.raises(ValueError, match=f"^trial: {name} {message}"):
+        read(read_line(tmp_path, f"{name} {LINE.replace(old, new)}"))
+
+
+def test_garbled_line_fails(tmp_path):
+    with pytest.raises(ValueError, match="not a number: 'three'"):
+        read_line(tmp_path, f"XC1a_1 {LINE.replace('W=3.74', 'W=three')}")
+
+
+def test_dummy_line_may_hold_many_units(tmp_path):
+    dummy = read_line(tmp_path, "XDUMMY VSS VSS sky130_fd_pr__cap_mim_m3_1 W=1 L=3.74 m=8")
+    assert check_line("trial", dummy, single=False) == (1.0, 3.74, 8.0, "VSS", "VSS")
+    with pytest.raises(ValueError, match="must be one unit, not m = 8"):
+        check_line("trial", dummy)
 
 
 def test_garbled_schematic_fails():

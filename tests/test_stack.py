@@ -328,14 +328,13 @@ def test_edited_sizes_reach_the_layout(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (MIM_LINE, MIM_LINE.replace("W=2.47 ", ""), "XM2_8 gives no w"),
     ("XM1b_4 T1 B", "XM1a_5 T1 A", "split halves differ"),
     ("XC1b_4 B T1 B", "XC1a_5 A T1 A", "split halves differ"),
     ("XM1a_2 T1 A", "XM1a_2 A T1", "one top and one bottom plate net"),
     (" X F sky130_fd_pr__cap_mim", " F X sky130_fd_pr__cap_mim", "join F and X, but its MOS units join X and F"),
     (MIM_LINE, "", "C2 has 8 MOS units but 7 MiM units"),
-    (MIM_LINE, MIM_LINE.replace("m3_1", "m3_2"), "not a sky130_fd_pr__cap_mim_m3_1"),
-    (MIM_LINE, MIM_LINE.replace("L=2.47", "L=2.47 m=2"), "must be one unit"),
+    # an XM line of another model is still taken as a MiM unit
+    (MIM_LINE, MIM_LINE.replace("m3_1", "m3_2"), "XM2_8 is a sky130_fd_pr__cap_mim_m3_2, not a"),
     (MIM_LINE, MIM_LINE.replace("W=2.47", "W=2.46"), "every MiM unit must have one size"),
     (MIM_LINE, MIM_LINE.replace("XM2_8", "XM3_1"), "XM3_1 belongs to no MiM group"),
     ("W=3.0 L=0.9 m=8", "W=3.0 L=0.9 m=7", "XDUMMY must be 8 fingers"),
