@@ -31,7 +31,7 @@ def build(folder, names=None):
 
 
 def main(argv):
-    if not argv:
+    if not argv or any(word.startswith("-") for word in argv):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     try:
