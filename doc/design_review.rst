@@ -113,10 +113,13 @@ The findings, their fixes and the tests that cover them are listed below.
      - Partly. The narrow side of the window lies at +69 mV to +71 mV at the
        three corners (C–V study of the MOS capacitors, Section 6), so the
        50 mV budget closes there. The linearity bench with measured thresholds and
-       offsets at 30 samples is unbuilt:bench:linearity. The comparator
-       bench gives −24.9 mV to +21.6 mV at 3 sigma at tt on the schematic,
-       near the 25 mV target (Comparator pair, Section 3), and the row
-       comparator_offset holds it on the extracted cell.
+       offsets at 30 samples is unbuilt:bench:linearity. On the extracted
+       comparator pair, mean ± 3 sigma of 30 samples lies inside −3.8 mV to
+       +13.6 mV at every corner, inside the 25 mV target, and the row
+       comparator_offset holds it. The kick on the real load moves the
+       thresholds up by 18 mV to 29 mV, against 5 mV budgeted, so the
+       measured terms add to 52.1 mV, all on the narrow side (Comparator
+       pair, Sections 3 to 5; miss:block:comparator_kickback).
    * - R6. Redundancy window not symmetric
      - The conversion is linear in q, not in V. With a1 near 0.1/V the lower
        threshold can move +70 mV or −79 mV before a residue runs past VRL or
@@ -130,7 +133,10 @@ The findings, their fixes and the tests that cover them are listed below.
      - The loop steps each threshold in 1 mV steps at each corner with the
        fitted laws and records where missing codes begin. The edges are in
        C–V study of the MOS capacitors, Section 6, and go into the column datasheet
-       (unbuilt:doc:datasheet).
+       (unbuilt:doc:datasheet). The planted comparator_threshold fault moves
+       the VCL threshold to +130.9 mV at tt, past the wider edge, in a test
+       on the comparator bench. Its [[fault]] entry, which must fail dnl,
+       waits for the linearity bench (unbuilt:fault:comparator_threshold).
    * - R7. Amplifier offset moves the end codes
      - An amplifier offset of about 6 mV at 1 sigma shifts the transfer curve
        by about 1.7 times itself, about 29 mV or 25 LSB at 3 sigma. A ramp
@@ -165,12 +171,14 @@ The findings, their fixes and the tests that cover them are listed below.
        instant C1 samples VOUT, this is about 0.2 LSB at each D2 transition.
      - medium
      - The comparators are strobed at mid-phase in H and S phases.
-     - Partly. The comparator bench measures 37 mV to 46 mV of kickback
-       per strobe with the amplifier and C1 as load, far above the plan's
-       estimate and the 5 mV budget, which stays listed as
-       miss:block:comparator_kickback (Comparator pair, Section 3). The
-       conversion with the strobe enabled and disabled is
-       unbuilt:bench:conversion.
+     - Partly. The kickback bench strobes at mid-phase on the extracted
+       amplifier and array. The step left on VOUT when C1 samples at the
+       phase end is 0.15 mV or less at every corner, and the row kick_left
+       holds it under 5 mV. During the decision the kick reaches 15 mV to
+       46 mV, far above the plan's estimate, and moves the thresholds by up
+       to +29 mV. Both are listed as miss:block:comparator_kickback
+       (Comparator pair, Section 4). The conversion with the strobe enabled
+       and disabled is unbuilt:bench:conversion.
    * - R10. Shrunk input pair may still meet 60 dB
      - The pair sits near moderate inversion at 10 uA. Shrinking it to
        W = 0.42 um costs about 5 dB and a shorter L a few dB more, so an
