@@ -633,6 +633,82 @@ def draw_risers(cell, chosen, routed, tops=None):
 
 
 # ----------------------------------------------------------------------------
+# Assembly
+# ----------------------------------------------------------------------------
+
+
+def stack(top, levels):
+    """Place levels of bands from the top down, the bands of a level side by side."""
+    cursor = 0.0
+    for level in levels:
+        extent_top = max(placed.cell.dbbox().top for placed in level)
+        height = max(placed.cell.dbbox().height() for placed in level)
+        for placed in level:
+            placed.offset = kdb.DVector(placed.offset.x, snap(cursor - extent_top))
+            top.insert(kdb.DCellInstArray(placed.cell.cell_index(), kdb.DTrans(placed.offset)))
+        cursor = snap(cursor - height - BAND_SPACE)
+
+
+def merge_wells(top, levels):
+    """One N-well over each two neighbouring levels that are lone PMOS bands."""
+    for upper, lower in zip(levels, levels[1:]):
+        if len(upper) == len(lower) == 1 and upper[0].body == lower[0].body == "VDD":
+            wells = [d.grow(level[0].ring.outer.moved(level[0].offset), guardring.NWELL_ENC[False])
+                     for level in (upper, lower)]
+            d.box(top, "nwell", min(well.left for well in wells), wells[1].bottom,
+                  max(well.right for well in wells), wells[0].top)
+
+
+def draw_rails(top, bands, unstrapped=()):
+    """VSS on a met1 rail at the left and VDD at the right, strapped to each band's ring.
+
+    Bands in unstrapped share a ring side with a strapped band and get no
+    strap of their own.
+    """
+    extents = [placed.cell.dbbox().moved(placed.offset) for placed in bands]
+    rails = {}
+    for net, side in (("VSS", "left"), ("VDD", "right")):
+        ringed = [placed for placed in bands if placed.body == net]
+        outers = [placed.ring.outer.moved(placed.offset) for placed in ringed]
+        if side == "left":
+            inner = min(extent.left for extent in extents) - RAIL_SPACE
+            x0, x1 = inner - RAIL_WIDTH, inner
+        else:
+            inner = max(extent.right for extent in extents) + RAIL_SPACE
+            x0, x1 = inner, inner + RAIL_WIDTH
+        rails[net] = d.box(top, "met1", x0, min(outer.bottom for outer in outers), x1,
+                           max(outer.top for outer in outers))
+        for placed in ringed:
+            if any(placed is other for other in unstrapped):
+                continue
+            strap = placed.ring.sides[side].moved(placed.offset)
+            y = strap.center().y
+            d.box(top, "met1", min(x0, strap.left), y - RAIL_WIDTH / 2, max(x1, strap.right), y + RAIL_WIDTH / 2)
+    return rails
+
+
+def pin_ports(top, labels, ports, risers, found, rails):
+    """Pin each port on its riser, or else on its lone met2 track, and the supplies on their rails."""
+    for port in ports:
+        if port in risers:
+            labels[port] = ("met3", risers[port])
+        else:
+            lone = [site for site in found if site.net == port]
+            labels[port] = ("met2", lone[0].box)
+    labels["VDD"] = ("met1", rails["VDD"])
+    labels["VSS"] = ("met1", rails["VSS"])
+    for port, (layer, box) in labels.items():
+        d.pin(top, layer, port, box)
+
+
+def finish(top, name):
+    """Flatten the cell and hold it to the column's width."""
+    top.flatten(-1, True)
+    if top.dbbox().width() > CELL_WIDTH + 1e-9:
+        raise ValueError(f"{name} is {top.dbbox().width():.2f} um wide, over the column's {CELL_WIDTH:g} um")
+
+
+# ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
 
@@ -706,41 +782,10 @@ def residue_amp(layout, name, sizes, load=None):
     top = layout.create_cell(name)
     bands = plan(layout, name, sizes)
 
-    # bands from the top down
-    cursor = 0.0
-    for index, placed in enumerate(bands):
-        extent = placed.cell.dbbox()
-        placed.offset = kdb.DVector(placed.offset.x, snap(cursor - extent.top))
-        top.insert(kdb.DCellInstArray(placed.cell.cell_index(), kdb.DTrans(placed.offset)))
-        cursor = snap(cursor - extent.height() - BAND_SPACE)
-
-    # one N-well over neighbouring PMOS bands
-    for upper, lower in zip(bands, bands[1:]):
-        if upper.body == lower.body == "VDD":
-            wells = [d.grow(placed.ring.outer.moved(placed.offset), guardring.NWELL_ENC[False])
-                     for placed in (upper, lower)]
-            d.box(top, "nwell", min(well.left for well in wells), wells[1].bottom,
-                  max(well.right for well in wells), wells[0].top)
-
-    # supply rails and their stubs to the rings
-    extents = [placed.cell.dbbox().moved(placed.offset) for placed in bands]
-    rails = {}
-    for net, side in (("VSS", "left"), ("VDD", "right")):
-        rings = [placed.ring for placed in bands if placed.body == net]
-        ringed = [placed for placed in bands if placed.body == net]
-        outers = [placed.ring.outer.moved(placed.offset) for placed in ringed]
-        if side == "left":
-            inner = min(extent.left for extent in extents) - RAIL_SPACE
-            x0, x1 = inner - RAIL_WIDTH, inner
-        else:
-            inner = max(extent.right for extent in extents) + RAIL_SPACE
-            x0, x1 = inner, inner + RAIL_WIDTH
-        rails[net] = d.box(top, "met1", x0, min(outer.bottom for outer in outers), x1,
-                           max(outer.top for outer in outers))
-        for placed, ring in zip(ringed, rings):
-            strap = ring.sides[side].moved(placed.offset)
-            y = strap.center().y
-            d.box(top, "met1", min(x0, strap.left), y - RAIL_WIDTH / 2, max(x1, strap.right), y + RAIL_WIDTH / 2)
+    levels = [[placed] for placed in bands]
+    stack(top, levels)
+    merge_wells(top, levels)
+    rails = draw_rails(top, bands)
 
     # risers between bands
     found = sites(bands)
@@ -751,21 +796,8 @@ def residue_amp(layout, name, sizes, load=None):
     if load:
         amplifier.load, rails["VSS"] = draw_load(top, load, risers["OUT"], rails["VSS"])
 
-    # labels
-    for port in ("INP", "INN", "IBIAS", "OUT"):
-        if port in risers:
-            amplifier.labels[port] = ("met3", risers[port])
-        else:
-            lone = [site for site in found if site.net == port]
-            amplifier.labels[port] = ("met2", lone[0].box)
-    amplifier.labels["VDD"] = ("met1", rails["VDD"])
-    amplifier.labels["VSS"] = ("met1", rails["VSS"])
-    for port, (layer, box) in amplifier.labels.items():
-        d.pin(top, layer, port, box)
-
-    top.flatten(-1, True)
-    if top.dbbox().width() > CELL_WIDTH + 1e-9:
-        raise ValueError(f"{name} is {top.dbbox().width():.2f} um wide, over the column's {CELL_WIDTH:g} um")
+    pin_ports(top, amplifier.labels, ("INP", "INN", "IBIAS", "OUT"), risers, found, rails)
+    finish(top, name)
     return amplifier
 
 

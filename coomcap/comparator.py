@@ -3,10 +3,10 @@
 # Figures of the comparator benches from their logs
 # ----------------------------------------------------------------------------
 
-import math
 from pathlib import Path
 
 from coomcap import corners, ngspice
+from coomcap.cv import read_number
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "comparator.sp"
@@ -24,16 +24,6 @@ LEVELS    = 5
 # ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
-
-def read_number(word, where):
-    try:
-        value = float(word)
-    except ValueError:
-        raise ValueError(f"{where}: '{word}' is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{where}: '{word}' is not a finite number")
-    return value
-
 
 def read_rows(log):
     """Every bench row of the log, keyed by its tag and its words."""

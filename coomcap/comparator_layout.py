@@ -9,8 +9,8 @@ import klayout.db as kdb
 
 from . import draw as d
 from . import guardring, mos
-from .amplifier_layout import (BAND_SPACE, CELL_WIDTH, RAIL_SPACE, RAIL_WIDTH, RISER_PITCH, RISER_WIDTH, Band, Part,
-                               _choose, _feasible, _intersect, band, draw_risers, dummies, dummy_line, sites)
+from .amplifier_layout import (RISER_PITCH, RISER_WIDTH, Band, Part, _choose, _feasible, _intersect, band, draw_risers,
+                               draw_rails, dummies, dummy_line, finish, merge_wells, pin_ports, sites, stack)
 from .matched import Terminals, diff_pair, tracks_fit
 from .tech import snap
 
@@ -280,46 +280,11 @@ def comparator_pair(layout, name, sizes):
     top = layout.create_cell(name)
     levels = plan(layout, name, sizes)
 
-    # bands from the top down
-    cursor = 0.0
-    for level in levels:
-        extent_top = max(placed.cell.dbbox().top for placed in level)
-        height = max(placed.cell.dbbox().height() for placed in level)
-        for placed in level:
-            placed.offset = kdb.DVector(placed.offset.x, snap(cursor - extent_top))
-            top.insert(kdb.DCellInstArray(placed.cell.cell_index(), kdb.DTrans(placed.offset)))
-        cursor = snap(cursor - height - BAND_SPACE)
+    stack(top, levels)
     bands = [placed for level in levels for placed in level]
     pairs = levels[-1]
-
-    # one N-well over neighbouring PMOS bands
-    for upper, lower in zip(levels, levels[1:]):
-        if len(upper) == len(lower) == 1 and upper[0].body == lower[0].body == "VDD":
-            wells = [d.grow(level[0].ring.outer.moved(level[0].offset), guardring.NWELL_ENC[False])
-                     for level in (upper, lower)]
-            d.box(top, "nwell", min(well.left for well in wells), wells[1].bottom,
-                  max(well.right for well in wells), wells[0].top)
-
-    # supply rails and their stubs to the rings
-    extents = [placed.cell.dbbox().moved(placed.offset) for placed in bands]
-    rails = {}
-    for net, side in (("VSS", "left"), ("VDD", "right")):
-        ringed = [placed for placed in bands if placed.body == net]
-        outers = [placed.ring.outer.moved(placed.offset) for placed in ringed]
-        if side == "left":
-            inner = min(extent.left for extent in extents) - RAIL_SPACE
-            x0, x1 = inner - RAIL_WIDTH, inner
-        else:
-            inner = max(extent.right for extent in extents) + RAIL_SPACE
-            x0, x1 = inner, inner + RAIL_WIDTH
-        rails[net] = d.box(top, "met1", x0, min(outer.bottom for outer in outers), x1,
-                           max(outer.top for outer in outers))
-        for placed in ringed:
-            if placed in pairs and placed is not pairs[0]:
-                continue
-            strap = placed.ring.sides[side].moved(placed.offset)
-            y = strap.center().y
-            d.box(top, "met1", min(x0, strap.left), y - RAIL_WIDTH / 2, max(x1, strap.right), y + RAIL_WIDTH / 2)
+    merge_wells(top, levels)
+    rails = draw_rails(top, bands, unstrapped=pairs[1:])
 
     # VIN across both pairs
     gates = [placed.rows[0].gate_tracks["G1"].moved(placed.offset) for placed in pairs]
@@ -331,22 +296,9 @@ def comparator_pair(layout, name, sizes):
     risers = draw_risers(top, chosen, routed)
     comparators = Comparators(top, bands, dict(sizes), dummies(bands), risers)
 
-    # labels
     comparators.labels["VIN"] = ("met2", vin)
-    for port in ("VCL", "VCH", "STROBE", "QL", "QH"):
-        if port in risers:
-            comparators.labels[port] = ("met3", risers[port])
-        else:
-            lone = [site for site in found if site.net == port]
-            comparators.labels[port] = ("met2", lone[0].box)
-    comparators.labels["VDD"] = ("met1", rails["VDD"])
-    comparators.labels["VSS"] = ("met1", rails["VSS"])
-    for port, (layer, box) in comparators.labels.items():
-        d.pin(top, layer, port, box)
-
-    top.flatten(-1, True)
-    if top.dbbox().width() > CELL_WIDTH + 1e-9:
-        raise ValueError(f"{name} is {top.dbbox().width():.2f} um wide, over the column's {CELL_WIDTH:g} um")
+    pin_ports(top, comparators.labels, ("VCL", "VCH", "STROBE", "QL", "QH"), risers, found, rails)
+    finish(top, name)
     return comparators
 
 

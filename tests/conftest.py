@@ -3,6 +3,7 @@
 # Shared layout probes and builds for the tests
 # ----------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import klayout.db as kdb
@@ -39,11 +40,33 @@ def built(folder, names):
 
 def edited(tmp_path, name, old, new):
     """A copy of a specimen's schematic with one piece of text replaced."""
+    return rewritten(name, tmp_path, (old, new))
+
+
+def rewritten(name, tmp_path, *edits):
+    """A copy of a specimen's schematic with each (old, new) replaced in turn."""
     text = (SCHEMATICS / f"{name}.spice").read_text()
-    assert old in text
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new)
     schematic = tmp_path / f"{name}.spice"
-    schematic.write_text(text.replace(old, new))
+    schematic.write_text(text)
     return schematic
+
+
+def line_of(name, instance):
+    """A specimen schematic's line of one instance, as written."""
+    (line,) = [line for line in (SCHEMATICS / f"{name}.spice").read_text().splitlines()
+               if line.split()[:1] == [instance]]
+    return line
+
+
+def with_value(line, key, value):
+    return re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
+
+
+def value_of(line, key):
+    return float(re.search(rf"\b{key}=(\S+)", line).group(1))
 
 
 def turned(items, centre):

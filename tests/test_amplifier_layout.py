@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import re
+from functools import partial
 
 import pytest
 
@@ -13,7 +14,8 @@ from coomcap.amplifier_layout import (MIRRORS, PORTS, ROW_LIMIT, Part, amplifier
 from coomcap.connect import Connectivity
 from coomcap.matched import DUMMY, Terminals, balanced_pattern, finger_row, strip_nets
 from coomcap.tech import GRID, LAYERS
-from conftest import SCHEMATICS, built, edited, on_metal, region
+import conftest
+from conftest import SCHEMATICS, built, edited, on_metal, region, value_of, with_value
 
 NAME = "residue_amp"
 
@@ -28,30 +30,8 @@ def drawn():
     return amplifier_specimen(draw.new_layout(), NAME)
 
 
-def line_of(instance):
-    """The schematic's line of one instance, as written."""
-    (line,) = [line for line in (SCHEMATICS / f"{NAME}.spice").read_text().splitlines()
-               if line.split()[:1] == [instance]]
-    return line
-
-
-def with_value(line, key, value):
-    return re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
-
-
-def value_of(line, key):
-    return float(re.search(rf"\b{key}=(\S+)", line).group(1))
-
-
-def rewritten(tmp_path, *edits):
-    """A copy of the schematic with each (old, new) replaced in turn."""
-    text = (SCHEMATICS / f"{NAME}.spice").read_text()
-    for old, new in edits:
-        assert old in text
-        text = text.replace(old, new)
-    path = tmp_path / f"{NAME}.spice"
-    path.write_text(text)
-    return path
+line_of   = partial(conftest.line_of, NAME)
+rewritten = partial(conftest.rewritten, NAME)
 
 
 def part_of(amplifier, instance):

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import re
+from functools import partial
 
 import pytest
 
@@ -11,7 +12,8 @@ from coomcap import draw
 from coomcap.comparator_layout import NETS, PORTS, comparator_specimen, twin
 from coomcap.connect import Connectivity
 from coomcap.tech import GRID
-from conftest import SCHEMATICS, built, on_metal, region
+import conftest
+from conftest import built, on_metal, region, value_of, with_value
 
 NAME = "comparator_pair"
 
@@ -26,30 +28,8 @@ def drawn():
     return comparator_specimen(draw.new_layout(), NAME)
 
 
-def line_of(instance):
-    """The schematic's line of one instance, as written."""
-    (line,) = [line for line in (SCHEMATICS / f"{NAME}.spice").read_text().splitlines()
-               if line.split()[:1] == [instance]]
-    return line
-
-
-def with_value(line, key, value):
-    return re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
-
-
-def value_of(line, key):
-    return float(re.search(rf"\b{key}=(\S+)", line).group(1))
-
-
-def rewritten(tmp_path, *edits):
-    """A copy of the schematic with each (old, new) replaced in turn."""
-    text = (SCHEMATICS / f"{NAME}.spice").read_text()
-    for old, new in edits:
-        assert old in text
-        text = text.replace(old, new)
-    path = tmp_path / f"{NAME}.spice"
-    path.write_text(text)
-    return path
+line_of   = partial(conftest.line_of, NAME)
+rewritten = partial(conftest.rewritten, NAME)
 
 
 def resized(instances, key, value):
