@@ -155,18 +155,23 @@ class Amplifier:
 # ----------------------------------------------------------------------------
 
 
-def check_sizes(sizes):
-    """Raise ValueError unless sizes gives a fitting device for every instance."""
-    missing = [name for name in NETS if name not in sizes]
+def check_devices(cell, nets, sizes):
+    """Raise ValueError unless sizes gives a thin-oxide device of the body's polarity for every instance."""
+    missing = [name for name in nets if name not in sizes]
     if missing:
-        raise ValueError(f"residue_amp needs sizes for {', '.join(missing)}")
+        raise ValueError(f"{cell} needs sizes for {', '.join(missing)}")
     for name, (model, w, l, count) in sizes.items():
         kind = mos.check(model, w, l, count)
-        body = NETS[name][3]
+        body = nets[name][3]
         if kind.polarity != ("n" if body == "VSS" else "p"):
             raise ValueError(f"{name} has its body on {body}, so it cannot be a {model}")
         if kind.thick_oxide:
-            raise ValueError(f"{name}: the amplifier takes thin-oxide devices only, not {model}")
+            raise ValueError(f"{name}: {cell} takes thin-oxide devices only, not {model}")
+
+
+def check_sizes(sizes):
+    """Raise ValueError unless sizes gives a fitting device for every instance."""
+    check_devices("residue_amp", NETS, sizes)
     if sizes["XM1"] != sizes["XM2"]:
         raise ValueError(f"XM1 and XM2 must have one size, not {sizes['XM1']} and {sizes['XM2']}")
     for group in MIRRORS.values():

@@ -8,9 +8,10 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from . import draw as d
-from . import guardring, mos
-from .amplifier_layout import (RISER_PITCH, RISER_WIDTH, Band, Part, _choose, _feasible, _intersect, band, draw_risers,
-                               draw_rails, dummies, dummy_line, finish, merge_wells, pin_ports, sites, stack)
+from . import guardring
+from .amplifier_layout import (RISER_PITCH, RISER_WIDTH, Band, Part, _choose, _feasible, _intersect, band,
+                               check_devices, draw_rails, draw_risers, dummies, dummy_line, finish, merge_wells,
+                               pin_ports, sites, stack)
 from .matched import Terminals, diff_pair, tracks_fit
 from .tech import snap
 
@@ -105,16 +106,8 @@ class Comparators:
 
 def check_sizes(sizes):
     """Raise ValueError unless sizes gives a fitting device for every instance."""
-    missing = [name for name in NETS if name not in sizes]
-    if missing:
-        raise ValueError(f"comparator_pair needs sizes for {', '.join(missing)}")
+    check_devices("comparator_pair", NETS, sizes)
     for name, (model, w, l, count) in sizes.items():
-        kind = mos.check(model, w, l, count)
-        body = NETS[name][3]
-        if kind.polarity != ("n" if body == "VSS" else "p"):
-            raise ValueError(f"{name} has its body on {body}, so it cannot be a {model}")
-        if kind.thick_oxide:
-            raise ValueError(f"{name}: the comparators take thin-oxide devices only, not {model}")
         if name.split("_")[1] not in LATCH and not model.endswith("_lvt"):
             raise ValueError(f"{name} must be a low-threshold device, not {model}")
         if count % UNIT:

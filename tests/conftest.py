@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from coomcap import build
+from coomcap import build, draw
 from coomcap.tech import LAYERS
 
 SCHEMATICS = Path(__file__).resolve().parent.parent / "schematics"
@@ -25,6 +25,18 @@ def on_metal(cell, name, x, y):
     """Whether a point in um lies on a shape of the named layer."""
     probe = kdb.Region(kdb.DBox(x - 0.001, y - 0.001, x + 0.001, y + 0.001).to_itype(cell.layout().dbu))
     return not region(cell, name).interacting(probe).is_empty()
+
+
+def labelled_once_on_metal(top, ports):
+    """Whether every port is labelled exactly once, on a metal shape under its label."""
+    found = draw.labels(top)
+    assert sorted(found) == sorted(ports)
+    for port, places in found.items():
+        assert len(places) == 1, port
+        layer_name, x, y = places[0]
+        assert layer_name.startswith("met"), port
+        assert on_metal(top, layer_name, x, y), port
+    return True
 
 
 def built(folder, names):

@@ -15,7 +15,7 @@ from coomcap.connect import Connectivity
 from coomcap.matched import DUMMY, Terminals, balanced_pattern, finger_row, strip_nets
 from coomcap.tech import GRID, LAYERS
 import conftest
-from conftest import SCHEMATICS, built, edited, on_metal, region, value_of, with_value
+from conftest import SCHEMATICS, built, edited, labelled_once_on_metal, region, value_of, with_value
 
 NAME = "residue_amp"
 
@@ -188,13 +188,7 @@ def test_missing_schematic_fails(tmp_path):
 
 def test_every_port_is_labelled_once_on_metal(written):
     (top,) = written.top_cells()
-    found = draw.labels(top)
-    assert sorted(found) == sorted(PORTS)
-    for port, places in found.items():
-        assert len(places) == 1, port
-        layer_name, x, y = places[0]
-        assert layer_name.startswith("met"), port
-        assert on_metal(top, layer_name, x, y), port
+    assert labelled_once_on_metal(top, PORTS)
 
 
 def test_input_pair_is_common_centroid(written):

@@ -13,7 +13,7 @@ from coomcap.comparator_layout import NETS, PORTS, comparator_specimen, twin
 from coomcap.connect import Connectivity
 from coomcap.tech import GRID
 import conftest
-from conftest import built, on_metal, region, value_of, with_value
+from conftest import built, labelled_once_on_metal, region, value_of, with_value
 
 NAME = "comparator_pair"
 
@@ -185,13 +185,7 @@ def test_missing_schematic_fails(tmp_path):
 
 def test_every_port_is_labelled_once_on_metal(written):
     (top,) = written.top_cells()
-    found = draw.labels(top)
-    assert sorted(found) == sorted(PORTS)
-    for port, places in found.items():
-        assert len(places) == 1, port
-        layer_name, x, y = places[0]
-        assert layer_name.startswith("met"), port
-        assert on_metal(top, layer_name, x, y), port
+    assert labelled_once_on_metal(top, PORTS)
 
 
 def test_cell_fits_the_column(written):
