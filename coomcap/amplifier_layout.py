@@ -155,18 +155,23 @@ class Amplifier:
 # ----------------------------------------------------------------------------
 
 
-def check_sizes(sizes):
-    """Raise ValueError unless sizes gives a fitting device for every instance."""
-    missing = [name for name in NETS if name not in sizes]
+def check_devices(cell, nets, sizes):
+    """Raise ValueError unless sizes gives a thin-oxide device of the body's polarity for every instance."""
+    missing = [name for name in nets if name not in sizes]
     if missing:
-        raise ValueError(f"residue_amp needs sizes for {', '.join(missing)}")
+        raise ValueError(f"{cell} needs sizes for {', '.join(missing)}")
     for name, (model, w, l, count) in sizes.items():
         kind = mos.check(model, w, l, count)
-        body = NETS[name][3]
+        body = nets[name][3]
         if kind.polarity != ("n" if body == "VSS" else "p"):
             raise ValueError(f"{name} has its body on {body}, so it cannot be a {model}")
         if kind.thick_oxide:
-            raise ValueError(f"{name}: the amplifier takes thin-oxide devices only, not {model}")
+            raise ValueError(f"{name}: {cell} takes thin-oxide devices only, not {model}")
+
+
+def check_sizes(sizes):
+    """Raise ValueError unless sizes gives a fitting device for every instance."""
+    check_devices("residue_amp", NETS, sizes)
     if sizes["XM1"] != sizes["XM2"]:
         raise ValueError(f"XM1 and XM2 must have one size, not {sizes['XM1']} and {sizes['XM2']}")
     for group in MIRRORS.values():
@@ -378,7 +383,10 @@ def band(layout, name, parts, body, axis=None):
 
     The gap after parts[axis] is centred on x = 0, or the whole band where
     axis is None. A gate net of neighbouring rows is joined on one met2
-    line, and sources on the body net drop to the ring's bottom side.
+    line. Sources on the body net drop to the ring's bottom side on met1,
+    except in a row of two gate nets, whose bottom gate bar is in the way.
+    Such a row must stand at an end of the band, and its body track runs
+    on met2 to the ring's outer side there.
     """
     cell = layout.create_cell(name)
     lefts, right = [], 0.0
@@ -389,14 +397,14 @@ def band(layout, name, parts, body, axis=None):
     lefts = [snap(left - centre) for left in lefts]
 
     rows = []
-    for part, x0 in zip(parts, lefts):
+    for index, (part, x0) in enumerate(zip(parts, lefts)):
         if part.diode:
             rows.append(_diode_row(cell, part, x0, -part.w))
-        else:
-            if len({part.terminals[letter].gate for letter in part.pattern}) > 1:
-                raise ValueError(f"{part.name}: a row of a band takes one gate net")
-            rows.append(finger_row(cell, part.model, part.w, part.l, part.fingers, part.pattern,
-                                   part.terminals, part.source, x0, -part.w))
+            continue
+        if len({part.terminals[letter].gate for letter in part.pattern}) > 1 and 0 < index < len(parts) - 1:
+            raise ValueError(f"{part.name}: a row of two gate nets must stand at an end of its band")
+        rows.append(finger_row(cell, part.model, part.w, part.l, part.fingers, part.pattern,
+                               part.terminals, part.source, x0, -part.w))
 
     # gate lines across neighbouring rows
     for left, right in zip(rows, rows[1:]):
@@ -415,10 +423,17 @@ def band(layout, name, parts, body, axis=None):
 
     # sources on the body net to the ring
     strap = ring.sides["bottom"]
-    for row in rows:
-        for net, strip in row.strips:
-            if net == body:
-                d.box(cell, "met1", strip.left, strap.center().y, strip.right, strip.center().y)
+    for index, row in enumerate(rows):
+        if len(row.gate_tracks) == 1:
+            for net, strip in row.strips:
+                if net == body:
+                    d.box(cell, "met1", strip.left, strap.center().y, strip.right, strip.center().y)
+        elif body in row.tracks:
+            track = row.tracks[body]
+            x = ring.sides["left" if index == 0 else "right"].center().x
+            d.via1(cell, x, track.center().y)
+            row.tracks[body] = d.box(cell, "met2", min(x - REACH, track.left), track.bottom,
+                                     max(x + REACH, track.right), track.top)
     return Band(name, cell, body, parts, rows, ring)
 
 
@@ -489,15 +504,23 @@ class Site:
     hi:   float
 
 
-def sites(bands):
-    """Landing sites of every net, in the top cell's um."""
+def sites(bands, skip=()):
+    """Landing sites of every net but the bodies and those in skip, in the top cell's um.
+
+    Every S/D track and every gate track is a site, and each site carries
+    the index of its band. A net that is both a drain and a gate of one
+    row has two sites there, its gate track's first, so that a riser over
+    both lands on the gate track and a lone port is labelled on it.
+    """
     found = []
     margin = LANDING_REACH + 0.02
     for index, placed in enumerate(bands):
         for row in placed.rows:
-            for net, box in {**row.tracks, **row.gate_tracks}.items():
+            tracks = {**row.tracks, **row.gate_tracks}
+            drains = [(net, row.tracks[net]) for net in row.tracks if net in row.gate_tracks]
+            for net, box in [*tracks.items(), *drains]:
                 net = placed.nets.get(net, net)
-                if net == placed.body:
+                if net == placed.body or net in skip:
                     continue
                 moved = box.moved(placed.offset)
                 diff = row.diff.moved(placed.offset)
@@ -615,6 +638,82 @@ def draw_risers(cell, chosen, routed, tops=None):
 
 
 # ----------------------------------------------------------------------------
+# Assembly
+# ----------------------------------------------------------------------------
+
+
+def stack(top, levels):
+    """Place levels of bands from the top down, the bands of a level side by side."""
+    cursor = 0.0
+    for level in levels:
+        extent_top = max(placed.cell.dbbox().top for placed in level)
+        height = max(placed.cell.dbbox().height() for placed in level)
+        for placed in level:
+            placed.offset = kdb.DVector(placed.offset.x, snap(cursor - extent_top))
+            top.insert(kdb.DCellInstArray(placed.cell.cell_index(), kdb.DTrans(placed.offset)))
+        cursor = snap(cursor - height - BAND_SPACE)
+
+
+def merge_wells(top, levels):
+    """One N-well over each two neighbouring levels that are lone PMOS bands."""
+    for upper, lower in zip(levels, levels[1:]):
+        if len(upper) == len(lower) == 1 and upper[0].body == lower[0].body == "VDD":
+            wells = [d.grow(level[0].ring.outer.moved(level[0].offset), guardring.NWELL_ENC[False])
+                     for level in (upper, lower)]
+            d.box(top, "nwell", min(well.left for well in wells), wells[1].bottom,
+                  max(well.right for well in wells), wells[0].top)
+
+
+def draw_rails(top, bands, unstrapped=()):
+    """VSS on a met1 rail at the left and VDD at the right, strapped to each band's ring.
+
+    Bands in unstrapped share a ring side with a strapped band and get no
+    strap of their own.
+    """
+    extents = [placed.cell.dbbox().moved(placed.offset) for placed in bands]
+    rails = {}
+    for net, side in (("VSS", "left"), ("VDD", "right")):
+        ringed = [placed for placed in bands if placed.body == net]
+        outers = [placed.ring.outer.moved(placed.offset) for placed in ringed]
+        if side == "left":
+            inner = min(extent.left for extent in extents) - RAIL_SPACE
+            x0, x1 = inner - RAIL_WIDTH, inner
+        else:
+            inner = max(extent.right for extent in extents) + RAIL_SPACE
+            x0, x1 = inner, inner + RAIL_WIDTH
+        rails[net] = d.box(top, "met1", x0, min(outer.bottom for outer in outers), x1,
+                           max(outer.top for outer in outers))
+        for placed in ringed:
+            if any(placed is other for other in unstrapped):
+                continue
+            strap = placed.ring.sides[side].moved(placed.offset)
+            y = strap.center().y
+            d.box(top, "met1", min(x0, strap.left), y - RAIL_WIDTH / 2, max(x1, strap.right), y + RAIL_WIDTH / 2)
+    return rails
+
+
+def pin_ports(top, labels, ports, risers, found, rails):
+    """Pin each port on its riser, or else on its lone met2 track, and the supplies on their rails."""
+    for port in ports:
+        if port in risers:
+            labels[port] = ("met3", risers[port])
+        else:
+            lone = [site for site in found if site.net == port]
+            labels[port] = ("met2", lone[0].box)
+    labels["VDD"] = ("met1", rails["VDD"])
+    labels["VSS"] = ("met1", rails["VSS"])
+    for port, (layer, box) in labels.items():
+        d.pin(top, layer, port, box)
+
+
+def finish(top, name):
+    """Flatten the cell and hold it to the column's width."""
+    top.flatten(-1, True)
+    if top.dbbox().width() > CELL_WIDTH + 1e-9:
+        raise ValueError(f"{name} is {top.dbbox().width():.2f} um wide, over the column's {CELL_WIDTH:g} um")
+
+
+# ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
 
@@ -688,41 +787,10 @@ def residue_amp(layout, name, sizes, load=None):
     top = layout.create_cell(name)
     bands = plan(layout, name, sizes)
 
-    # bands from the top down
-    cursor = 0.0
-    for index, placed in enumerate(bands):
-        extent = placed.cell.dbbox()
-        placed.offset = kdb.DVector(placed.offset.x, snap(cursor - extent.top))
-        top.insert(kdb.DCellInstArray(placed.cell.cell_index(), kdb.DTrans(placed.offset)))
-        cursor = snap(cursor - extent.height() - BAND_SPACE)
-
-    # one N-well over neighbouring PMOS bands
-    for upper, lower in zip(bands, bands[1:]):
-        if upper.body == lower.body == "VDD":
-            wells = [d.grow(placed.ring.outer.moved(placed.offset), guardring.NWELL_ENC[False])
-                     for placed in (upper, lower)]
-            d.box(top, "nwell", min(well.left for well in wells), wells[1].bottom,
-                  max(well.right for well in wells), wells[0].top)
-
-    # supply rails and their stubs to the rings
-    extents = [placed.cell.dbbox().moved(placed.offset) for placed in bands]
-    rails = {}
-    for net, side in (("VSS", "left"), ("VDD", "right")):
-        rings = [placed.ring for placed in bands if placed.body == net]
-        ringed = [placed for placed in bands if placed.body == net]
-        outers = [placed.ring.outer.moved(placed.offset) for placed in ringed]
-        if side == "left":
-            inner = min(extent.left for extent in extents) - RAIL_SPACE
-            x0, x1 = inner - RAIL_WIDTH, inner
-        else:
-            inner = max(extent.right for extent in extents) + RAIL_SPACE
-            x0, x1 = inner, inner + RAIL_WIDTH
-        rails[net] = d.box(top, "met1", x0, min(outer.bottom for outer in outers), x1,
-                           max(outer.top for outer in outers))
-        for placed, ring in zip(ringed, rings):
-            strap = ring.sides[side].moved(placed.offset)
-            y = strap.center().y
-            d.box(top, "met1", min(x0, strap.left), y - RAIL_WIDTH / 2, max(x1, strap.right), y + RAIL_WIDTH / 2)
+    levels = [[placed] for placed in bands]
+    stack(top, levels)
+    merge_wells(top, levels)
+    rails = draw_rails(top, bands)
 
     # risers between bands
     found = sites(bands)
@@ -733,21 +801,8 @@ def residue_amp(layout, name, sizes, load=None):
     if load:
         amplifier.load, rails["VSS"] = draw_load(top, load, risers["OUT"], rails["VSS"])
 
-    # labels
-    for port in ("INP", "INN", "IBIAS", "OUT"):
-        if port in risers:
-            amplifier.labels[port] = ("met3", risers[port])
-        else:
-            lone = [site for site in found if site.net == port]
-            amplifier.labels[port] = ("met2", lone[0].box)
-    amplifier.labels["VDD"] = ("met1", rails["VDD"])
-    amplifier.labels["VSS"] = ("met1", rails["VSS"])
-    for port, (layer, box) in amplifier.labels.items():
-        d.pin(top, layer, port, box)
-
-    top.flatten(-1, True)
-    if top.dbbox().width() > CELL_WIDTH + 1e-9:
-        raise ValueError(f"{name} is {top.dbbox().width():.2f} um wide, over the column's {CELL_WIDTH:g} um")
+    pin_ports(top, amplifier.labels, ("INP", "INN", "IBIAS", "OUT"), risers, found, rails)
+    finish(top, name)
     return amplifier
 
 

@@ -3,11 +3,12 @@
 # Shared layout probes and builds for the tests
 # ----------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import klayout.db as kdb
 
-from coomcap import build
+from coomcap import build, draw
 from coomcap.tech import LAYERS
 
 SCHEMATICS = Path(__file__).resolve().parent.parent / "schematics"
@@ -26,6 +27,18 @@ def on_metal(cell, name, x, y):
     return not region(cell, name).interacting(probe).is_empty()
 
 
+def labelled_once_on_metal(top, ports):
+    """Whether every port is labelled exactly once, on a metal shape under its label."""
+    found = draw.labels(top)
+    assert sorted(found) == sorted(ports)
+    for port, places in found.items():
+        assert len(places) == 1, port
+        layer_name, x, y = places[0]
+        assert layer_name.startswith("met"), port
+        assert on_metal(top, layer_name, x, y), port
+    return True
+
+
 def built(folder, names):
     """Build the named specimens into folder and read each GDS back."""
     build.build(folder, names)
@@ -39,11 +52,33 @@ def built(folder, names):
 
 def edited(tmp_path, name, old, new):
     """A copy of a specimen's schematic with one piece of text replaced."""
+    return rewritten(name, tmp_path, (old, new))
+
+
+def rewritten(name, tmp_path, *edits):
+    """A copy of a specimen's schematic with each (old, new) replaced in turn."""
     text = (SCHEMATICS / f"{name}.spice").read_text()
-    assert old in text
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new)
     schematic = tmp_path / f"{name}.spice"
-    schematic.write_text(text.replace(old, new))
+    schematic.write_text(text)
     return schematic
+
+
+def line_of(name, instance):
+    """A specimen schematic's line of one instance, as written."""
+    (line,) = [line for line in (SCHEMATICS / f"{name}.spice").read_text().splitlines()
+               if line.split()[:1] == [instance]]
+    return line
+
+
+def with_value(line, key, value):
+    return re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
+
+
+def value_of(line, key):
+    return float(re.search(rf"\b{key}=(\S+)", line).group(1))
 
 
 def turned(items, centre):

@@ -4,16 +4,18 @@
 # ----------------------------------------------------------------------------
 
 import re
+from functools import partial
 
 import pytest
 
 from coomcap import draw
-from coomcap.amplifier_layout import (MIRRORS, PORTS, ROW_LIMIT, amplifier_specimen, diode, lone_row, mirror_rows,
-                                      pair_rows, shares)
+from coomcap.amplifier_layout import (MIRRORS, PORTS, ROW_LIMIT, Part, amplifier_specimen, band, diode, lone_row,
+                                      mirror_rows, pair_rows, shares, sites)
 from coomcap.connect import Connectivity
 from coomcap.matched import DUMMY, Terminals, balanced_pattern, finger_row, strip_nets
 from coomcap.tech import GRID, LAYERS
-from conftest import SCHEMATICS, built, edited, on_metal, region
+import conftest
+from conftest import SCHEMATICS, built, edited, labelled_once_on_metal, region, value_of, with_value
 
 NAME = "residue_amp"
 
@@ -28,30 +30,8 @@ def drawn():
     return amplifier_specimen(draw.new_layout(), NAME)
 
 
-def line_of(instance):
-    """The schematic's line of one instance, as written."""
-    (line,) = [line for line in (SCHEMATICS / f"{NAME}.spice").read_text().splitlines()
-               if line.split()[:1] == [instance]]
-    return line
-
-
-def with_value(line, key, value):
-    return re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
-
-
-def value_of(line, key):
-    return float(re.search(rf"\b{key}=(\S+)", line).group(1))
-
-
-def rewritten(tmp_path, *edits):
-    """A copy of the schematic with each (old, new) replaced in turn."""
-    text = (SCHEMATICS / f"{NAME}.spice").read_text()
-    for old, new in edits:
-        assert old in text
-        text = text.replace(old, new)
-    path = tmp_path / f"{NAME}.spice"
-    path.write_text(text)
-    return path
+line_of   = partial(conftest.line_of, NAME)
+rewritten = partial(conftest.rewritten, NAME)
 
 
 def part_of(amplifier, instance):
@@ -208,13 +188,7 @@ def test_missing_schematic_fails(tmp_path):
 
 def test_every_port_is_labelled_once_on_metal(written):
     (top,) = written.top_cells()
-    found = draw.labels(top)
-    assert sorted(found) == sorted(PORTS)
-    for port, places in found.items():
-        assert len(places) == 1, port
-        layer_name, x, y = places[0]
-        assert layer_name.startswith("met"), port
-        assert on_metal(top, layer_name, x, y), port
+    assert labelled_once_on_metal(top, PORTS)
 
 
 def test_input_pair_is_common_centroid(written):
@@ -367,3 +341,44 @@ def test_wide_cascodes_fold_alike_and_the_diode_follows():
     assert [len(parts) for parts in bands] == [2, 2, 3]
     assert [parts[-1].name for parts in bands] == ["M6a", "M6b", "B4"]
     assert sum(len(parts[0].pattern) for parts in bands) == sum(len(parts[1].pattern) for parts in bands) == 12
+
+
+# ----------------------------------------------------------------------------
+# Bands and landing sites
+# ----------------------------------------------------------------------------
+
+# G is the drain and gate of the mirror's reference, P a drain and a gate of the second row
+MIRROR = Part("M", "nfet_01v8", 2.0, 0.5, 2, "RaaR", {"R": Terminals("G", "G"), "a": Terminals("G", "D")}, "VSS",
+              {"R": "XR", "a": "XA"})
+CROSS = Part("X", "nfet_01v8", 2.0, 0.5, 2, "AB", {"A": Terminals("G", "P"), "B": Terminals("P", "Q")}, "VSS",
+             {"A": "XP", "B": "XQ"})
+
+
+@pytest.mark.parametrize("part, net", [(MIRROR, "G"), (CROSS, "P")])
+def test_net_on_a_drain_and_a_gate_of_one_row_lands_on_both(part, net):
+    placed = band(draw.new_layout(), "trial", [part], "VSS")
+    (row,) = placed.rows
+    boxes = [site.box for site in sites([placed]) if site.net == net]
+    assert boxes == [row.gate_tracks[net], row.tracks[net]]
+
+
+def test_skip_leaves_a_net_out():
+    placed = band(draw.new_layout(), "trial", [CROSS], "VSS")
+    every = [site.net for site in sites([placed])]
+    kept = [site.net for site in sites([placed], skip=("P",))]
+    assert "P" in every and "VSS" not in every
+    assert kept == [net for net in every if net != "P"]
+
+
+@pytest.mark.parametrize("parts, side, other", [((CROSS, MIRROR), "left", "right"),
+                                                ((MIRROR, CROSS), "right", "left")])
+def test_body_track_of_a_row_of_two_gate_nets_reaches_the_ring_beside_it(parts, side, other):
+    placed = band(draw.new_layout(), "trial", list(parts), "VSS")
+    track = placed.rows[parts.index(CROSS)].tracks["VSS"]
+    assert track.left < placed.ring.sides[side].center().x < track.right
+    assert not track.left < placed.ring.sides[other].center().x < track.right
+
+
+def test_row_of_two_gate_nets_inside_a_band_fails():
+    with pytest.raises(ValueError, match="must stand at an end"):
+        band(draw.new_layout(), "trial", [MIRROR, CROSS, MIRROR], "VSS")

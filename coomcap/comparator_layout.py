@@ -1,0 +1,327 @@
+# ----------------------------------------------------------------------------
+# comparator_layout.py
+# Layout of the two latched comparators
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from . import draw as d
+from . import guardring
+from .amplifier_layout import (RISER_PITCH, RISER_WIDTH, Band, Part, _choose, _feasible, _intersect, band,
+                               check_devices, draw_rails, draw_risers, dummies, dummy_line, finish, merge_wells,
+                               pin_ports, sites, stack)
+from .matched import Terminals, diff_pair, tracks_fit
+from .tech import snap
+
+# ----------------------------------------------------------------------------
+# Circuit
+# ----------------------------------------------------------------------------
+
+PORTS = ["VIN", "VCL", "VCH", "STROBE", "QL", "QH", "VDD", "VSS"]
+
+# prefix of each comparator's instances and nets, its reference and its output
+SIDES = {
+    "L": ("VCL", "QL"),
+    "H": ("VCH", "QH"),
+}
+
+# drain, gate, source and body of every device of one comparator
+DEVICES = {
+    "M0":  ("{s}_TAIL", "STROBE",  "VSS",      "VSS"),
+    "M1":  ("{s}_P",    "VIN",     "{s}_TAIL", "VSS"),
+    "M2":  ("{s}_N",    "{ref}",   "{s}_TAIL", "VSS"),
+    "M3":  ("{s}_ON",   "{s}_OP",  "{s}_P",    "VSS"),
+    "M4":  ("{s}_OP",   "{s}_ON",  "{s}_N",    "VSS"),
+    "M5":  ("{s}_ON",   "{s}_OP",  "VDD",      "VDD"),
+    "M6":  ("{s}_OP",   "{s}_ON",  "VDD",      "VDD"),
+    "M7":  ("{s}_ON",   "STROBE",  "VDD",      "VDD"),
+    "M8":  ("{s}_OP",   "STROBE",  "VDD",      "VDD"),
+    "M9":  ("{s}_P",    "STROBE",  "VDD",      "VDD"),
+    "M10": ("{s}_N",    "STROBE",  "VDD",      "VDD"),
+    "M11": ("{q}",      "{s}_ON",  "VDD",      "VDD"),
+    "M12": ("{s}_QB",   "{s}_OP",  "VDD",      "VDD"),
+    "M13": ("{q}",      "{s}_QB",  "VSS",      "VSS"),
+    "M14": ("{s}_QB",   "{q}",     "VSS",      "VSS"),
+    "M15": ("{q}",      "{s}_QB",  "VDD",      "VDD"),
+    "M16": ("{s}_QB",   "{q}",     "VDD",      "VDD"),
+}
+
+# the output latch may use standard-threshold devices
+LATCH = ("M13", "M14", "M15", "M16")
+
+
+def instance(side, device):
+    return f"X{side}_{device}"
+
+
+def nets_of(side, device):
+    reference, output = SIDES[side]
+    return tuple(net.format(s=side, ref=reference, q=output) for net in DEVICES[device])
+
+
+NETS = {instance(side, device): nets_of(side, device) for side in SIDES for device in DEVICES}
+
+# Bands from the top down, each holding one row of every comparator. A row's
+# devices share flavour, W, L and source, and each m is drawn in units of
+# two fingers.
+ROWS = [
+    ("hold_n",    ["M13", "M14"]),
+    ("hold_p",    ["M15", "M16"]),
+    ("pullup",    ["M11", "M5", "M6", "M12"]),
+    ("precharge", ["M9", "M7", "M8", "M10"]),
+    ("latch_on",  ["M3"]),
+    ("latch_op",  ["M4"]),
+    ("tail",      ["M0"]),
+]
+PAIR = ("M1", "M2")
+
+# pattern letters of a row's devices in order, DUMMY left out
+LETTERS = "ABCEFG"
+PAIR_PATTERN = "ABBA"
+UNIT = 2
+
+# ----------------------------------------------------------------------------
+# Geometry
+# ----------------------------------------------------------------------------
+
+
+@dataclass
+class Comparators:
+    """The drawn cell and where its parts lie."""
+
+    cell:     kdb.Cell
+    bands:    list
+    sizes:    dict
+    dummies:  dict = field(default_factory=dict)    # instance: (net, flavour, W, L, count, body)
+    risers:   dict = field(default_factory=dict)    # net: met3 box
+    labels:   dict = field(default_factory=dict)    # port: (layer, box)
+
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+
+def check_sizes(sizes):
+    """Raise ValueError unless sizes gives a fitting device for every instance."""
+    check_devices("comparator_pair", NETS, sizes)
+    for name, (model, w, l, count) in sizes.items():
+        if name.split("_")[1] not in LATCH and not model.endswith("_lvt"):
+            raise ValueError(f"{name} must be a low-threshold device, not {model}")
+        if count % UNIT:
+            raise ValueError(f"{name}: m = {count} is not a whole count of {UNIT}-finger units")
+    for device in DEVICES:
+        first, second = (sizes[instance(side, device)] for side in SIDES)
+        if first != second:
+            raise ValueError(f"{instance('L', device)} and {instance('H', device)} must have one size, "
+                             f"not {first} and {second}")
+    first, second = (sizes[instance("L", device)] for device in PAIR)
+    if first != second:
+        raise ValueError(f"XL_M1 and XL_M2 must have one size, not {first} and {second}")
+    for label, devices in ROWS:
+        shapes = {device: sizes[instance("L", device)][:3] for device in devices}
+        if len(set(shapes.values())) > 1:
+            raise ValueError(f"the {label} row's devices {', '.join(devices)} must share flavour, W and L, "
+                             f"not {shapes}")
+
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
+
+def row_part(side, label, devices, sizes):
+    """One comparator's row of a band, each device in units of two fingers."""
+    model, w, l, _ = sizes[instance(side, devices[0])]
+    letters = dict(zip(devices, LETTERS))
+    terminals, members, pattern = {}, {}, ""
+    sources = {nets_of(side, device)[2] for device in devices}
+    if len(sources) > 1:
+        raise ValueError(f"the {label} row's devices must share a source, not {', '.join(sorted(sources))}")
+    for device in devices:
+        drain, gate, _, _ = nets_of(side, device)
+        letter = letters[device]
+        terminals[letter] = Terminals(gate, drain)
+        members[letter] = instance(side, device)
+        pattern += letter * (sizes[instance(side, device)][3] // UNIT)
+    tracks = 1 + len({terminal.drain for terminal in terminals.values()})
+    if not tracks_fit(model, w, tracks):
+        raise ValueError(f"{', '.join(members.values())}: W = {w:g} um is too narrow for the row's "
+                         f"{tracks} S/D tracks")
+    return Part(f"{side}_{label}", model, w, l, UNIT, pattern, terminals, sources.pop(), members)
+
+
+def pair_bands(layout, name, sizes):
+    """Each comparator's input pair in its own ring, the two rings sharing the side on x = 0."""
+    model, w, l, count = sizes["XL_M1"]
+    if count % (2 * UNIT):
+        raise ValueError(f"XL_M1: m = {count} does not fill the {PAIR_PATTERN} pattern in units of {UNIT} fingers")
+    pattern = PAIR_PATTERN * (count // (2 * UNIT))
+    pair = diff_pair(layout, f"{name}_pair", model, w, l, UNIT, pattern, labels=False)
+    outer = pair.ring.outer
+    half = guardring.TAP_WIDTH / 2
+    bands = []
+    for side, x in (("L", snap(half - outer.right)), ("H", snap(-half - outer.left))):
+        drain_a, gate_a, tail, _ = nets_of(side, "M1")
+        drain_b, gate_b, _, _ = nets_of(side, "M2")
+        part = Part(f"{side}_pair", model, w, l, UNIT, pattern,
+                    {"A": Terminals(gate_a, drain_a), "B": Terminals(gate_b, drain_b)}, tail,
+                    {"A": instance(side, "M1"), "B": instance(side, "M2")})
+        nets = {"D1": drain_a, "D2": drain_b, "S": tail, "G1": gate_a, "G2": gate_b}
+        placed = Band(f"{name}_pair_{side}", pair.cell, "VSS", [part], [pair.row], pair.ring, nets)
+        placed.offset = kdb.DVector(x, 0)
+        bands.append(placed)
+    return bands
+
+
+def plan(layout, name, sizes):
+    """Every band from the top down, the input pairs last."""
+    levels = []
+    for label, devices in ROWS:
+        parts = [row_part(side, label, devices, sizes) for side in SIDES]
+        body = NETS[instance("L", devices[0])][3]
+        levels.append([band(layout, f"{name}_{label}", parts, body, axis=0)])
+    levels.append(pair_bands(layout, name, sizes))
+    return levels
+
+
+# ----------------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------------
+
+
+def twin(net):
+    """The other comparator's net, or the net itself where both share it."""
+    for side, (reference, output) in SIDES.items():
+        other = "H" if side == "L" else "L"
+        if net.startswith(f"{side}_"):
+            return f"{other}_{net[2:]}"
+        if net in (reference, output):
+            return SIDES[other][(reference, output).index(net)]
+    return net
+
+
+def plan_risers(found):
+    """x of a met3 riser for each net with more than one site, the H risers the mirror of the L ones.
+
+    Every site is a group of its own, whatever its band, so a riser lands
+    on every site of its net and must lie over each of them. Shared nets
+    take the axis first.
+    """
+    nets = {}
+    for site in found:
+        nets.setdefault(site.net, []).append([site])
+    routed = {net: groups for net, groups in nets.items() if len(groups) > 1}
+
+    spans, extents = {}, {}
+    for net, groups in routed.items():
+        spans[net] = _feasible(groups)
+        if not spans[net]:
+            raise ValueError(f"no riser of {net} lies over all of its tracks")
+        ys = [site.box.center().y for group in groups for site in group]
+        extents[net] = (min(ys) - RISER_WIDTH / 2, max(ys) + RISER_WIDTH / 2)
+
+    chosen, placed = {}, []
+    shared = [net for net in routed if twin(net) == net]
+    for net in sorted(shared):
+        x = _choose(spans[net], *extents[net], placed, 0.0)
+        if x is None:
+            raise ValueError(f"no room for the riser of {net} clear of the others")
+        chosen[net] = x
+        placed.append((x, *extents[net]))
+
+    def room(net):
+        return sum(hi - lo for lo, hi in spans[net])
+
+    left = [net for net in routed if net not in shared and (net.startswith("L_") or net in SIDES["L"])]
+    for net in sorted(left, key=room):
+        other = twin(net)
+        if other not in routed:
+            raise ValueError(f"{net} has a riser but {other} has none")
+        mirrored = _intersect(spans[net], [(-hi, -lo) for lo, hi in spans[other]])
+        mirrored = [(lo, min(hi, -RISER_PITCH / 2)) for lo, hi in mirrored if lo <= -RISER_PITCH / 2]
+        if not mirrored:
+            raise ValueError(f"{net} and {other} find no risers in mirror image")
+        lo, hi = max(mirrored, key=lambda span: span[1] - span[0])
+        x = _choose(mirrored, *extents[net], placed, hi)
+        if x is None:
+            raise ValueError(f"no room for the risers of {net} and {other} clear of the others")
+        for name, at in ((net, x), (other, -x)):
+            chosen[name] = at
+            placed.append((at, *extents[name]))
+    return chosen, routed
+
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+
+def comparator_pair(layout, name, sizes):
+    """Draw both comparators from sizes, {instance: (flavour, W, L, m)}.
+
+    Bands are stacked from the top, each holding the VCL comparator's row
+    left of x = 0 and the VCH comparator's copy right of it, NMOS in P+
+    rings on VSS and PMOS in N+ rings on VDD. Nets between bands run on met3
+    risers, those of VCH the mirror image of those of VCL. VIN joins both
+    pairs on met2. VSS meets its rings on a met1 rail at the left, VDD on
+    one at the right.
+    """
+    check_sizes(sizes)
+    top = layout.create_cell(name)
+    levels = plan(layout, name, sizes)
+
+    stack(top, levels)
+    bands = [placed for level in levels for placed in level]
+    pairs = levels[-1]
+    merge_wells(top, levels)
+    rails = draw_rails(top, bands, unstrapped=pairs[1:])
+
+    # VIN across both pairs
+    gates = [placed.rows[0].gate_tracks["G1"].moved(placed.offset) for placed in pairs]
+    vin = d.box(top, "met2", gates[0].left, gates[0].bottom, gates[1].right, gates[0].top)
+
+    # risers between bands
+    found = sites(bands, skip=("VIN",))
+    chosen, routed = plan_risers(found)
+    risers = draw_risers(top, chosen, routed)
+    comparators = Comparators(top, bands, dict(sizes), dummies(bands), risers)
+
+    comparators.labels["VIN"] = ("met2", vin)
+    pin_ports(top, comparators.labels, ("VCL", "VCH", "STROBE", "QL", "QH"), risers, found, rails)
+    finish(top, name)
+    return comparators
+
+
+def comparator_specimen(layout, name, schematic=None):
+    """Draw the comparator pair sized from its schematic."""
+    from .specimens import device, subcircuit
+
+    subckt = subcircuit(name, schematic, PORTS)
+    for one in subckt.instances:
+        if one.name not in NETS and not one.name.startswith("XD_"):
+            raise ValueError(f"{name}: {one.name} is neither a device of the comparators nor a dummy")
+    sizes = {}
+    for instance_name, nets in NETS.items():
+        sizes[instance_name] = device(subckt, instance_name)
+        wired = subckt.instance(instance_name).nets
+        if wired != list(nets):
+            raise ValueError(f"{name}: {instance_name} is wired {' '.join(wired)}, not {' '.join(nets)} as drawn")
+    comparators = comparator_pair(layout, name, sizes)
+
+    # the schematic's dummies must be the drawn ones
+    listed = {one.name for one in subckt.instances if one.name.startswith("XD_")}
+    for instance_name, dummy in comparators.dummies.items():
+        line = dummy_line(instance_name, dummy)
+        if instance_name not in listed:
+            raise ValueError(f"{name}: the schematic lacks the drawn dummy '{line}'")
+        net, model, w, l, count, body = dummy
+        if subckt.instance(instance_name).nets != [net, net, net, body] or \
+                device(subckt, instance_name) != (model, w, l, count):
+            raise ValueError(f"{name}: {instance_name} must read '{line}', as drawn")
+    extra = sorted(listed - set(comparators.dummies))
+    if extra:
+        raise ValueError(f"{name}: {', '.join(extra)} of the schematic are not drawn")
+    return comparators
