@@ -1,0 +1,154 @@
+Offset, decision time and supply of comparator_pair candidates
+* ----------------------------------------------------------------------------
+* kickback_study_offset.sp
+* Offset, decision and supply of kickback candidates
+* ----------------------------------------------------------------------------
+*
+* A copy of comparator.sp, for a comparator_pair with an IBIAS port that
+* sinks IBCMP from VDD. The current of XSL comes from VDD_SL, so its
+* supply row holds the preamplifiers' static current as well as the
+* latches'. One run is one mismatch sample, as in comparator.sp.
+
+.param vcl     = 0.525
+.param vch     = 0.675
+.param period  = 200n
+.param tstrobe = 100n
+.param tedge   = 0.5n
+.param tdecide = 80n
+.param vshift  = 0
+.param ibcmp   = 1u
+
+.option reltol=1e-4 vntol=1e-6 abstol=1e-13 method=gear
+
+* The held outputs are bistable while the strobe is low, so the operating
+* point is steered to one state.
+.nodeset v(ql_sl)=0 v(qh_sl)=0 v(ql_sh)=0 v(qh_sh)=0
+
+.csparam vcl     = {vcl}
+.csparam vch     = {vch}
+.csparam tstrobe = {tstrobe}
+.csparam tdecide = {tdecide}
+.csparam period  = {period}
+
+* ----------------------------------------------------------------------------
+* Supply and references
+* ----------------------------------------------------------------------------
+
+vdd      vdd    0      dc {vdd}
+vvcl     vcl    0      dc {vcl}
+vvch     vch    0      dc {vch}
+vstb     stb    0      pulse(0 {vdd} 5n {tedge} {tedge} {tstrobe} {period})
+
+* ----------------------------------------------------------------------------
+* Search and decision instances
+* ----------------------------------------------------------------------------
+
+* VPRE moves each input away from its level until the first strobe ends.
+vpre     pre    0      dc 0
+vshift   vsh    0      dc {vshift}
+
+vinl     vin_l  0      dc {vcl}
+bprel    vin_sl 0      v = v(vin_l) + v(vsh) + v(pre) * u(150n - time)
+vsupp    vdd    vdd_sl dc 0
+ibsl     vdd_sl ibc_sl dc {ibcmp}
+xsl      vin_sl vcl    vch    stb   ql_sl qh_sl ibc_sl vdd_sl 0    comparator_pair
+
+vinh     vin_h  0      dc {vch}
+bpreh    vin_sh 0      v = v(vin_h) + v(vsh) + v(pre) * u(150n - time)
+ibsh     vdd    ibc_sh dc {ibcmp}
+xsh      vin_sh vcl    vch    stb   ql_sh qh_sh ibc_sh vdd   0     comparator_pair
+
+* ----------------------------------------------------------------------------
+* Measurements
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+let tread = 5n + tdecide
+let tlong = 5n + period + tdecide
+
+* offset search of both instances at once
+* The rows are echoed without an equals sign, so they are not figures.
+* comparator_post.py reads them from the log.
+let lo_l = -0.2048
+let hi_l = 0.2048
+let lo_h = -0.2048
+let hi_h = 0.2048
+repeat 11
+  let mid_l   = (lo_l + hi_l) / 2
+  let mid_h   = (lo_h + hi_h) / 2
+  let drive_l = vcl + mid_l
+  let drive_h = vch + mid_h
+  alter vinl dc = $&drive_l
+  alter vinh dc = $&drive_h
+  tran 1n $&tread 0 2n
+  let last  = length(time) - 1
+  let limit = v(vdd)[last] / 2
+  set above_l = 0
+  set above_h = 0
+  if v(ql_sl)[last] > limit
+    set above_l = 1
+  end
+  if v(qh_sh)[last] > limit
+    set above_h = 1
+  end
+  destroy
+  if $above_l = 1
+    let hi_l = mid_l
+  else
+    let lo_l = mid_l
+  end
+  if $above_h = 1
+    let hi_h = mid_h
+  else
+    let lo_h = mid_h
+  end
+end
+let found_l  = vcl + (lo_l + hi_l) / 2
+let found_h  = vch + (lo_h + hi_h) / 2
+let offset_l = (lo_l + hi_l) / 2 * 1e3
+let offset_h = (lo_h + hi_h) / 2 * 1e3
+if lo_l = -0.2048 | hi_l = 0.2048
+  echo threshold l unbracketed
+else
+  echo threshold l $&offset_l
+end
+if lo_h = -0.2048 | hi_h = 0.2048
+  echo threshold h unbracketed
+else
+  echo threshold h $&offset_h
+end
+
+* decision time 1 mV past each threshold, and supply
+let over_rise  = 1m
+let over_fall  = -1m
+let away_rise  = -51m
+let away_fall  = 51m
+foreach sense rise fall
+  let drive_l = found_l + over_{$sense}
+  let drive_h = found_h + over_{$sense}
+  let away    = away_{$sense}
+  alter vinl dc = $&drive_l
+  alter vinh dc = $&drive_h
+  alter vpre dc = $&away
+  tran 1n $&tlong 0 2n
+
+  let last  = length(time) - 1
+  let limit = v(vdd)[last] / 2
+  meas tran delay_l_s trig v(stb) val=$&limit rise=1 td=150n targ v(ql_sl) val=$&limit $sense=last
+  meas tran delay_h_s trig v(stb) val=$&limit rise=1 td=150n targ v(qh_sh) val=$&limit $sense=last
+  let delay_l_ns = delay_l_s * 1e9
+  let delay_h_ns = delay_h_s * 1e9
+  let end_l = v(ql_sl)[last] / v(vdd)[last]
+  let end_h = v(qh_sh)[last] / v(vdd)[last]
+  echo decision l $sense $&delay_l_ns $&end_l
+  echo decision h $sense $&delay_h_ns $&end_h
+
+  meas tran supply_a avg i(vsupp) from=0 to=$&period
+  let supply_ua = supply_a * 1e6
+  echo current $sense $&supply_ua
+  destroy
+end
+.endc
+
+.end

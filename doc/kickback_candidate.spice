@@ -1,0 +1,114 @@
+* ----------------------------------------------------------------------------
+* kickback_candidate.spice
+* Comparator pair with static preamplifiers, not signed off
+* ----------------------------------------------------------------------------
+*
+* The StrongARM latches of comparator_pair.spice, each behind a static
+* PMOS-input preamplifier, so that VIN sees only the preamplifiers' gates
+* and the latch draws its input pair's channel charge from the preamplifier
+* outputs. The latch input pair is cut to W = 1 um, L = 1 um, m = 2, which
+* keeps that charge small enough for the preamplifier outputs to absorb.
+* Every other latch device is unchanged.
+*
+* Each preamplifier is a pfet_01v8_lvt pair on a 1 uA tail with
+* nfet_01v8 diode loads, W = 0.5 um and L = 8 um, for a gain of 1.7 to
+* 2.0 over the corners.
+* A PMOS input keeps the tail out of triode at VCL = 0.525 V, where an
+* nfet_01v8_lvt pair left its tail under 0.1 V. Cross-coupled loads gave
+* a gain of 4 but recovered too slowly from a 50 mV overdrive for the
+* 1 mV decision. L_AN and H_AN fall as VIN rises and drive the latch's
+* reference side, so Q keeps its sense.
+*
+* IBIAS sinks 1 uA from the column's bias generator. One mirror branch
+* turns it into BP for both tails, so the cell draws 4 uA of static
+* current, IBIAS included. The end dummies of the old input pair's ring are
+* left out, and the new rows have none yet.
+
+.subckt comparator_pair VIN VCL VCH STROBE QL QH IBIAS VDD VSS
+
+* VCL comparator: tail and input pair
+XL_M0   L_TAIL  STROBE  VSS     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15  m=2
+XL_M1   L_P     L_AP    L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
+XL_M2   L_N     L_AN    L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
+
+* VCL comparator: cross-coupled latch
+XL_M3   L_ON    L_OP    L_P     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=4
+XL_M4   L_OP    L_ON    L_N     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=4
+XL_M5   L_ON    L_OP    VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5   m=2
+XL_M6   L_OP    L_ON    VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5   m=2
+
+* VCL comparator: precharge while STROBE is low
+XL_M7   L_ON    STROBE  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35  m=2
+XL_M8   L_OP    STROBE  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35  m=2
+XL_M9   L_P     STROBE  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35  m=2
+XL_M10  L_N     STROBE  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35  m=2
+
+* VCL comparator: output latch and its pull-ups
+XL_M11  QL      L_ON    VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5   m=4
+XL_M12  L_QB    L_OP    VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5   m=4
+XL_M13  QL      L_QB    VSS     VSS  sky130_fd_pr__nfet_01v8     W=1.5  L=2     m=2
+XL_M14  L_QB    QL      VSS     VSS  sky130_fd_pr__nfet_01v8     W=1.5  L=2     m=2
+XL_M15  QL      L_QB    VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.5  L=1     m=2
+XL_M16  L_QB    QL      VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.5  L=1     m=2
+
+* VCL comparator: preamplifier
+XL_A0   L_AT    BP      VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=4    L=1     m=2
+XL_A1   L_AN    VIN     L_AT    VDD  sky130_fd_pr__pfet_01v8_lvt W=4    L=1     m=4
+XL_A2   L_AP    VCL     L_AT    VDD  sky130_fd_pr__pfet_01v8_lvt W=4    L=1     m=4
+XL_A3   L_AN    L_AN    VSS     VSS  sky130_fd_pr__nfet_01v8     W=0.5  L=8     m=2
+XL_A4   L_AP    L_AP    VSS     VSS  sky130_fd_pr__nfet_01v8     W=0.5  L=8     m=2
+
+* VCH comparator, a copy of the VCL one: tail and input pair
+XH_M0   H_TAIL  STROBE  VSS     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15  m=2
+XH_M1   H_P     H_AP    H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
+XH_M2   H_N     H_AN    H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
+
+* VCH comparator, a copy of the VCL one: cross-coupled latch
+XH_M3   H_ON    H_OP    H_P     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=4
+XH_M4   H_OP    H_ON    H_N     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=4
+XH_M5   H_ON    H_OP    VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5   m=2
+XH_M6   H_OP    H_ON    VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5   m=2
+
+* VCH comparator, a copy of the VCL one: precharge while STROBE is low
+XH_M7   H_ON    STROBE  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35  m=2
+XH_M8   H_OP    STROBE  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35  m=2
+XH_M9   H_P     STROBE  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35  m=2
+XH_M10  H_N     STROBE  VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35  m=2
+
+* VCH comparator, a copy of the VCL one: output latch and its pull-ups
+XH_M11  QH      H_ON    VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5   m=4
+XH_M12  H_QB    H_OP    VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5   m=4
+XH_M13  QH      H_QB    VSS     VSS  sky130_fd_pr__nfet_01v8     W=1.5  L=2     m=2
+XH_M14  H_QB    QH      VSS     VSS  sky130_fd_pr__nfet_01v8     W=1.5  L=2     m=2
+XH_M15  QH      H_QB    VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.5  L=1     m=2
+XH_M16  H_QB    QH      VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.5  L=1     m=2
+
+* VCH comparator, a copy of the VCL one: preamplifier
+XH_A0   H_AT    BP      VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=4    L=1     m=2
+XH_A1   H_AN    VIN     H_AT    VDD  sky130_fd_pr__pfet_01v8_lvt W=4    L=1     m=4
+XH_A2   H_AP    VCH     H_AT    VDD  sky130_fd_pr__pfet_01v8_lvt W=4    L=1     m=4
+XH_A3   H_AN    H_AN    VSS     VSS  sky130_fd_pr__nfet_01v8     W=0.5  L=8     m=2
+XH_A4   H_AP    H_AP    VSS     VSS  sky130_fd_pr__nfet_01v8     W=0.5  L=8     m=2
+
+* preamplifier bias from IBIAS
+XB0     IBIAS   IBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8     W=4    L=1     m=2
+XB1     BP      IBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8     W=4    L=1     m=2
+XB2     BP      BP      VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=4    L=1     m=2
+
+* end dummies of the layout's latch rows, each shorted on the strip it shares
+XD_L_hold_n     VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8     W=1.5  L=2     m=2
+XD_H_hold_n     VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8     W=1.5  L=2     m=2
+XD_L_hold_p     VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.5  L=1     m=2
+XD_H_hold_p     VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.5  L=1     m=2
+XD_L_pullup     VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5   m=2
+XD_H_pullup     VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5   m=2
+XD_L_precharge  VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35  m=2
+XD_H_precharge  VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35  m=2
+XD_L_latch_on   L_P     L_P     L_P     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
+XD_H_latch_on   H_P     H_P     H_P     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
+XD_L_latch_op   L_N     L_N     L_N     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
+XD_H_latch_op   H_N     H_N     H_N     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
+XD_L_tail       VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15  m=2
+XD_H_tail       VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15  m=2
+
+.ends
