@@ -563,3 +563,8 @@ The items below were not run in this study.
 - A capacitance error per unit in the cv bench of the primitive library. The
   model exists in ``coomcap.mismatch`` and is used by the ramp study.
 - The crossings of the specification's ranges.
+- The ss_hot and ff_cold runs with the corner's resistor and capacitor
+  files. The runs above took the kit's ss and ff sections, which hold
+  nominal resistors and capacitors, while the sign-off takes high ones at
+  ss_hot and low ones at ff_cold. ``coomcap.corners`` now swaps them in as
+  the sign-off does, and the study has not been run again since.

@@ -315,3 +315,8 @@ The items below were not run.
   amplifier. Only CLOAD was raised.
 - IBIAS from the column's bias generator and its corner spread, and the
   preamplifier's noise.
+- The ss_hot and ff_cold runs with the corner's resistor and capacitor
+  files. The runs above took the kit's ss and ff sections, which hold
+  nominal resistors and capacitors, while the sign-off takes high ones at
+  ss_hot and low ones at ff_cold. ``coomcap.corners`` now swaps them in as
+  the sign-off does, and the study has not been run again since.

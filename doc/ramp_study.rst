@@ -314,3 +314,8 @@ The items below were not run in this study.
   with the linearity bench.
 - Amplifier gain below 10⁹, its offset, and the parasitic at X. The loop takes
   them, and unit tests check them, but the ramps above hold them ideal.
+- The ss_hot and ff_cold runs with the corner's resistor and capacitor
+  files. The runs above took the kit's ss and ff sections, which hold
+  nominal resistors and capacitors, while the sign-off takes high ones at
+  ss_hot and low ones at ff_cold. ``coomcap.corners`` now swaps them in as
+  the sign-off does, and the study has not been run again since.

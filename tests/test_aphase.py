@@ -9,6 +9,8 @@ import pytest
 
 from coomcap import aphase, corners
 
+LIBRARY = Path(__file__).resolve().parent / "cases" / "corners" / "sky130.lib.spice"
+
 GOOD = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 vout_end            =  6.118712e-01
 aphase_sample 0.578023 1.31496 1.29723
@@ -157,7 +159,7 @@ def test_unsettled_output_fails(drift):
                                                  ("ideal", ["switch_ideal.spice"])])
 def test_run_folder_includes_the_chosen_switches(tmp_path, kind, switch_files):
     folder = tmp_path / "run"
-    aphase.write_run(folder, "ss_hot", kind, 1, 0.55, 1.30, tmp_path / "cells", Path("models.spice"))
+    aphase.write_run(folder, "ss_hot", kind, 1, 0.55, 1.30, tmp_path / "cells", LIBRARY)
     included = [Path(line.split()[1]).name for line in (folder / "cells.spice").read_text().splitlines()]
     assert included == ["moscap_nvt.spice", *switch_files]
     assert ".temp 85" in (folder / "corner.spice").read_text()
