@@ -233,5 +233,5 @@ the edges of the MOS layers, so the stacked build's 0.553 cannot be made.
 The items below were not run.
 
 - The builds' C–V study, Equation (3) comparison and ramps, which were made on
-  the earlier ``moscap_nvt`` (C–V study of the MOS capacitors).
+  ``moscap_nvt`` (C–V study of the MOS capacitors).
 - Mismatch of the MiM units, and of the MiM share of the stacked build.

@@ -20,9 +20,9 @@ coefficient a1 of both flavours, and checks Equation (3) of the reference
 paper against a transistor-level amplify phase. It also gives the edges of
 the redundancy window that the fitted C–V law leaves.
 
-Every figure below was printed by ``make study`` at commit d0c6275, in the
-file of ``build/study/`` that each section names. VX = 1.30 V and the body at
-ground are the settings of Section 4.
+Every figure below was printed by ``make study`` at commit ea1d18e, on the
+dense arrays of the library, in the file of ``build/study/`` that each section
+names. VX = 1.30 V and the body at ground are the settings of Section 4.
 
 2. Method
 ---------
@@ -41,7 +41,8 @@ The conditions of the C–V sweep are listed below.
    * - S/D voltage
      - 0.30 V to 0.90 V in 0.05 V steps
    * - Corners
-     - tt at 27 °C, ss at 85 °C, ff at −40 °C
+     - tt at 27 °C, ss at 85 °C with high resistors and capacitors, ff at
+       −40 °C with low ones, as the sign-off takes them
    * - Body
      - at ground, and for nfet_03v3_nvt also tied to the S/D of its own group
    * - Measurement
@@ -63,8 +64,8 @@ either gate acts as part of that group.
 ~~~~~~~~~~~~~~~~~
 
 The table below gives a1 of the order-1 fit and the fall of C1 + C2 from
-S/D = 0.3 V to 0.9 V (``build/study/cv.txt``). a1 is the figure of the
-reference paper's model.
+S/D = 0.3 V to 0.9 V (``make study`` at commit ea1d18e,
+``build/study/cv.txt``). a1 is the figure of the reference paper's model.
 
 .. list-table::
    :header-rows: 1
@@ -79,80 +80,83 @@ reference paper's model.
      - Fall ff_cold
    * - ground
      - 1.20 V
-     - 0.193/V
-     - 0.229/V
-     - 0.153/V
-     - 11.7 %
-     - 13.1 %
-     - 9.9 %
+     - 0.197/V
+     - 0.235/V
+     - 0.155/V
+     - 11.9 %
+     - 13.4 %
+     - 10.0 %
    * - ground
      - 1.25 V
-     - 0.146/V
-     - 0.178/V
-     - 0.112/V
-     - 9.0 %
-     - 10.4 %
-     - 7.2 %
+     - 0.150/V
+     - 0.183/V
+     - 0.114/V
+     - 9.1 %
+     - 10.6 %
+     - 7.3 %
    * - ground
      - 1.30 V
-     - 0.114/V
-     - 0.141/V
-     - 0.086/V
-     - 7.0 %
-     - 8.3 %
-     - 5.5 %
+     - 0.116/V
+     - 0.144/V
+     - 0.088/V
+     - 7.1 %
+     - 8.5 %
+     - 5.6 %
    * - ground
      - 1.35 V
-     - 0.091/V
-     - 0.114/V
-     - 0.069/V
-     - 5.6 %
-     - 6.8 %
-     - 4.3 %
+     - 0.093/V
+     - 0.116/V
+     - 0.070/V
+     - 5.7 %
+     - 6.9 %
+     - 4.4 %
    * - tied
      - 1.20 V
-     - 0.079/V
-     - 0.097/V
-     - 0.060/V
-     - 4.9 %
-     - 5.9 %
-     - 3.8 %
+     - 0.081/V
+     - 0.100/V
+     - 0.061/V
+     - 5.0 %
+     - 6.0 %
+     - 3.9 %
    * - tied
      - 1.25 V
-     - 0.064/V
-     - 0.080/V
+     - 0.066/V
+     - 0.082/V
      - 0.049/V
      - 4.0 %
-     - 4.8 %
+     - 4.9 %
      - 3.1 %
    * - tied
      - 1.30 V
-     - 0.054/V
-     - 0.066/V
-     - 0.041/V
+     - 0.055/V
+     - 0.068/V
+     - 0.042/V
      - 3.3 %
-     - 4.0 %
-     - 2.5 %
+     - 4.1 %
+     - 2.6 %
    * - tied
      - 1.35 V
      - 0.046/V
-     - 0.056/V
-     - 0.035/V
+     - 0.058/V
+     - 0.036/V
      - 2.8 %
-     - 3.4 %
+     - 3.5 %
      - 2.2 %
 
 The cv bench of the primitive library, a second simulation of the same array,
-printed a1_nvt = 0.11407/V at tt and 0.086/V to 0.141/V over the corners in
-``signoff run signoff/primitives.toml`` at commit d9e8770, against 0.1141/V
-here. The capacitance falls less as VX rises, because the channel is held
-deeper in inversion, and tying the body to the S/D halves a1 at every corner.
-ss_hot has the largest a1 and ff_cold the smallest. At VX = 1.35 V and tt the
-fall is 5.6 % with the body at ground and 2.8 % tied, which agrees with the
-sweeps made for the plan (coomcap column ADC architecture, Section 3.1).
+printed a1_nvt = 0.1165/V at tt, 0.1444/V at ss_hot and 0.0878/V at ff_cold in
+``signoff run signoff/primitives.toml`` at commit ed74bf1 (Capacitor builds
+and their area, Section 3), the same to four digits as ``cv.txt`` here. The
+capacitance falls less as VX rises, because the channel is held deeper in
+inversion, and tying the body to the S/D halves a1 at every corner. ss_hot has
+the largest a1 and ff_cold the smallest. At VX = 1.35 V and tt the fall is
+5.7 % with the body at ground and 2.8 % tied, which agrees with the sweeps
+made for the plan (coomcap column ADC architecture, Section 3.1).
 
-The order-2 fits at VX = 1.30 V with the body at ground are given below. They
-are the laws that the behavioural loop uses.
+The order-2 fits at VX = 1.30 V with the body at ground are given below
+(``make study`` at commit ea1d18e, ``build/study/cv.txt`` and
+``build/study/cv/fits.csv``). They are the laws that the behavioural loop
+uses.
 
 .. list-table::
    :header-rows: 1
@@ -166,70 +170,71 @@ are the laws that the behavioural loop uses.
      - C at 0.9 V
    * - tt
      - C1a, C1b
-     - 111.39 fF
-     - 0.498/V
-     - −0.266/V²
-     - 137.63 fF
-     - 128.16 fF
+     - 104.20 fF
+     - 0.521/V
+     - −0.278/V²
+     - 129.88 fF
+     - 120.60 fF
    * - tt
      - C2
-     - 213.52 fF
-     - 0.519/V
-     - −0.277/V²
-     - 266.00 fF
-     - 247.04 fF
+     - 208.47 fF
+     - 0.521/V
+     - −0.278/V²
+     - 259.82 fF
+     - 241.28 fF
    * - ss_hot
      - C1a, C1b
-     - 105.19 fF
-     - 0.617/V
-     - −0.328/V²
-     - 136.10 fF
-     - 124.97 fF
+     - 97.99 fF
+     - 0.652/V
+     - −0.346/V²
+     - 128.37 fF
+     - 117.44 fF
    * - ss_hot
      - C2
-     - 201.12 fF
-     - 0.646/V
-     - −0.343/V²
-     - 262.94 fF
-     - 240.68 fF
+     - 196.05 fF
+     - 0.651/V
+     - −0.346/V²
+     - 256.82 fF
+     - 234.95 fF
    * - ff_cold
      - C1a, C1b
-     - 118.89 fF
-     - 0.361/V
-     - −0.192/V²
-     - 139.34 fF
-     - 131.81 fF
+     - 111.65 fF
+     - 0.374/V
+     - −0.199/V²
+     - 131.54 fF
+     - 124.22 fF
    * - ff_cold
      - C2
-     - 228.52 fF
-     - 0.376/V
-     - −0.200/V²
-     - 269.41 fF
-     - 254.36 fF
+     - 223.38 fF
+     - 0.374/V
+     - −0.199/V²
+     - 263.16 fF
+     - 248.51 fF
 
 C0 of the order-2 fit is an extrapolation to V = 0, 0.4 V below the nearest
 point of the sweep, so its a1 and a2 trade against each other and describe the
 curve only inside the sweep. The loop holds each law to the swept span and
 keeps the capacitance at its edge value beyond it.
 
-C1a equals C1b to every printed digit, but C1 = C1a + C1b is 3.5 % to 4.0 %
-larger than C2 at every corner (C1/C2 = 1.0385 at tt, from the order-1 fits).
-The units are equal in number and size. The difference is the extracted wiring
-from the S/D tracks of A and B to the gates, which is larger than that of F.
-Section 5.3 and the ramp study give its effect. The arrays were redrawn after
-this study as a denser 4 x 4 pattern with balanced wiring, which gives
-C1/C2 = 0.9997 at tt (Split MOS-capacitor arrays, Section 4). The study was
-not run again on the redrawn arrays.
+C1a equals C1b to every printed digit, and C1 = C1a + C1b falls short of C2
+by 0.03 % at every corner, VX and body connection (C1/C2 = 0.9997 from the
+order-1 fits at VX = 1.30 V, as ``build/study/equation3.txt`` prints it). The
+units are equal in number and size, and the 4 x 4 pattern balances the wiring
+from the S/D tracks to the gates (Split MOS-capacitor arrays, Section 4).
+Section 6 and the ramp study give its effect.
 
 3.2 nfet_01v8_lvt
 ~~~~~~~~~~~~~~~~~
 
 The lvt array leaves inversion inside the signal range, so its C(V) is not
-near a straight line. C0 of the order-1 fit falls near zero, and its a1 swings
-from −96/V to +96/V across the table, which makes a1 meaningless for this
-flavour. The slope below is the fall from S/D = 0.3 V to 0.9 V divided by the
-mean of the two capacitances and by 0.6 V, which equals a1 for a straight line
-and serves in its place. The body is at ground.
+near a straight line. C0 of the order-1 fit of C1 + C2 lies between −96 fF
+and +126 fF, against 571 fF to 606 fF at S/D = 0.3 V, and its a1 swings from
+−66/V to +140/V across the corners and gate voltages, which makes a1
+meaningless for this flavour. The slope below is the fall from S/D = 0.3 V to
+0.9 V divided by the mean of the two capacitances and by 0.6 V, which equals
+a1 for a straight line and serves in its place. The body is at ground, and the
+figures are those of C1 + C2 (``make study`` at commit ea1d18e,
+``build/study/cv.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -242,38 +247,40 @@ and serves in its place. The body is at ground.
      - Slope
    * - 1.30 V
      - tt
-     - 573.11 fF
-     - 218.57 fF
-     - 61.9 %
-     - 1.49/V
+     - 594.21 fF
+     - 237.85 fF
+     - 60.0 %
+     - 1.43/V
    * - 1.30 V
      - ss_hot
-     - 566.41 fF
-     - 245.60 fF
-     - 56.6 %
-     - 1.32/V
+     - 585.65 fF
+     - 260.79 fF
+     - 55.5 %
+     - 1.28/V
    * - 1.30 V
      - ff_cold
-     - 579.86 fF
-     - 174.27 fF
-     - 70.0 %
-     - 1.79/V
+     - 602.72 fF
+     - 198.79 fF
+     - 67.0 %
+     - 1.68/V
    * - 1.35 V
      - tt
-     - 577.27 fF
-     - 264.11 fF
-     - 54.3 %
-     - 1.24/V
+     - 598.91 fF
+     - 279.37 fF
+     - 53.4 %
+     - 1.21/V
 
-The fall at VX = 1.35 V is 54 %, against 49 % in the sweep made for the plan
-with L = 1 um. The specimen uses L = 0.8 um. The nvt slope at VX = 1.30 V and
-tt is 0.121/V by the same measure, so the lvt flavour varies about twelve
+The fall at VX = 1.35 V is 53 %, against 49 % in the sweep made for the plan
+with L = 1 um. The specimen uses L = 0.45 um. The nvt slope at VX = 1.30 V and
+tt is 0.123/V by the same measure, so the lvt flavour varies about twelve
 times as much and cannot serve as C1 or C2 at a 1.5 V supply.
 
 4. Choice of VX and body
 ------------------------
 
 The column uses VX = 1.30 V with the body at ground, for the reasons below.
+The figures are those of Section 3.1 (``make study`` at commit ea1d18e,
+``build/study/cv.txt``).
 
 - a1 at 1.35 V is only 20 % below that at 1.30 V, and both are about twice the
   0.055/V at which the INL stretch row would hold without correction. The bow
@@ -283,13 +290,13 @@ The column uses VX = 1.30 V with the body at ground, for the reasons below.
   ss_hot), against 75 mV at 1.35 V. The amplifier's NMOS input pair, its
   folding PMOS sources and the PMOS top-plate switches all work from that
   margin.
-- Tying the body halves a1 (0.054/V at tt) but needs one isolated p-well in
+- Tying the body halves a1 (0.055/V at tt) but needs one isolated p-well in
   deep N-well for each of C1a, C1b and C2, because each body follows its own
   S/D. The kit's rules space deep N-well 6.3 um apart (dnwell.3) with a width
   of 3 um or more (dnwell.2) and an N-well ring over its edge (nwell.5), which
   costs more of a 40 um column than the density target of the array allows.
-- Below 1.30 V the fall grows to 9 % to 13 % and a1 to 0.15/V to 0.23/V, which
-  narrows the redundancy window further.
+- Below 1.30 V the fall grows to 9.1 % to 13.4 % and a1 to 0.150/V to
+  0.235/V at tt and ss_hot, which narrows the redundancy window further.
 
 5. Equation (3)
 ---------------
@@ -305,7 +312,8 @@ level of decision D. For D = 0 and 2 it is q of the gate-to-S/D voltage at VRL
 the level is the mean of the two, (VH + VL)/2 + a1(VH² + VL²)/4. The
 reference paper prints a1(VH² + VL²)/2 for that term.
 
-The levels per C0 are given below (``build/study/equation3.txt``).
+The levels per C0 are given below (``make study`` at commit ea1d18e,
+``build/study/equation3.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -317,23 +325,23 @@ The levels per C0 are given below (``build/study/equation3.txt``).
      - D = 1, printed
      - D = 2
    * - tt
-     - 0.1141/V
-     - 1.05703 V
-     - 0.73308 V
-     - 0.76616 V
-     - 0.40913 V
+     - 0.1165/V
+     - 1.05825 V
+     - 0.73378 V
+     - 0.76756 V
+     - 0.40932 V
    * - ss_hot
-     - 0.1407/V
-     - 1.07033 V
-     - 0.74079 V
-     - 0.78158 V
-     - 0.41125 V
+     - 0.1444/V
+     - 1.07220 V
+     - 0.74187 V
+     - 0.78375 V
+     - 0.41155 V
    * - ff_cold
-     - 0.0864/V
-     - 1.04321 V
-     - 0.72506 V
-     - 0.75013 V
-     - 0.40691 V
+     - 0.0878/V
+     - 1.04388 V
+     - 0.72545 V
+     - 0.75091 V
+     - 0.40702 V
 
 5.2 Transistor-level amplify phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -349,9 +357,10 @@ once with ideal switches of 100 ohm, so the charge that the switches inject can
 be told apart from the capacitor law.
 
 The residues at the three points whose ideal result is 0.600 V are given
-below (``build/study/aphase.txt`` and ``build/study/equation3.txt``). The
-errors are those of each prediction against the run with ideal switches. All
-predictions use the corner's fitted C1/C2 (1.0385 at tt).
+below (``make study`` at commit ea1d18e, ``build/study/aphase.txt`` and
+``build/study/equation3.txt``). The errors are those of each prediction
+against the run with ideal switches. All predictions use the corner's fitted
+C1/C2 (0.9997 at every corner).
 
 .. list-table::
    :header-rows: 1
@@ -366,76 +375,76 @@ predictions use the corner's fitted C1/C2 (1.0385 at tt).
      - Loop
    * - tt
      - 0, 0.45 V
-     - 0.611871 V
-     - 0.606452 V
-     - −6.45 mV
-     - +1.85 mV
-     - +1.85 mV
+     - 0.607154 V
+     - 0.601102 V
+     - −1.10 mV
+     - +1.27 mV
+     - +1.27 mV
      - −0.27 mV
    * - tt
      - 1, 0.60 V
-     - 0.610413 V
-     - 0.604427 V
+     - 0.611215 V
+     - 0.604434 V
      - −4.43 mV
-     - +0.51 mV
-     - +32.40 mV
+     - +0.41 mV
+     - +31.71 mV
      - +0.37 mV
    * - tt
      - 2, 0.75 V
-     - 0.605629 V
-     - 0.598628 V
-     - +1.37 mV
-     - −1.89 mV
-     - −1.89 mV
+     - 0.612182 V
+     - 0.603985 V
+     - −3.99 mV
+     - −1.52 mV
+     - −1.52 mV
      - −0.01 mV
    * - ss_hot
      - 0, 0.45 V
-     - 0.612264 V
-     - 0.606770 V
-     - −6.77 mV
-     - +2.27 mV
-     - +2.27 mV
+     - 0.607574 V
+     - 0.601344 V
+     - −1.34 mV
+     - +1.56 mV
+     - +1.56 mV
      - −0.28 mV
    * - ss_hot
      - 1, 0.60 V
-     - 0.611663 V
-     - 0.605415 V
-     - −5.42 mV
-     - +0.58 mV
-     - +39.32 mV
+     - 0.612720 V
+     - 0.605445 V
+     - −5.45 mV
+     - +0.46 mV
+     - +38.60 mV
      - +0.40 mV
    * - ss_hot
      - 2, 0.75 V
-     - 0.606238 V
-     - 0.599367 V
-     - +0.63 mV
-     - −2.29 mV
-     - −2.29 mV
+     - 0.613038 V
+     - 0.604828 V
+     - −4.83 mV
+     - −1.83 mV
+     - −1.83 mV
      - −0.04 mV
    * - ff_cold
      - 0, 0.45 V
-     - 0.611721 V
-     - 0.606151 V
-     - −6.15 mV
-     - +1.36 mV
-     - +1.36 mV
+     - 0.607031 V
+     - 0.600882 V
+     - −0.88 mV
+     - +0.93 mV
+     - +0.93 mV
      - −0.23 mV
    * - ff_cold
      - 1, 0.60 V
-     - 0.609356 V
-     - 0.603401 V
-     - −3.40 mV
-     - +0.40 mV
-     - +24.95 mV
+     - 0.610005 V
+     - 0.603392 V
+     - −3.39 mV
+     - +0.33 mV
+     - +24.33 mV
      - +0.31 mV
    * - ff_cold
      - 2, 0.75 V
-     - 0.604599 V
-     - 0.597756 V
-     - +2.24 mV
-     - −1.40 mV
-     - −1.40 mV
-     - +0.04 mV
+     - 0.610748 V
+     - 0.603011 V
+     - −3.01 mV
+     - −1.11 mV
+     - −1.11 mV
+     - +0.03 mV
 
 "Linear" is v0 + (v0 − VDAC) with no voltage coefficient, "Eq. (3)" the
 order-1 model with the integrated (/4) and printed (/2) mid-point term, and
@@ -443,36 +452,39 @@ order-1 model with the integrated (/4) and printed (/2) mid-point term, and
 C1a, C1b and C2.
 
 The printed coefficient of the mid-point term does not hold. With /2 the D = 1
-residue is 25 mV to 40 mV away from the simulation at every corner and every
-D = 1 point, while the integrated /4 lands within 0.6 mV at the primary points
-and within 0.9 mV at all nine D = 1 points. The order-1 model leaves up to
-2.3 mV at D = 0 and D = 2 at the primary points, and up to 3.3 mV at the
+residue is 24 mV to 39 mV away from the simulation at every corner and every
+D = 1 point, while the integrated /4 lands within 0.46 mV at the primary points
+and within 0.52 mV at all nine D = 1 points. The order-1 model leaves up to
+1.8 mV at D = 0 and D = 2 at the primary points, and up to 2.3 mV at the
 points 50 mV beside them, because the C–V law is curved (a2 < 0). The order-2
-laws in the loop hold every one of the 27 points within 0.6 mV.
+laws in the loop hold every one of the 27 points within 0.53 mV.
 
 5.3 Switch charge
 ~~~~~~~~~~~~~~~~~
 
-The extracted switches add 5.3 mV to 7.4 mV to every residue at every corner.
-When the PMOS top-plate switches open, X jumps by 13 mV to 15 mV, and that
-charge reaches VOUT in the amplify phase. At the primary points the added
-error differs between D = 0 and D = 2 by 1.3 mV to 1.6 mV, so it is not a
-pure offset. It exceeds the 5 mV term for
-kickback and charge injection in the threshold budget (coomcap column ADC
-architecture, Section 8.2), and it stays in ``signoff/pending`` as a miss for
-the column's switch bank. The ``switch_p`` specimen (two fingers of
-W = 2 um, L = 0.35 um) has about a twentieth of the on-resistance that the
-10 ns sampling RC allows, so a smaller top-plate switch is the first remedy.
+The extracted switches add 5.9 mV to 8.7 mV to every residue at every corner
+(``make study`` at commit ea1d18e, column ``inject`` of
+``build/study/equation3.txt``). When the PMOS top-plate switches open, X jumps
+by 13.6 mV to 15.5 mV (column ``held_mv`` of ``build/study/aphase.txt``), and
+that charge reaches VOUT in the amplify phase. The added error grows with D.
+At the primary points it is 1.59 mV to 2.15 mV larger at D = 2 than at D = 0,
+and over the nine points of a corner it spans 2.39 mV to 2.79 mV, so it is not
+a pure offset. It exceeds the 5 mV term for kickback and charge injection in
+the threshold budget (coomcap column ADC architecture, Section 8.2), and it
+stays in ``signoff/pending`` as a miss for the column's switch bank. The
+``switch_p`` specimen (two fingers of W = 2 um, L = 0.35 um) has about a
+twentieth of the on-resistance that the 10 ns sampling RC allows, so a smaller
+top-plate switch is the first remedy.
 
 6. Redundancy window
 --------------------
 
 Each comparator threshold was stepped in 1 mV steps in the behavioural loop
-until the converter first missed a code (``build/study/edges.txt``). The table
-gives that step for each threshold and sense. The hand edge is where a residue
-just reaches VRL or VRH in the charge domain, from the order-2 law of C2 at the
-corner. "mos" uses that law for all three groups with C1 = C2, and
-"extracted" the three fitted laws as they are.
+until the converter first missed a code (``make study`` at commit ea1d18e,
+``build/study/edges.txt``). The table gives that step for each threshold and
+sense. The hand edge is where a residue just reaches VRL or VRH in the charge
+domain, from the order-2 law of C2 at the corner. "mos" uses that law for all
+three groups with C1 = C2, and "extracted" the three fitted laws as they are.
 
 .. list-table::
    :header-rows: 1
@@ -503,10 +515,10 @@ corner. "mos" uses that law for all three groups with C1 = C2, and
      - +73 mV
    * - tt
      - extracted
-     - −82 mV
+     - −80 mV
      - +72 mV
      - −81 mV
-     - +75 mV
+     - +73 mV
    * - ss_hot
      - hand edge
      - −78.4 mV
@@ -521,10 +533,10 @@ corner. "mos" uses that law for all three groups with C1 = C2, and
      - +72 mV
    * - ss_hot
      - extracted
-     - −83 mV
+     - −81 mV
      - +71 mV
      - −82 mV
-     - +75 mV
+     - +72 mV
    * - ff_cold
      - hand edge
      - −77.2 mV
@@ -539,16 +551,17 @@ corner. "mos" uses that law for all three groups with C1 = C2, and
      - +74 mV
    * - ff_cold
      - extracted
-     - −82 mV
+     - −80 mV
      - +73 mV
      - −80 mV
-     - +76 mV
+     - +74 mV
 
 In the mos case missing codes begin 1.2 mV to 2.8 mV beyond the hand edge,
-because a residue must pass VRL or VRH by enough to remove a whole code. The
-narrow side of the window is the positive one, +69.2 mV to +71.6 mV at the
-hand edge, and the wide side lies at −77.2 mV to −80.8 mV. A threshold fault
-planted at +90 mV and −100 mV lies beyond every edge. The 50 mV threshold
+because a residue must pass VRL or VRH by enough to remove a whole code. With
+C1/C2 = 0.9997 the extracted laws give the same edges as the mos case at every
+corner. The narrow side of the window is the positive one, +69.2 mV to +71.6 mV
+at the hand edge, and the wide side lies at −77.2 mV to −80.8 mV. A threshold
+fault planted at +90 mV and −100 mV lies beyond every edge. The 50 mV threshold
 budget of the plan (coomcap column ADC architecture, Section 8.2) closes
 against the narrow side at every corner.
 
@@ -563,8 +576,3 @@ The items below were not run in this study.
 - A capacitance error per unit in the cv bench of the primitive library. The
   model exists in ``coomcap.mismatch`` and is used by the ramp study.
 - The crossings of the specification's ranges.
-- The ss_hot and ff_cold runs with the corner's resistor and capacitor
-  files. The runs above took the kit's ss and ff sections, which hold
-  nominal resistors and capacitors, while the sign-off takes high ones at
-  ss_hot and low ones at ff_cold. ``coomcap.corners`` now swaps them in as
-  the sign-off does, and the study has not been run again since.

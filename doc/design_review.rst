@@ -299,8 +299,9 @@ load_current. The findings are listed below with the part that covers each.
      - The two DAC steps are calibrated apart, and the D = 1 correction is
        bounded to ±1 mV.
      - Partly. The ramp study's Monte Carlo gives the uncalibrated DNL of
-       30 samples, worst 0.38 LSB, mostly from the split (Ramp study of the
-       cyclic loop, Section 5). The bounded correction is unbuilt:block:digital.
+       30 samples, worst −0.41 LSB, mostly from C1/C2 rather than the split
+       (Ramp study of the cyclic loop, Section 5). The bounded correction is
+       unbuilt:block:digital.
    * - S8. Ramps centred on the old decision inputs
      - With the halved first residue, D1 changes at 0.45 V and 0.75 V, and
        the merged counter-case shows only about 1.9 LSB at 0.525 V and
@@ -308,6 +309,6 @@ load_current. The findings are listed below with the part that covers each.
      - medium
      - Ramps and carry inputs at 0.45 V, 0.525 V, 0.6 V, 0.675 V and 0.75 V.
      - The ramp study runs all five centres (Ramp study of the cyclic loop,
-       Section 3): merged halves give 2.9 LSB to 4.5 LSB at 0.45 V and miss
+       Section 3): merged halves give 2.9 LSB to 4.6 LSB at 0.45 V and miss
        codes at 0.75 V. The carry inputs belong to
        unbuilt:bench:conversion.

@@ -330,7 +330,9 @@ results are listed below.
 6. Not run
 ----------
 
-The C–V sweep over gate voltage and body connection that chooses VX, the
-per-unit capacitance error of the Monte Carlo model, the crossings outside the
-three corners and the comparison with a MiM array of equal capacitance were
-not run for these arrays.
+The per-unit capacitance error of the Monte Carlo model was not run in the
+cv bench, and the crossings outside the three corners and the comparison with
+a MiM array of equal capacitance were not run for these arrays. The C–V sweep
+over gate voltage and body connection that chooses VX, and the Monte Carlo of
+the behavioural loop with that error, were run on them (C–V study of the MOS
+capacitors, Sections 3 and 4, and Ramp study of the cyclic loop, Section 5).

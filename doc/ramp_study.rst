@@ -55,10 +55,11 @@ INL against the line through the first and last transitions. One LSB is 600 mV
 --------
 
 The cases are listed below. The MOS laws are the order-2 fits of the C–V study
-at VX = 1.30 V with the body at ground (C–V study of the MOS capacitors,
-Section 3.1). The amplifier has a gain of 10⁹ and clips at 0.1 V and 1.4 V,
-the comparators trip at 0.525 V and 0.675 V, and the decoding uses the ideal
-weights, because the calibration model comes with the digital logic.
+at VX = 1.30 V with the body at ground (``make study`` at commit ea1d18e,
+``build/study/cv/fits.csv``, and C–V study of the MOS capacitors, Section 3.1).
+The amplifier has a gain of 10⁹ and clips at 0.1 V and 1.4 V, the comparators
+trip at 0.525 V and 0.675 V, and the decoding uses the ideal weights, because
+the calibration model comes with the digital logic.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +77,7 @@ weights, because the calibration model comes with the digital logic.
      - as mos, with C1a and C1b in one piece
      - C1 on an external 0.6 V
    * - extracted
-     - the three fitted laws as they are, C1/C2 = 1.0385 at tt
+     - the three fitted laws as they are, C1/C2 = 0.9997
      - C1a on VRH, C1b on VRL
 
 Each ramp has 60 points in 1 LSB steps, centred on the five inputs at which a
@@ -87,9 +88,9 @@ first or second decision changes: 0.45 V and 0.75 V (D1), 0.525 V and 0.675 V
 ----------
 
 The worst DNL over the codes inside each 60-point ramp is given below, with
-the count of ramp points whose code does not step by exactly one
-(``make study`` at commit d0c6275, ``build/study/ramp.txt``). Linear
-capacitors give 0.000 LSB at every centre, so their rows are left out.
+the number of missing codes where a ramp misses any (``make study`` at commit
+ea1d18e, ``build/study/ramp.txt``). Linear capacitors give 0.000 LSB at every
+centre, so their rows are left out.
 
 .. list-table::
    :header-rows: 1
@@ -110,18 +111,18 @@ capacitors give 0.000 LSB at every centre, so their rows are left out.
      - 0.006
    * - tt
      - merged
-     - 3.713
-     - 1.898
-     - 0.465
+     - 3.718
+     - 1.901
+     - 0.466
      - −1.000 (1 missing)
      - −1.000 (3 missing)
    * - tt
      - extracted
-     - 4.285
-     - 2.151
-     - 0.534
-     - 2.216
-     - 4.421
+     - −0.036
+     - −0.019
+     - −0.006
+     - −0.019
+     - −0.037
    * - ss_hot
      - mos
      - 0.002
@@ -131,18 +132,18 @@ capacitors give 0.000 LSB at every centre, so their rows are left out.
      - 0.007
    * - ss_hot
      - merged
-     - 4.546
-     - 2.360
-     - −0.611
+     - 4.571
+     - 2.373
+     - −0.617
      - −1.000 (1 missing)
      - −1.000 (4 missing)
    * - ss_hot
      - extracted
-     - 4.263
-     - 2.155
-     - 0.540
-     - 2.152
-     - 4.233
+     - −0.029
+     - −0.019
+     - −0.007
+     - −0.018
+     - −0.036
    * - ff_cold
      - mos
      - 0.001
@@ -152,39 +153,40 @@ capacitors give 0.000 LSB at every centre, so their rows are left out.
      - 0.005
    * - ff_cold
      - merged
-     - 2.868
-     - 1.477
-     - 0.408
+     - 2.860
+     - 1.473
+     - 0.407
      - −1.000 (1 missing)
      - −1.000 (2 missing)
    * - ff_cold
      - extracted
-     - 4.168
-     - 2.087
-     - 0.496
-     - 2.083
-     - 4.119
+     - −0.036
+     - −0.018
+     - −0.006
+     - −0.018
+     - −0.035
 
 With split halves the MOS capacitors leave the DNL at 0.007 LSB or less at
 every centre and corner, as the reference paper reports for its 12-bit case.
-Merged halves with an external mid-point show 2.9 LSB to 4.5 LSB at the
-first-decision centres and 1.5 LSB to 2.4 LSB at the lower second-decision
-centre, and miss codes at 0.675 V and 0.75 V. A ramp centred on 0.6 V alone
-gives the merged case 0.41 LSB to 0.61 LSB, which at tt and ff_cold lies
-inside the 0.5 LSB limit, so that ramp cannot tell the split array from the
-merged one.
+Merged halves with an external mid-point show 2.9 LSB to 4.6 LSB at the
+lower first-decision centre and 1.5 LSB to 2.4 LSB at the lower
+second-decision centre, and miss codes at 0.675 V and 0.75 V. A ramp centred
+on 0.6 V alone gives the merged case 0.41 LSB to 0.62 LSB, which at tt and
+ff_cold lies inside the 0.5 LSB limit, so that ramp cannot tell the split
+array from the merged one.
 
-The extracted case shows 4.1 LSB to 4.4 LSB at the first-decision centres. Its
-C1 is 3.9 % larger than C2 (C–V study of the MOS capacitors, Section 3.1), so
-the radix of every amplify phase is 2.04 and not 2. The foreground calibration
-measures C1/C2 and corrects the weights, but a ratio error also narrows the
-redundancy window for the residues, so the column's array must hold C1 = C2
-with its wiring. The arrays were redrawn after this run with balanced wiring
-(C1/C2 = 0.9997 at tt, Split MOS-capacitor arrays, Section 4), and the ramps
-were not run again on them.
+The extracted case shows 0.037 LSB or less at every centre and corner, and
+0.029 LSB to 0.037 LSB at the first-decision centres. Its C1 falls short of C2
+by 0.03 % (C–V study of the MOS capacitors, Section 3.1), so the radix of
+every amplify phase is 1.9997 and not 2. The foreground calibration measures
+C1/C2 and corrects the weights, but a ratio error also narrows the redundancy
+window for the residues, so the column's array must hold C1 = C2 with its
+wiring. The dense array holds it with balanced wiring, and its window edges
+are those of the mos case (C–V study of the MOS capacitors, Section 6).
 
 The table below gives the whole range, 0.3 V to 0.9 V overdriven by 4 LSB at
-each end, from the same run.
+each end, from the same run (``make study`` at commit ea1d18e,
+``build/study/ramp.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -202,39 +204,63 @@ each end, from the same run.
    * - tt
      - mos
      - 0.048 LSB
-     - −4.25 LSB
+     - −4.255 LSB
      - 0
    * - tt
      - merged
-     - 3.99 LSB
-     - −7.11 LSB
+     - 3.995 LSB
+     - −7.122 LSB
      - 5
    * - tt
      - extracted
-     - 4.70 LSB
-     - −6.95 LSB
+     - −0.052 LSB
+     - −4.241 LSB
      - 0
    * - ss_hot
      - mos
      - 0.058 LSB
-     - −5.14 LSB
+     - −5.170 LSB
+     - 0
+   * - ss_hot
+     - merged
+     - 4.999 LSB
+     - −8.693 LSB
+     - 6
+   * - ss_hot
+     - extracted
+     - 0.059 LSB
+     - −5.156 LSB
      - 0
    * - ff_cold
      - mos
      - 0.036 LSB
-     - −3.27 LSB
+     - −3.263 LSB
+     - 0
+   * - ff_cold
+     - merged
+     - 3.031 LSB
+     - −5.430 LSB
+     - 4
+   * - ff_cold
+     - extracted
+     - −0.049 LSB
+     - −3.250 LSB
      - 0
 
-The MOS case bows by 3.3 LSB to 5.1 LSB of INL, because the code follows the
-charge q(VIN) and not VIN. A unit test holds the bow at mid-range to the hand
-figure from the charge law, 3.92 LSB for a1 = 0.11/V. The INL stretch row of
-2 LSB therefore needs the digital correction of the bow from the fitted law.
+The MOS case bows by 3.3 LSB to 5.2 LSB of INL, because the code follows the
+charge q(VIN) and not VIN. The extracted case keeps every code and bows within
+0.014 LSB of the mos case, and the merged case misses 4 to 6 codes at every
+corner. A unit test holds the bow at mid-range to the hand figure from the
+charge law, 3.92 LSB for a1 = 0.11/V. The INL stretch row of 2 LSB therefore
+needs the digital correction of the bow from the fitted law.
 
 4. Figures
 ----------
 
 The DNL of every code inside each 60-point ramp at tt is drawn below, one
-figure for each case, with the 0.5 LSB limit dashed.
+figure for each case, with the 0.5 LSB limit dashed. ``make study-figures``
+drew them from ``build/study/ramp/dnl.csv`` of ``make study`` at commit
+ea1d18e.
 
 .. figure:: figures/ramp_ideal.svg
 
@@ -250,7 +276,7 @@ figure for each case, with the 0.5 LSB limit dashed.
 
 .. figure:: figures/ramp_extracted.svg
 
-   MOS capacitors as extracted, with C1/C2 = 1.0385.
+   MOS capacitors as extracted, with C1/C2 = 0.9997.
 
 5. Monte Carlo
 --------------
@@ -259,14 +285,17 @@ The kit's Monte Carlo varies only the threshold of nfet_03v3_nvt, which
 barely moves a capacitor held in inversion. ``coomcap.mismatch`` therefore
 moves the C0 of each group by the mean of an error drawn for each of its
 units, with a sigma of 0.58 % / sqrt(W·L), the kit's own oxide-thickness
-mismatch constant for the 3.3 V oxide. The ``moscap_nvt`` unit has
-W·L = 8.1 um², so one unit has a sigma of 0.204 %, and C1a and C1b of five
-units each differ by 0.129 % rms. The draws are made around the mos case of
-tt, from one generator seeded with 1, for 30 samples.
+mismatch constant for the 3.3 V oxide. The ``moscap_nvt`` unit of four
+fingers of W = 2.75 um and L = 0.9 um has W·L = 9.9 um², so one unit has a
+sigma of 0.184 %, and C1a and C1b of four units each differ by 0.130 % rms.
+The draws are made around the mos case of tt, from one generator seeded with
+1, for 30 samples.
 
 The spread of the 30 samples is summarised below (``make study`` at commit
-d0c6275, ``build/study/montecarlo.txt``). The ratio and the split are taken at
-S/D = 0.6 V, and the DNL is uncalibrated over the whole range.
+ea1d18e, ``build/study/montecarlo.txt``). The ratio and the split are taken at
+S/D = 0.6 V, and the DNL is uncalibrated over the whole range. The mean and
+the sigma (with n − 1) were computed from the 30 printed rows, and the least
+and greatest are read from them.
 
 .. list-table::
    :header-rows: 1
@@ -277,30 +306,37 @@ S/D = 0.6 V, and the DNL is uncalibrated over the whole range.
      - Least
      - Greatest
    * - C1/C2 − 1
-     - +0.024 %
-     - 0.061 %
-     - −0.101 %
-     - +0.135 %
+     - +0.0081 %
+     - 0.0764 %
+     - −0.1315 %
+     - +0.1691 %
    * - (C1a − C1b) / (C1/2)
-     - +0.022 %
-     - 0.122 %
-     - −0.188 %
-     - +0.273 %
+     - +0.0018 %
+     - 0.1090 %
+     - −0.1884 %
+     - +0.2330 %
    * - Worst DNL of the sample
-     - +0.093 LSB
-     - 0.200 LSB
-     - −0.351 LSB
-     - +0.379 LSB
+     - +0.034 LSB
+     - 0.212 LSB
+     - −0.414 LSB
+     - +0.393 LSB
 
-The model gives 0.091 % for the sigma of C1/C2 and 0.129 % for the split, and
-a unit test holds the drawn sigma of each group to its own figure over 4000
-draws. The 30 samples here fall 2.5 standard errors low on the ratio.
+The model gives 0.092 % for the sigma of C1/C2, that is 0.184 % × sqrt(2/8)
+with eight units in C1 and eight in C2, and 0.130 % for the split, that is
+0.184 % × sqrt(2/4), and a unit test holds the drawn sigma of each group to its
+own figure over 4000 draws. The 30 samples here fall 1.3 standard errors low on
+the ratio and 1.2 on the split, with the standard error of a sigma from 30
+samples taken as sigma / sqrt(58).
 
-No sample misses a code before calibration. The worst, sample 9 at 0.379 LSB,
-has a split of 0.273 %, and the largest errors sit at codes 135 and 393, the
-first-decision transitions, where the mid-point that the two halves form enters
-the code in full. The calibration test needs samples that miss codes, so it
-must also run at the reference's 12 bits, and the 9-bit case stays in
+No sample misses a code before calibration. The worst, sample 12 at −0.414 LSB,
+has C1/C2 − 1 of −0.1295 % and a split of −0.1884 %. The worst code of 23
+samples is 135 or 393, the first-decision transitions, where the gain of the
+first amplify phase and the mid-point that the two halves form enter the code
+in full. The ratio sets most of the DNL. A least-squares fit of the signed
+worst DNL on the ratio and the split over the 30 samples gives 2.6 LSB per % of
+C1/C2 − 1 and 0.11 LSB per % of split, and the ratio alone accounts for 85 % of
+its variance. The calibration test needs samples that miss codes, so it must
+also run at the reference's 12 bits, and the 9-bit case stays in
 ``signoff/pending`` as a miss.
 
 6. Not run
@@ -314,8 +350,3 @@ The items below were not run in this study.
   with the linearity bench.
 - Amplifier gain below 10⁹, its offset, and the parasitic at X. The loop takes
   them, and unit tests check them, but the ramps above hold them ideal.
-- The ss_hot and ff_cold runs with the corner's resistor and capacitor
-  files. The runs above took the kit's ss and ff sections, which hold
-  nominal resistors and capacitors, while the sign-off takes high ones at
-  ss_hot and low ones at ff_cold. ``coomcap.corners`` now swaps them in as
-  the sign-off does, and the study has not been run again since.
