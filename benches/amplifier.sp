@@ -22,15 +22,19 @@ Open-loop gain, loop stability, settling and supply of residue_amp
 * The A-phase steps move both C1 halves from 0.60 V to VRH or VRL, so OUT
 * moves by about 0.3 V either way, and settle_ns is the later of the two
 * last crossings of 0.1 mV from the value at 1 us. CLOAD stands for the
-* comparators and switches on OUT. Noise is input-referred and integrated
-* from 1 kHz to the A loop's unity-gain frequency.
+* comparators and switches on OUT. Its 86 fF are the 50 fF set with a
+* plain latch pair of 25 fF at VIN, and 36 fF more for the preamplifier
+* inputs, which give 50 fF to 61 fF at VIN = 0.45 V to 0.75 V over the
+* three corners (kickback_study_cin.sp on the schematic). Noise is
+* input-referred and integrated from 1 kHz to the A loop's unity-gain
+* frequency.
 
 .param vx     = 1.30
 .param vrh    = 0.90
 .param vrl    = 0.30
 .param vstart = 0.60
 .param ibias  = 2u
-.param cload  = 50f
+.param cload  = 86f
 .param lservo = 1e9
 
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear

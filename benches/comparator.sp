@@ -16,7 +16,8 @@ Offset, decision time and supply of comparator_pair
 *
 * The decision time is taken at 1 mV past each instance's own threshold,
 * after a first strobe 50 mV on the other side, in both directions. The
-* same two transients give the supply of XSL over the first strobe period.
+* same two transients give the supply of XSL over the first strobe period,
+* its 1 uA of IBIAS included.
 * The kickback on the column's residue node is run by its own bench,
 * comparator_kickback.sp, because its load is the extracted amplifier and
 * array, and it needs no mismatch samples.
@@ -31,6 +32,7 @@ Offset, decision time and supply of comparator_pair
 .param tedge   = 0.5n
 .param tdecide = 80n
 .param vshift  = 0
+.param ibcmp   = 1u
 
 .option reltol=1e-4 vntol=1e-6 abstol=1e-13 method=gear
 
@@ -64,11 +66,13 @@ vshift   vsh    0      dc {vshift}
 vinl     vin_l  0      dc {vcl}
 bprel    vin_sl 0      v = v(vin_l) + v(vsh) + v(pre) * u(150n - time)
 vsupp    vdd    vdd_sl dc 0
-xsl      vin_sl vcl    vch    stb   ql_sl qh_sl vdd_sl 0    comparator_pair
+ibsl     vdd_sl ibc_sl dc {ibcmp}
+xsl      vin_sl vcl    vch    stb   ql_sl qh_sl ibc_sl vdd_sl 0    comparator_pair
 
 vinh     vin_h  0      dc {vch}
 bpreh    vin_sh 0      v = v(vin_h) + v(vsh) + v(pre) * u(150n - time)
-xsh      vin_sh vcl    vch    stb   ql_sh qh_sh vdd   0     comparator_pair
+ibsh     vdd    ibc_sh dc {ibcmp}
+xsh      vin_sh vcl    vch    stb   ql_sh qh_sh ibc_sh vdd   0     comparator_pair
 
 * ----------------------------------------------------------------------------
 * Measurements

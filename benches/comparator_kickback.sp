@@ -29,6 +29,7 @@ Kickback of comparator_pair on the column's residue node
 .param vch     = 0.675
 .param vx      = 1.30
 .param ibias   = 2u
+.param ibcmp   = 1u
 .param phase   = 200n
 .param tstrobe = 50n
 .param tedge   = 0.5n
@@ -65,11 +66,13 @@ xamp     vxr    x_k    out_k  ib_k  vdd   0     residue_amp
 xcap     vxr    x_k    out_k  out_k out_k 0     cap_array
 vlev     lev_k  out_k  dc {vx - vcl}
 lsrv     lev_k  x_k    1e5
-xk       out_k  vcl    vch    stb   ql_k  qh_k  vdd   0     comparator_pair
+ibck     vdd    ibc_k  dc {ibcmp}
+xk       out_k  vcl    vch    stb   ql_k  qh_k  ibc_k vdd   0     comparator_pair
 
 * the same comparators on an ideal source, for the threshold search
 vini     vin_i  0      dc {vcl}
-xi       vin_i  vcl    vch    stb   ql_i  qh_i  vdd   0     comparator_pair
+ibci     vdd    ibc_i  dc {ibcmp}
+xi       vin_i  vcl    vch    stb   ql_i  qh_i  ibc_i vdd   0     comparator_pair
 
 * ----------------------------------------------------------------------------
 * Measurements

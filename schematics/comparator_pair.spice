@@ -3,32 +3,35 @@
 * Two latched comparators on the residue amplifier output
 * ----------------------------------------------------------------------------
 *
-* Each comparator is a StrongARM latch, chosen because it draws no static
-* current and resolves to the rails within one strobe. Its nfet_01v8_lvt
-* pair sits at the bottom and was sized from Pelgrom's law at 6.4 um2 a
-* device (W = 2 um, L = 0.8 um, m = 4). The cross-coupled devices are
-* lengthened too (L = 1 um NMOS, 0.5 um PMOS), because their mismatch adds
-* to the pair's. A 16-sample mismatch run of the schematic at tt gave
-* 5.9 mV rms over both comparators. The pair is kept no larger because
-* of kickback: the strobe's first 6 ns draw about 10 fC a comparator from
-* VIN, most of which returns when the strobe falls, and about 2 fC of
-* which depends on the decision.
+* Each comparator is a StrongARM latch behind a static preamplifier. VIN
+* sees only the preamplifiers' gates, which conduct all the time, so the
+* strobe forms no channel under them, and the latch draws its input pair's
+* channel charge from the preamplifier outputs. The latch input pair is
+* W = 1 um, L = 1 um, m = 2, small enough for those outputs to absorb its
+* charge.
+*
+* Each preamplifier is a pfet_01v8_lvt pair on a 1 uA tail with nfet_01v8
+* diode loads (W = 0.5 um, L = 8 um), for a gain of 1.7 to 2.0 over the
+* corners. A PMOS input keeps the tail out of triode at VCL = 0.525 V.
+* L_AN and H_AN fall as VIN rises and drive the latch's reference side, so
+* Q is high while the input is above the reference.
+*
+* IBIAS sinks 1 uA. One mirror branch turns it into BP for both tails, so
+* the cell draws 4 uA of static current, IBIAS included.
 *
 * The latch outputs ON and OP both rest at VDD, and one falls on a
 * decision. Each drives a PMOS pull-up (M11, M12) on one side of a
 * cross-coupled inverter pair, which holds the result until the next
-* decision, so Q is high while the input is above the reference. The
-* pull-ups are ratioed against the long inverter NMOS, because a NAND
-* latch needs series devices that the layout's finger rows cannot draw. At
-* ss_hot with a 20 ns strobe and 1 mV of overdrive, Q settled within 13 ns
-* of the strobe's rising edge.
+* decision. The pull-ups are ratioed against the long inverter NMOS,
+* because a NAND latch needs series devices that the layout's finger rows
+* cannot draw.
 
-.subckt comparator_pair VIN VCL VCH STROBE QL QH VDD VSS
+.subckt comparator_pair VIN VCL VCH STROBE QL QH IBIAS VDD VSS
 
 * VCL comparator: tail and input pair
 XL_M0   L_TAIL  STROBE  VSS     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15  m=2
-XL_M1   L_P     VIN     L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=2    L=0.8   m=4
-XL_M2   L_N     VCL     L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=2    L=0.8   m=4
+XL_M1   L_P     L_AP    L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
+XL_M2   L_N     L_AN    L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
 
 * VCL comparator: cross-coupled latch
 XL_M3   L_ON    L_OP    L_P     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=4
@@ -50,10 +53,17 @@ XL_M14  L_QB    QL      VSS     VSS  sky130_fd_pr__nfet_01v8     W=1.5  L=2     
 XL_M15  QL      L_QB    VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.5  L=1     m=2
 XL_M16  L_QB    QL      VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.5  L=1     m=2
 
+* VCL comparator: preamplifier
+XL_A0   L_AT    BP      VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=4    L=1     m=2
+XL_A1   L_AN    VIN     L_AT    VDD  sky130_fd_pr__pfet_01v8_lvt W=4    L=1     m=4
+XL_A2   L_AP    VCL     L_AT    VDD  sky130_fd_pr__pfet_01v8_lvt W=4    L=1     m=4
+XL_A3   L_AN    L_AN    VSS     VSS  sky130_fd_pr__nfet_01v8     W=0.5  L=8     m=2
+XL_A4   L_AP    L_AP    VSS     VSS  sky130_fd_pr__nfet_01v8     W=0.5  L=8     m=2
+
 * VCH comparator, a copy of the VCL one: tail and input pair
 XH_M0   H_TAIL  STROBE  VSS     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15  m=2
-XH_M1   H_P     VIN     H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=2    L=0.8   m=4
-XH_M2   H_N     VCH     H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=2    L=0.8   m=4
+XH_M1   H_P     H_AP    H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
+XH_M2   H_N     H_AN    H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
 
 * VCH comparator, a copy of the VCL one: cross-coupled latch
 XH_M3   H_ON    H_OP    H_P     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=4
@@ -75,22 +85,42 @@ XH_M14  H_QB    QH      VSS     VSS  sky130_fd_pr__nfet_01v8     W=1.5  L=2     
 XH_M15  QH      H_QB    VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.5  L=1     m=2
 XH_M16  H_QB    QH      VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.5  L=1     m=2
 
+* VCH comparator, a copy of the VCL one: preamplifier
+XH_A0   H_AT    BP      VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=4    L=1     m=2
+XH_A1   H_AN    VIN     H_AT    VDD  sky130_fd_pr__pfet_01v8_lvt W=4    L=1     m=4
+XH_A2   H_AP    VCH     H_AT    VDD  sky130_fd_pr__pfet_01v8_lvt W=4    L=1     m=4
+XH_A3   H_AN    H_AN    VSS     VSS  sky130_fd_pr__nfet_01v8     W=0.5  L=8     m=2
+XH_A4   H_AP    H_AP    VSS     VSS  sky130_fd_pr__nfet_01v8     W=0.5  L=8     m=2
+
+* preamplifier bias from IBIAS
+XB0     IBIAS   IBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8     W=4    L=1     m=2
+XB1     BP      IBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8     W=4    L=1     m=2
+XB2     BP      BP      VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=4    L=1     m=2
+
 * end dummies of the layout's rows, each shorted on the strip it shares
-XD_L_hold_n     VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8     W=1.5  L=2     m=2
-XD_H_hold_n     VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8     W=1.5  L=2     m=2
-XD_L_hold_p     VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.5  L=1     m=2
-XD_H_hold_p     VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8     W=1.5  L=1     m=2
-XD_L_pullup     VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5   m=2
-XD_H_pullup     VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5   m=2
-XD_L_precharge  VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35  m=2
-XD_H_precharge  VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35  m=2
-XD_L_latch_on   L_P     L_P     L_P     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
-XD_H_latch_on   H_P     H_P     H_P     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
-XD_L_latch_op   L_N     L_N     L_N     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
-XD_H_latch_op   H_N     H_N     H_N     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
-XD_L_tail       VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15  m=2
-XD_H_tail       VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15  m=2
-XD_L_pair       L_TAIL  L_TAIL  L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=2    L=0.8   m=2
-XD_H_pair       H_TAIL  H_TAIL  H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=2    L=0.8   m=2
+XD_L_hold_n       VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8      W=1.5  L=2     m=2
+XD_H_hold_n       VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8      W=1.5  L=2     m=2
+XD_L_hold_p       VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8      W=1.5  L=1     m=2
+XD_H_hold_p       VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8      W=1.5  L=1     m=2
+XD_L_pullup       VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  W=2    L=0.5   m=2
+XD_H_pullup       VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  W=2    L=0.5   m=2
+XD_L_precharge    VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  W=2    L=0.35  m=2
+XD_H_precharge    VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  W=2    L=0.35  m=2
+XD_L_latch_on     L_P     L_P     L_P     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=1     m=2
+XD_H_latch_on     H_P     H_P     H_P     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=1     m=2
+XD_L_latch_op     L_N     L_N     L_N     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=1     m=2
+XD_H_latch_op     H_N     H_N     H_N     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=1     m=2
+XD_L_input_p      L_TAIL  L_TAIL  L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=1     m=2
+XD_H_input_p      H_TAIL  H_TAIL  H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=1     m=2
+XD_L_input_n      L_TAIL  L_TAIL  L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=1     m=2
+XD_H_input_n      H_TAIL  H_TAIL  H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=1     m=2
+XD_L_tail         VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15  m=2
+XD_H_tail         VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15  m=2
+XD_L_pair         L_AT    L_AT    L_AT    VDD  sky130_fd_pr__pfet_01v8_lvt  W=4    L=1     m=2
+XD_H_pair         H_AT    H_AT    H_AT    VDD  sky130_fd_pr__pfet_01v8_lvt  W=4    L=1     m=2
+XD_bias_n         VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8      W=4    L=1     m=2
+XD_L_preamp_tail  VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  W=4    L=1     m=2
+XD_bias_p         VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  W=4    L=1     m=2
+XD_H_preamp_tail  VDD     VDD     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt  W=4    L=1     m=2
 
 .ends

@@ -9,6 +9,7 @@ from functools import partial
 import pytest
 
 from coomcap import draw
+from coomcap.amplifier_layout import RISER_PITCH
 from coomcap.comparator_layout import NETS, PORTS, comparator_specimen, twin
 from coomcap.connect import Connectivity
 from coomcap.tech import GRID
@@ -45,6 +46,11 @@ def fails(path, message):
         comparator_specimen(draw.new_layout(), NAME, path)
 
 
+def pair_band(comparators, side="L"):
+    (band,) = [band for band in comparators.bands if band.name.endswith(f"_pair_{side}")]
+    return band
+
+
 def gate_width(comparators, instance):
     """Summed drawn gate width of one instance over every row."""
     total = 0.0
@@ -76,12 +82,13 @@ def test_changed_width_reaches_the_layout(tmp_path):
 
 
 def test_changed_pair_count_reaches_the_layout(tmp_path):
-    count = int(value_of(line_of("XL_M1"), "m")) * 2
+    count = int(value_of(line_of("XL_A1"), "m")) * 2
     edits = [(line_of(name), with_value(with_value(line_of(name), "m", str(count)), "L", "0.4"))
-             for name in ("XL_M1", "XL_M2", "XH_M1", "XH_M2")]
+             for name in ("XL_A1", "XL_A2", "XH_A1", "XH_A2")]
     edits += resized(["XD_L_pair", "XD_H_pair"], "L", "0.4")
     comparators = comparator_specimen(draw.new_layout(), NAME, rewritten(tmp_path, *edits))
-    assert comparators.bands[-1].parts[0].pattern == "ABBA" * (count // 4)
+    assert pair_band(comparators).parts[0].pattern == "ABBA" * (count // 4)
+    assert pair_band(comparators).parts[0].model == "pfet_01v8_lvt"
 
 
 @pytest.mark.parametrize("length, passes", [("0.35", True), ("0.345", False)])
@@ -102,11 +109,28 @@ def test_comparators_of_unequal_size_fail(tmp_path, first, second):
     fails(rewritten(tmp_path, edit), "XL_M5 and XH_M5 must have one size")
 
 
-@pytest.mark.parametrize("instance", ["XL_M1", "XL_M2"])
-def test_unequal_pair_fails(tmp_path, instance):
+@pytest.mark.parametrize("instance, first", [("XL_M1", "XL_M1"), ("XL_M2", "XL_M1"), ("XL_A1", "XL_A1"),
+                                             ("XL_A2", "XL_A1"), ("XL_A3", "XL_A3"), ("XL_A4", "XL_A3")])
+def test_unequal_pair_fails(tmp_path, instance, first):
     other = instance.replace("XL", "XH")
     edits = resized([instance, other], "L", f"{value_of(line_of(instance), 'L') + 0.2:g}")
-    fails(rewritten(tmp_path, *edits), "XL_M1 and XL_M2 must have one size")
+    fails(rewritten(tmp_path, *edits), f"{first} and XL_{first[3:-1]}{int(first[-1]) + 1} must have one size")
+
+
+@pytest.mark.parametrize("instances, message", [
+    (["XB1"], "XB0 and XB1 must share flavour, W and L"),
+    (["XB2"], "XL_A0 and XB2 must share flavour, W and L"),
+    (["XL_A0", "XH_A0"], "XL_A0 and XB2 must share flavour, W and L"),
+])
+def test_unequal_mirror_fails(tmp_path, instances, message):
+    edits = resized(instances, "L", f"{value_of(line_of(instances[0]), 'L') + 0.2:g}")
+    fails(rewritten(tmp_path, *edits), message)
+
+
+def test_mirror_of_other_counts_is_drawn(tmp_path):
+    edits = resized(["XB1"], "m", "4")
+    comparators = comparator_specimen(draw.new_layout(), NAME, rewritten(tmp_path, *edits))
+    assert gate_width(comparators, "XB1") == pytest.approx(4 * value_of(line_of("XB1"), "W"))
 
 
 def test_row_of_unequal_lengths_fails(tmp_path):
@@ -114,9 +138,24 @@ def test_row_of_unequal_lengths_fails(tmp_path):
     fails(rewritten(tmp_path, *edits), "precharge row's devices")
 
 
-def test_standard_threshold_in_the_latch_fails(tmp_path):
-    edits = [(line_of(name), line_of(name).replace("nfet_01v8_lvt", "nfet_01v8 ")) for name in ("XL_M3", "XH_M3")]
-    fails(rewritten(tmp_path, *edits), "XL_M3 must be a low-threshold device")
+@pytest.mark.parametrize("names", [("XL_M3", "XH_M3"), ("XL_M1", "XH_M1")])
+def test_standard_threshold_in_the_latch_fails(tmp_path, names):
+    edits = [(line_of(name), line_of(name).replace("nfet_01v8_lvt", "nfet_01v8 ")) for name in names]
+    fails(rewritten(tmp_path, *edits), f"{names[0]} must be a low-threshold device")
+
+
+@pytest.mark.parametrize("names", [("XB2", "XL_A0", "XH_A0"), ("XL_A1", "XL_A2", "XH_A1", "XH_A2")])
+def test_standard_threshold_in_the_preamplifier_fails(tmp_path, names):
+    edits = [(line_of(name), line_of(name).replace("pfet_01v8_lvt", "pfet_01v8 ")) for name in names]
+    fails(rewritten(tmp_path, *edits), "must be a low-threshold device")
+
+
+def test_loads_and_bias_may_have_either_threshold(drawn, tmp_path):
+    assert {drawn.sizes[name][0] for name in ("XL_A3", "XL_A4", "XB0", "XB1")} == {"nfet_01v8"}
+    names = ["XL_A3", "XL_A4", "XH_A3", "XH_A4"]
+    edits = [(line_of(name), line_of(name).replace("nfet_01v8 ", "nfet_01v8_lvt")) for name in names]
+    comparators = comparator_specimen(draw.new_layout(), NAME, rewritten(tmp_path, *edits))
+    assert comparators.sizes["XH_A4"][0] == "nfet_01v8_lvt"
 
 
 def test_odd_count_fails(tmp_path):
@@ -129,17 +168,22 @@ def test_narrow_row_fails(tmp_path):
     fails(rewritten(tmp_path, *edits), "too narrow for the row's 5 S/D tracks")
 
 
-def test_missing_instance_fails(tmp_path):
-    fails(rewritten(tmp_path, (line_of("XH_M14") + "\n", "")), "no instance XH_M14")
+@pytest.mark.parametrize("instance", ["XH_M14", "XB1", "XL_A3"])
+def test_missing_instance_fails(tmp_path, instance):
+    fails(rewritten(tmp_path, (line_of(instance) + "\n", "")), f"no instance {instance}")
 
 
-def test_rewired_instance_fails(tmp_path):
-    old = line_of("XH_M2")
-    fails(rewritten(tmp_path, (old, old.replace(" VCH ", " VCL "))), "XH_M2 is wired")
+@pytest.mark.parametrize("instance, old, new", [("XH_A2", " VCH ", " VCL "), ("XH_M2", " H_AN ", " H_AP "),
+                                                ("XB1", " IBIAS ", " BP ")])
+def test_rewired_instance_fails(tmp_path, instance, old, new):
+    line = line_of(instance)
+    assert old in line
+    fails(rewritten(tmp_path, (line, line.replace(old, new, 1))), f"{instance} is wired")
 
 
-def test_garbled_size_fails(tmp_path):
-    fails(rewritten(tmp_path, (line_of("XL_M0"), with_value(line_of("XL_M0"), "W", "wide"))), "not a number")
+@pytest.mark.parametrize("instance", ["XL_M0", "XB2", "XL_A3"])
+def test_garbled_size_fails(tmp_path, instance):
+    fails(rewritten(tmp_path, (line_of(instance), with_value(line_of(instance), "W", "wide"))), "not a number")
 
 
 def test_wrong_ports_fail(tmp_path):
@@ -147,15 +191,15 @@ def test_wrong_ports_fail(tmp_path):
 
 
 def test_stale_dummy_fails_and_the_line_it_names_passes(tmp_path):
-    width = 2 * value_of(line_of("XL_M1"), "W")
-    edits = resized(["XL_M1", "XL_M2", "XH_M1", "XH_M2"], "W", f"{width:g}")
+    width = 2 * value_of(line_of("XL_A1"), "W")
+    edits = resized(["XL_A1", "XL_A2", "XH_A1", "XH_A2"], "W", f"{width:g}")
     with pytest.raises(ValueError, match="XD_L_pair must read") as failure:
         comparator_specimen(draw.new_layout(), NAME, rewritten(tmp_path, *edits))
     wanted = re.search(r"must read '([^']+)'", str(failure.value)).group(1)
     assert value_of(wanted, "W") == width
     fixed = [(line_of(name), with_value(line_of(name), "W", f"{width:g}")) for name in ("XD_L_pair", "XD_H_pair")]
     comparators = comparator_specimen(draw.new_layout(), NAME, rewritten(tmp_path, *edits, *fixed))
-    assert comparators.bands[-1].parts[0].w == width
+    assert pair_band(comparators, "H").parts[0].w == width
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -169,7 +213,7 @@ def test_schematic_dummies_must_be_the_drawn_ones(tmp_path, edit, message):
 
 
 def test_pair_too_wide_for_the_column_fails(tmp_path):
-    edits = resized(["XL_M1", "XL_M2", "XH_M1", "XH_M2"], "m", "16")
+    edits = resized(["XL_A1", "XL_A2", "XH_A1", "XH_A2"], "m", "16")
     fails(rewritten(tmp_path, *edits), "over the column's 40 um")
 
 
@@ -216,11 +260,25 @@ def test_input_pairs_are_common_centroid(written):
 
 def test_risers_of_the_two_comparators_are_mirror_images(drawn):
     for net, riser in drawn.risers.items():
+        if twin(net) == net:
+            continue
         other = drawn.risers[twin(net)]
         assert riser.center().x == pytest.approx(-other.center().x), net
         assert (riser.bottom, riser.top) == pytest.approx((other.bottom, other.top)), net
 
 
-@pytest.mark.parametrize("net, other", [("L_ON", "H_ON"), ("QH", "QL"), ("VCL", "VCH"), ("STROBE", "STROBE")])
+def test_shared_risers_lie_near_the_axis(drawn):
+    shared = [net for net in drawn.risers if twin(net) == net]
+    assert sorted(shared) == ["BP", "IBIAS", "STROBE"]
+    for net in shared:
+        assert abs(drawn.risers[net].center().x) <= 2 * RISER_PITCH, net
+
+
+def test_ibias_is_pinned_on_its_riser(drawn):
+    assert drawn.labels["IBIAS"] == ("met3", drawn.risers["IBIAS"])
+
+
+@pytest.mark.parametrize("net, other", [("L_ON", "H_ON"), ("QH", "QL"), ("VCL", "VCH"), ("STROBE", "STROBE"),
+                                        ("H_AT", "L_AT"), ("BP", "BP"), ("IBIAS", "IBIAS")])
 def test_twin_names_the_other_comparator(net, other):
     assert twin(net) == other
