@@ -82,7 +82,9 @@ NETS = {**{instance(side, device): nets_of(side, device) for side in SIDES for d
 
 # Bands from the top down, each holding one row of every comparator. A row's
 # devices share flavour, W, L and source, and each m is drawn in units of
-# two fingers.
+# two fingers. The latch's input pair shares one row, so that its tail track
+# lies between its drains and its gate lines, and it stands below the tail
+# so that the tail riser runs beside no preamplifier output.
 ROWS = [
     ("hold_n",    ["M13", "M14"]),
     ("hold_p",    ["M15", "M16"]),
@@ -90,9 +92,8 @@ ROWS = [
     ("precharge", ["M9", "M7", "M8", "M10"]),
     ("latch_on",  ["M3"]),
     ("latch_op",  ["M4"]),
-    ("input_p",   ["M1"]),
-    ("input_n",   ["M2"]),
     ("tail",      ["M0"]),
+    ("input",     ["M1", "M2"]),
 ]
 
 # preamplifier loads, each a diode drawn as one transistor in a band of its own

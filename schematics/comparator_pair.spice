@@ -7,8 +7,9 @@
 * sees only the preamplifiers' gates, which conduct all the time, so the
 * strobe forms no channel under them, and the latch draws its input pair's
 * channel charge from the preamplifier outputs. The latch input pair is
-* W = 1 um, L = 1 um, m = 2, small enough for those outputs to absorb its
-* charge.
+* W = 1.4 um, L = 1 um, m = 2, small enough for those outputs to absorb its
+* charge. It shares one layout row, whose three S/D tracks need W = 1.4 um,
+* and on the schematic it kicks VOUT by 2.1 mV at most (ss_hot).
 *
 * Each preamplifier is a pfet_01v8_lvt pair on a 1 uA tail with nfet_01v8
 * diode loads (W = 0.5 um, L = 8 um), for a gain of 1.7 to 2.0 over the
@@ -30,8 +31,8 @@
 
 * VCL comparator: tail and input pair
 XL_M0   L_TAIL  STROBE  VSS     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15  m=2
-XL_M1   L_P     L_AP    L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
-XL_M2   L_N     L_AN    L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
+XL_M1   L_P     L_AP    L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1.4  L=1     m=2
+XL_M2   L_N     L_AN    L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1.4  L=1     m=2
 
 * VCL comparator: cross-coupled latch
 XL_M3   L_ON    L_OP    L_P     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=4
@@ -62,8 +63,8 @@ XL_A4   L_AP    L_AP    VSS     VSS  sky130_fd_pr__nfet_01v8     W=0.5  L=8     
 
 * VCH comparator, a copy of the VCL one: tail and input pair
 XH_M0   H_TAIL  STROBE  VSS     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15  m=2
-XH_M1   H_P     H_AP    H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
-XH_M2   H_N     H_AN    H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=2
+XH_M1   H_P     H_AP    H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1.4  L=1     m=2
+XH_M2   H_N     H_AN    H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=1.4  L=1     m=2
 
 * VCH comparator, a copy of the VCL one: cross-coupled latch
 XH_M3   H_ON    H_OP    H_P     VSS  sky130_fd_pr__nfet_01v8_lvt W=1    L=1     m=4
@@ -110,12 +111,10 @@ XD_L_latch_on     L_P     L_P     L_P     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1 
 XD_H_latch_on     H_P     H_P     H_P     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=1     m=2
 XD_L_latch_op     L_N     L_N     L_N     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=1     m=2
 XD_H_latch_op     H_N     H_N     H_N     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=1     m=2
-XD_L_input_p      L_TAIL  L_TAIL  L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=1     m=2
-XD_H_input_p      H_TAIL  H_TAIL  H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=1     m=2
-XD_L_input_n      L_TAIL  L_TAIL  L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=1     m=2
-XD_H_input_n      H_TAIL  H_TAIL  H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=1     m=2
 XD_L_tail         VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15  m=2
 XD_H_tail         VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15  m=2
+XD_L_input        L_TAIL  L_TAIL  L_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.4  L=1     m=2
+XD_H_input        H_TAIL  H_TAIL  H_TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.4  L=1     m=2
 XD_L_pair         L_AT    L_AT    L_AT    VDD  sky130_fd_pr__pfet_01v8_lvt  W=4    L=1     m=2
 XD_H_pair         H_AT    H_AT    H_AT    VDD  sky130_fd_pr__pfet_01v8_lvt  W=4    L=1     m=2
 XD_bias_n         VSS     VSS     VSS     VSS  sky130_fd_pr__nfet_01v8      W=4    L=1     m=2

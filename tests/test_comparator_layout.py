@@ -217,6 +217,22 @@ def test_pair_too_wide_for_the_column_fails(tmp_path):
     fails(rewritten(tmp_path, *edits), "over the column's 40 um")
 
 
+def test_latch_pair_shares_one_row(drawn):
+    for side in ("L", "H"):
+        (part,) = [part for band in drawn.bands for part in band.parts if f"X{side}_M1" in part.devices.values()]
+        assert sorted(part.devices.values()) == [f"X{side}_M1", f"X{side}_M2"]
+
+
+@pytest.mark.parametrize("width, passes", [("1.4", True), ("1.3", False)])
+def test_latch_pair_width_limit(tmp_path, width, passes):
+    edits = resized(["XL_M1", "XL_M2", "XH_M1", "XH_M2"], "W", width)
+    path = rewritten(tmp_path, *edits)
+    if passes:
+        assert comparator_specimen(draw.new_layout(), NAME, path).sizes["XL_M1"][1] == 1.4
+    else:
+        fails(path, "too narrow for the row's 3 S/D tracks")
+
+
 def test_missing_schematic_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         comparator_specimen(draw.new_layout(), NAME, tmp_path / "none.spice")
