@@ -17,7 +17,9 @@ Offset, decision time and supply of comparator_pair
 * The decision time is taken at 1 mV past each instance's own threshold,
 * after a first strobe 50 mV on the other side, in both directions. The
 * same two transients give the supply of XSL over the first strobe period,
-* its 1 uA of IBIAS included.
+* its 1 uA of IBIAS included. Mismatch samples skip them, because only the
+* offset row takes samples; the run echoes the kit's mismatch switch so
+* that the post script knows which rows to expect.
 * The kickback on the column's residue node is run by its own bench,
 * comparator_kickback.sp, because its load is the extracted amplifier and
 * array, and it needs no mismatch samples.
@@ -45,6 +47,7 @@ Offset, decision time and supply of comparator_pair
 .csparam tstrobe = {tstrobe}
 .csparam tdecide = {tdecide}
 .csparam period  = {period}
+.csparam mismatch = {MC_MM_SWITCH}
 
 * ----------------------------------------------------------------------------
 * Supply and references
@@ -135,7 +138,9 @@ else
   echo threshold h $&offset_h
 end
 
-* decision time 1 mV past each threshold, and supply
+* decision time 1 mV past each threshold, and supply, without mismatch
+echo sample $&mismatch
+if mismatch = 0
 let over_rise  = 1m
 let over_fall  = -1m
 let away_rise  = -51m
@@ -164,6 +169,7 @@ foreach sense rise fall
   let supply_ua = supply_a * 1e6
   echo current $sense $&supply_ua
   destroy
+end
 end
 .endc
 

@@ -31,7 +31,7 @@ def read_rows(log):
     if not log.is_file():
         raise ValueError(f"no log at {log}")
 
-    shapes = {"threshold": 3, "decision": 5, "kickback": 5, "current": 3, "loaded": 4}
+    shapes = {"threshold": 3, "decision": 5, "kickback": 5, "current": 3, "loaded": 4, "sample": 2}
     rows = {}
     for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
         words = line.split()
@@ -46,6 +46,8 @@ def read_rows(log):
             raise ValueError(f"{where}: garbled row '{line.strip()}'")
         if tag == "decision":
             key, numbers = (tag, words[1], words[2]), words[3:]
+        elif tag == "sample":
+            key, numbers = (tag,), words[1:]
         elif tag == "kickback":
             key, numbers = (tag, f"{read_number(words[1], where):.1f}"), words[2:]
         else:
@@ -76,9 +78,20 @@ def within_limit(offset_mv, limit=LIMIT_MV):
 
 
 def figures(log):
+    """Offsets of a run, and its decision time and supply unless it is a mismatch sample."""
     rows = read_rows(log)
 
     offsets = {side: need(rows, ("threshold", side), log)[0] for side in SIDES}
+    found = {
+        "offset_mv":   worse(offsets["l"], offsets["h"]),
+        "offset_l_mv": offsets["l"],
+        "offset_h_mv": offsets["h"],
+    }
+    (switch,) = need(rows, ("sample",), log)
+    if switch not in (0, 1):
+        raise ValueError(f"{log}: the mismatch switch reads {switch:g}, not 0 or 1")
+    if switch == 1:
+        return found
 
     delays = []
     for side in SIDES:
@@ -95,14 +108,7 @@ def figures(log):
     supplies = [need(rows, ("current", sense), log)[0] for sense in SENSES]
     if min(supplies) <= 0:
         raise ValueError(f"{log}: a supply row that is not positive")
-
-    return {
-        "offset_mv":   worse(offsets["l"], offsets["h"]),
-        "offset_l_mv": offsets["l"],
-        "offset_h_mv": offsets["h"],
-        "decision_ns": max(delays),
-        "supply_ua":   max(supplies),
-    }
+    return {**found, "decision_ns": max(delays), "supply_ua": max(supplies)}
 
 
 def kick_figures(log):

@@ -10,14 +10,25 @@ Comparator pair
 1. Design
 ---------
 
-``comparator_pair`` holds the two comparators of the 1.5-bit decision. Each
-is a StrongARM latch in nfet_01v8_lvt and pfet_01v8_lvt, whose input pair is
-drawn with the common-centroid pair primitive, followed by a latch that holds
-its decision until the next strobe. One comparator compares VIN, the
-amplifier output, with VCL = 0.525 V and the other with VCH = 0.675 V. Both
-evaluate while STROBE is high, at mid-phase of the H and S phases. The two
-comparators have the same sizes, which are read from
-``schematics/comparator_pair.spice`` by instance name.
+``comparator_pair`` holds the two comparators of the 1.5-bit decision. One
+compares VIN, the amplifier output, with VCL = 0.525 V and the other with
+VCH = 0.675 V. Both evaluate while STROBE is high, at mid-phase of the H and
+S phases.
+
+Each comparator is a static preamplifier followed by a StrongARM latch and an
+output latch that holds the decision until the next strobe. The preamplifier
+is a pfet_01v8_lvt pair (W = 4 um, L = 1 um, m = 4) on a 1 uA tail, with
+nfet_01v8 diode loads (W = 0.5 um, L = 8 um, m = 2), for a gain of 1.7 to 2.0
+over the corners. Its gates conduct all the time, so the strobe forms no
+channel under them, and the latch draws the charge of its own input pair
+(nfet_01v8_lvt, W = 1.4 um, L = 1 um, m = 2) from the preamplifier outputs,
+not from VIN. A PMOS pair keeps its tail out of triode at VCL. IBIAS sinks
+1 uA into an nfet_01v8 diode, and one mirror branch sets BP, the gate of
+both tails, so the cell draws 4 uA of static current, IBIAS included. The
+latch devices and the output latch are those of the first build, whose
+input pair sat on VIN directly (Section 4). The two comparators have the same
+sizes, which are read from ``schematics/comparator_pair.spice`` by instance
+name.
 
 2. Ports
 --------
@@ -37,10 +48,28 @@ The ports are listed below.
      - evaluates while high
    * - QL, QH
      - held decisions, high when VIN is above VCL or VCH
+   * - IBIAS
+     - bias input, sinks 1 uA
    * - VDD, VSS
      - supply, guard rings and wells
 
-3. Characteristics
+3. Layout
+---------
+
+The cell is 38.8 um wide and 70.0 um tall. Its bands are stacked from the
+top, each holding a row of the VCL comparator left of the centre line and
+the same row of the VCH comparator right of it, NMOS in P+ rings on VSS and
+PMOS in N+ rings on VDD. The latch rows come first, then the diode loads,
+the two preamplifier pairs, the NMOS bias mirror and the PMOS tail row. Each
+preamplifier pair is drawn with the common-centroid pair primitive in ABBA
+order, in its own N-well ring, the two rings sharing the side on the centre
+line. The latch input pair shares one row, so W = 1.4 um, where its three
+S/D tracks fit. Nets between bands run on met3 risers, those of the VCH
+comparator the mirror image of those of the VCL one, and BP, IBIAS and
+STROBE on risers near the centre line. The tail row holds XB2 between the
+two tails, so that BP joins all three on one gate line.
+
+4. Characteristics
 ------------------
 
 The comparator bench (``benches/comparator.sp``, post script
@@ -48,17 +77,22 @@ The comparator bench (``benches/comparator.sp``, post script
 threshold by a binary search on VIN inside one run, one strobe per step, to
 0.2 mV, so each mismatch sample keeps its own offset. VIN comes from an ideal
 source here. offset_mv is the worse of the two comparators, with its sign.
-The search was checked once against a second simulation: 20 mV in series
-with one input moved both found thresholds by 20.0 mV
-(``tests/test_comparator.py``). decision_ns is the time from the strobe edge
-to the held output's 50 % point at 1 mV of overdrive, the slower of the two
-comparators and of both directions, and supply_ua the mean supply current of
-one ``comparator_pair`` (both comparators) at a 5 MHz strobe with 50 % duty.
+decision_ns is the time from the strobe edge to the held output's 50 % point
+at 1 mV of overdrive, the slower of the two comparators and of both
+directions, and supply_ua the mean supply current of one ``comparator_pair``
+(both comparators and the 1 uA of IBIAS) at a 5 MHz strobe with 50 % duty.
+Only the run without mismatch measures decision_ns and supply_ua.
 
-The figures below come from ``.ci/run`` on a clean clone of commit 68e936a,
-held to two cores (``build/signoff/column/spec/comparator/``, values in
-``spec/values.csv``). The offset is mean ± 3 sigma of 30 mismatch samples at
-each corner on the extracted cell, and the nominal offsets are from the run
+The search was checked once against a second simulation. On the schematic at
+tt, 20 mV in series with both search inputs moved the found thresholds by
+−20.2 mV and −20.0 mV. ``tests/test_comparator.py`` holds this to 1 mV, and
+the figures are from a run of its cases with ``coomcap.comparator.simulate``
+on the cell of commit c8e5e2b.
+
+The figures below come from ``signoff run signoff/column.toml`` at commit
+c8e5e2b (``build/signoff/column/spec/comparator/``, values in
+``spec/values.csv``), on the extracted cell. The offset is mean ± 3 sigma of
+30 mismatch samples at each corner, and the nominal offsets are from the run
 without mismatch.
 
 .. list-table::
@@ -69,37 +103,41 @@ without mismatch.
      - ss_hot
      - ff_cold
    * - offset_mv, mean ± 3 sigma of 30 samples
-     - −3.7 to +13.5
-     - −3.8 to +13.6
-     - −3.8 to +13.3
+     - −6.3 to +23.0
+     - −8.0 to +23.9
+     - −6.1 to +23.2
    * - offset, VCL comparator, no mismatch (mV)
-     - +4.3
-     - +4.3
-     - +4.1
+     - +8.5
+     - +8.3
+     - +8.3
    * - offset, VCH comparator, no mismatch (mV)
-     - +0.7
-     - +0.5
-     - +0.9
+     - +3.1
+     - +2.9
+     - +3.3
    * - decision_ns
-     - 18.2
-     - 17.3
-     - 24.9
+     - 9.8
+     - 10.6
+     - 9.0
    * - supply_ua
-     - 5.09
-     - 4.47
-     - 6.75
+     - 8.86
+     - 8.30
+     - 7.02
 
-The offset holds the ±60 mV of comparator_offset with wide margin and lies
-inside the 25 mV design target at 3 sigma. The layout adds about +4 mV of
-fixed offset to the VCL comparator. The 30 samples at tt spread the VCL
-comparator's offset over −2.5 mV to +9.9 mV and the VCH comparator's over
-−4.5 mV to +9.3 mV. A 16-sample run of the schematic at tt, made when the
-pair was sized, gave about twice that spread (5.9 mV rms). The schematic
-writes each input device as one line with m = 4, which draws one mismatch
-value for all four fingers, while the extracted netlist holds one device
-per finger, and the ratio of about 2 is the square root of 4.
+The offset holds the ±60 mV of comparator_offset, and mean + 3 sigma stays
+inside the 25 mV design target by 1.1 mV at ss_hot. About +8.5 mV of it is
+fixed offset of the VCL comparator, and +3 mV of the VCH one, which the
+schematic does not have (0.1 mV). The extraction shows unequal wiring
+capacitance on the two halves of each latch, on P and N, ON and OP, and the
+latch tail. The risers chosen near the centre line lengthen the met2 tracks
+on one side, which is the likely cause, and it has not been mended.
 
-4. Kickback
+The schematic writes each device as one line with its m, and the kit then
+draws one mismatch value for all of its fingers, so a schematic mismatch run
+shows the spread of a single finger. The extracted netlist holds one device
+per finger, as the silicon does, and its spread is the one held by the row.
+Comparator kickback study, Section 3, gives the measurement.
+
+5. Kickback
 -----------
 
 The kickback bench (``benches/comparator_kickback.sp``, same post script)
@@ -116,8 +154,10 @@ samples OUT at the phase end. The bench prints three figures:
   comparators on an ideal source, searched in the same transients, the worse
   of the two with its sign.
 
-The figures below come from the same run as Section 3
-(``build/signoff/column/spec/comparator_kickback/``).
+The table below compares the first build, a StrongARM latch with its
+input pair (W = 2 um, L = 0.8 um, m = 4) on VIN, from ``.ci/run`` on a clean
+clone of commit 68e936a held to two cores, with the present cell from the
+run of Section 4. Both are extracted.
 
 .. list-table::
    :header-rows: 1
@@ -126,43 +166,50 @@ The figures below come from the same run as Section 3
      - tt
      - ss_hot
      - ff_cold
-   * - kickback_mv, at OUT = 0.45 V to 0.75 V
-     - 19.6 to 46.4
-     - 20.4 to 45.2
-     - 15.0 to 46.3
-   * - kick_left_mv
+   * - kickback_mv, first build
+     - 46.4
+     - 45.2
+     - 46.3
+   * - kickback_mv
+     - 0.93
+     - 1.46
+     - 0.75
+   * - kick_left_mv, first build
      - 0.11
      - 0.14
      - 0.15
-   * - threshold shift, VCL comparator (mV)
-     - +20.6
-     - +21.0
-     - +18.4
-   * - threshold shift, VCH comparator (mV)
+   * - kick_left_mv
+     - 0.02
+     - 0.10
+     - 0.01
+   * - kick_shift_mv, first build
      - +29.2
      - +28.4
      - +29.0
+   * - kick_shift_mv
+     - 0.0
+     - +0.2
+     - 0.0
 
-The mid-phase strobe does what it was chosen for. The amplifier restores OUT
-within the phase, and the step left when C1 samples is 0.15 mV or less,
-against the 5 mV budget for kickback and charge injection (coomcap column ADC
-architecture, Section 8.2). The row kick_left holds it.
+In the first build the channel that forms under the VIN device when the tail
+turns on drew its charge from VIN. A hand estimate at OUT = 0.75 V takes the
+gate of that device (6.4 um²) at about 8.3 fF/um² and an overdrive of about
+0.3 V, which gives about 16 fC per comparator. On the 0.46 pF of C1 and the
+amplifier's XCC alone this is about 70 mV for the pair, and on 0.71 pF with
+C2 as well about 45 mV, which brackets the 46 mV simulated. The kick pulled
+VIN down while the comparators evaluated and moved both thresholds up by up
+to 29 mV. With the preamplifier, VIN sees only gates in saturation, and the
+latch's smaller pair takes its charge from the preamplifier outputs. The
+rows kick_peak, kick_left and kick_shift hold all three figures under the
+5 mV budget for kickback and charge injection (coomcap column ADC
+architecture, Section 8.2).
 
-The kick during the decision is far larger than the plan assumed. When the
-strobe turns the tail on, a channel forms under each input device, and its
-charge is drawn from VIN. A hand estimate at OUT = 0.75 V takes the gate of
-one input device (4 fingers of 2 um x 0.8 um, 6.4 um²) at about 8.3 fF/um²
-and an overdrive of about 0.3 V, which gives about 16 fC per comparator. On
-the 0.46 pF of C1 and the amplifier's XCC alone this is about 70 mV for the
-pair, and on 0.71 pF with C2 as well about 45 mV, which brackets the 46 mV
-simulated. The charge grows with the overdrive, so the kick grows with OUT.
-Because it pulls VIN down while the comparators evaluate, it moves both
-thresholds up by 18 mV to 29 mV. The stretch rows kick_peak and kick_shift
-print both figures against the 5 mV budget, and both are listed as
-miss:block:comparator_kickback. A preamplifier ahead of each latch is the
-remedy, and it is not built.
+The preamplifier inputs add about 36 fF to OUT. The amplifier bench's CLOAD,
+which stands for the comparators and switches, was raised from 50 fF to
+86 fF, and settle_ns became 145.6, 167.1 and 126.9 ns at tt, ss_hot and
+ff_cold in the run of Section 4, against the 180 ns limit.
 
-5. Threshold budget
+6. Threshold budget
 -------------------
 
 The threshold error of Section 8.2 of the architecture adds the comparator
@@ -177,35 +224,35 @@ listed below, each at its worst corner.
      - Measured (mV)
    * - comparator offset, mean ± 3 sigma, extracted
      - 25
-     - +13.6
+     - +23.9
    * - 1.1 times the amplifier offset at 3 sigma (Residue amplifier, Section 4)
      - 20
      - 9.3
    * - threshold shift from the kick
      - 5
-     - +29.2
+     - +0.2
    * - total, added linearly
      - 50
-     - 52.1
+     - 33.4
 
-The total is 2 mV over the 50 mV budget, and all three terms move the
-threshold up, which is the narrow side of the redundancy window, at +69 mV to
-+71 mV over the corners (C–V study of the MOS capacitors, Section 6). The
-window therefore still holds with about 17 mV to spare, but only the
-linearity bench can show it (unbuilt:bench:linearity).
+The total closes inside the 50 mV budget and inside the narrow side of the
+redundancy window, at +69 mV to +71 mV over the corners (C–V study of the
+MOS capacitors, Section 6). The linearity bench will hold it with the
+measured thresholds (unbuilt:bench:linearity).
 
-6. Planted fault
+7. Planted fault
 ----------------
 
-``tests/faults/comparator_threshold.patch`` shrinks the input device of the
-VCL comparator on VIN's side from four fingers of 2 um to one finger of 1 um,
-which moves that comparator's threshold to +130.9 mV at tt, past the +75 mV
-of the redundancy window and past its wider edge near +80 mV. A test applies
-it to a copy and runs the bench (``tests/test_comparator.py``). The
-specification asks DNL to catch it, so its ``[[fault]]`` entry comes with the
-linearity bench, and ``unbuilt:fault:comparator_threshold`` stays listed.
+``tests/faults/comparator_threshold.patch`` shrinks the reference device of
+the VCL comparator's preamplifier (XL_A2) from four fingers of 4 um to one
+finger of 1 um, which moves that comparator's threshold to +148.3 mV on the
+schematic at tt, past the +75 mV of the redundancy window and past its wider
+edge near +80 mV. A test applies it to a copy and runs the bench
+(``tests/test_comparator.py``). The specification asks DNL to catch it, so
+its ``[[fault]]`` entry comes with the linearity bench, and
+``unbuilt:fault:comparator_threshold`` stays listed.
 
-7. Not run
+8. Not run
 ----------
 
 The items below were not run.
@@ -215,4 +262,8 @@ The items below were not run.
   unbuilt:bench:conversion).
 - A reference network on VCL and VCH. The benches drive them from ideal
   sources, so no kick reaches them.
+- IBIAS from the column's bias generator and its spread over the corners,
+  and the preamplifier's noise.
+- Recovery of the preamplifier from a full-range step of VIN just before
+  the strobe, beyond the bench's 51 mV pre-drive.
 - The crossings of the specification's ranges.

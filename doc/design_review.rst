@@ -114,12 +114,11 @@ The findings, their fixes and the tests that cover them are listed below.
        three corners (C–V study of the MOS capacitors, Section 6), so the
        50 mV budget closes there. The linearity bench with measured thresholds and
        offsets at 30 samples is unbuilt:bench:linearity. On the extracted
-       comparator pair, mean ± 3 sigma of 30 samples lies inside −3.8 mV to
-       +13.6 mV at every corner, inside the 25 mV target, and the row
+       comparator pair, mean ± 3 sigma of 30 samples lies inside −8.0 mV to
+       +23.9 mV at every corner, inside the 25 mV target, and the row
        comparator_offset holds it. The kick on the real load moves the
-       thresholds up by 18 mV to 29 mV, against 5 mV budgeted, so the
-       measured terms add to 52.1 mV, all on the narrow side (Comparator
-       pair, Sections 3 to 5; miss:block:comparator_kickback).
+       thresholds by 0.2 mV or less, and the measured terms add to
+       33.4 mV (Comparator pair, Sections 4 to 6).
    * - R6. Redundancy window not symmetric
      - The conversion is linear in q, not in V. With a1 near 0.1/V the lower
        threshold can move +70 mV or −79 mV before a residue runs past VRL or
@@ -172,13 +171,15 @@ The findings, their fixes and the tests that cover them are listed below.
      - medium
      - The comparators are strobed at mid-phase in H and S phases.
      - Partly. The kickback bench strobes at mid-phase on the extracted
-       amplifier and array. The step left on VOUT when C1 samples at the
-       phase end is 0.15 mV or less at every corner, and the row kick_left
-       holds it under 5 mV. During the decision the kick reaches 15 mV to
-       46 mV, far above the plan's estimate, and moves the thresholds by up
-       to +29 mV. Both are listed as miss:block:comparator_kickback
-       (Comparator pair, Section 4). The conversion with the strobe enabled
-       and disabled is unbuilt:bench:conversion.
+       amplifier and array. The first comparators, with their input pair on
+       VOUT, kicked it by up to 46 mV and moved their thresholds by up to
+       +29 mV, far above the plan's estimate. A static preamplifier now
+       isolates VOUT. The kick is 1.5 mV or less, the step left when C1
+       samples at the phase end 0.10 mV or less, and the threshold shift
+       0.2 mV or less at every corner, and the rows kick_peak, kick_left and
+       kick_shift hold them under 5 mV (Comparator pair, Section 5). The
+       conversion with the strobe enabled and disabled is
+       unbuilt:bench:conversion.
    * - R10. Shrunk input pair may still meet 60 dB
      - The pair sits near moderate inversion at 10 uA. Shrinking it to
        W = 0.42 um costs about 5 dB and a shorter L a few dB more, so an
@@ -254,7 +255,8 @@ load_current. The findings are listed below with the part that covers each.
        on both sides of each carry, and the loop takes in their deviations.
      - Partly. The settle row holds the A-phase settling of the extracted
        residue_amp with the extracted array to 180 ns at every corner
-       (154.6 ns at ss_hot, Residue amplifier, Section 4). The full-rate
+       (167.1 ns at ss_hot with 86 fF for the comparators and switches,
+       Residue amplifier, Section 4). The full-rate
        residues at the carries wait for unbuilt:bench:conversion and
        unbuilt:bench:linearity.
    * - S4. Load and pixel source unchecked

@@ -299,6 +299,11 @@ for the other, as the present rows are, and the bias rows are shared.
 net table, and nfet_01v8 allowed for the loads and bias beside the output
 latch.
 
+Candidate 2 was adopted as ``comparator_pair`` with one change: its latch
+input pair shares one row, whose three S/D tracks need W = 1.4 um. The
+extracted figures of the adopted cell are in Comparator pair, Sections 4 and
+5.
+
 5. Not run
 ----------
 

@@ -102,13 +102,14 @@ third of a unit apart in centroid, and XM9 and XM10 one unit apart.
 
 The figures below were printed by the amplifier bench on the extracted cell,
 with the extracted ``cap_array`` as its feedback network, in
-``signoff run signoff/column.toml`` within ``make`` at commit cb1f99b
+``signoff run signoff/column.toml`` at commit c8e5e2b
 (``build/signoff/column/spec/amplifier/CORNER/run.log``). The gain is the
 least over OUT = 0.28 V to 0.92 V in 20 mV steps, each level held by a DC
 servo. Loop gain is broken at the INN gate. In the A configuration C2 is in
 feedback and C1 sits on the references, and in the H configuration all three
-capacitors are in feedback. Both carry 50 fF on OUT for the comparators and
-switches. settle_ns is the later of the two times at which a 0.3 V residue
+capacitors are in feedback. Both carry 86 fF on OUT for the comparators and
+switches, 36 fF more than before the comparators gained their
+preamplifiers (Comparator pair, Section 5). settle_ns is the later of the two times at which a 0.3 V residue
 step, up or down, comes within 0.1 mV of its final value.
 
 .. list-table::
@@ -136,29 +137,29 @@ step, up or down, comes within 0.1 mV of its final value.
      - 65.05
    * - settle_ns (settle)
      - 180 ns or less
-     - 131.8
-     - 154.6
-     - 112.5
+     - 145.6
+     - 167.1
+     - 126.9
    * - unity-gain frequency, A, MHz
      -
-     - 8.88
-     - 7.54
-     - 10.79
+     - 8.35
+     - 7.12
+     - 10.11
    * - phase margin, A, degrees
      -
-     - 71.6
+     - 72.7
+     - 73.3
      - 72.3
-     - 71.1
    * - unity-gain frequency, H, MHz
      -
-     - 16.9
-     - 14.2
-     - 21.0
+     - 16.0
+     - 13.5
+     - 19.7
    * - phase margin, H, degrees
      -
-     - 55.3
-     - 57.0
-     - 53.5
+     - 57.2
+     - 58.7
+     - 55.7
    * - supply current, uA
      - 50 uA budget
      - 19.9
@@ -208,7 +209,7 @@ amplifier_gain fails at every corner and the fault is caught.
 The items below were not run.
 
 - Stability and settling with the column's own switches and comparators. The
-  bench uses ideal switches and 50 fF for the rest of OUT's load.
+  bench uses ideal switches and 86 fF for the rest of OUT's load.
 - Slew and settling of the H and S phases, and the amplifier's recovery from
   clipping.
 - The crossings of the specification's ranges.

@@ -22,12 +22,13 @@ SHIFT_V   = 0.020
 
 
 def write_log(path, low=-3.0, high=2.0, delays=(10.0, 11.0, 2.0, 3.0), currents=(0.9, 3.4),
-              extra=""):
+              extra="", sample=0):
     rise_l, fall_l, rise_h, fall_h = delays
     path.write_text(
         "delay_l_s           =  1.046e-08 targ=  2.15e-07 trig=  2.05e-07\n"
         f"threshold l {low}\n"
         f"threshold h {high}\n"
+        f"sample {sample}\n"
         f"decision l rise {rise_l} 1\n"
         f"decision h rise {rise_h} 1\n"
         f"current rise {currents[0]}\n"
@@ -98,6 +99,30 @@ def test_slowest_decision_in_either_comparator(tmp_path, delays):
 @pytest.mark.parametrize("currents", [(0.9, 3.4), (3.4, 0.9)])
 def test_larger_supply_of_either_transient(tmp_path, currents):
     assert comparator.figures(write_log(tmp_path / "run.log", currents=currents))["supply_ua"] == 3.4
+
+
+def test_mismatch_sample_gives_offsets_only(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("threshold l -3.0\nthreshold h 7.5\nsample 1\n")
+    assert comparator.figures(log) == {"offset_mv": 7.5, "offset_l_mv": -3.0, "offset_h_mv": 7.5}
+
+
+def test_run_without_mismatch_switch_fails(tmp_path):
+    log = replaced(write_log(tmp_path / "run.log"), "sample 0\n", "")
+    with pytest.raises(ValueError, match="no 'sample' row"):
+        comparator.figures(log)
+
+
+def test_unknown_mismatch_switch_fails(tmp_path):
+    with pytest.raises(ValueError, match="not 0 or 1"):
+        comparator.figures(write_log(tmp_path / "run.log", sample=2))
+
+
+def test_nominal_run_without_decisions_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("threshold l -3.0\nthreshold h 7.5\nsample 0\n")
+    with pytest.raises(ValueError, match="no 'decision l rise' row"):
+        comparator.figures(log)
 
 
 # ----------------------------------------------------------------------------

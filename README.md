@@ -7,7 +7,7 @@
 
 # coomcap
 
-coomcap is a library of SKY130 layout primitives, drawn in Python with `klayout.db`, and a 9-bit single-ended cyclic ADC column built from them. The column resolves 1.5 bits per cycle at a 1.5 V supply over a 0.3 V to 0.9 V input. Its sampling capacitor is split into two equal halves, C1a and C1b, which form the mid-point reference in the charge domain, so the voltage coefficient of the MOS capacitors appears as a smooth bow in the transfer curve and not as DNL. The library holds the split MOS-capacitor arrays (`moscap_nvt` in nfet_03v3_nvt, `moscap_lvt` in nfet_01v8_lvt, and `moscap_stack_nvt` with MiM units over the MOS units), a common-centroid pair (`diffpair_cc`), current mirrors (`mirror_n`, `mirror_p`), switches with their drivers (`switch_tg`, `switch_p`, `switch_n`) and P+ and N+ guard rings, with a layout check that finds each listed ring. The column's capacitor array (`cap_array`) is compared with its MiM twin (`mimcap_array`) by the caparea bench (`doc/capacitor_area.rst`), and its residue amplifier (`residue_amp`, `doc/residue_amp.rst`) passes DRC, LVS, extraction, its gain and settling rows and a planted shrunk-pair fault in the column configuration, which stays open until the column is built. A behavioural model of the cyclic loop in the charge domain (`coomcap.loop`) and the C–V and ramp studies on the extracted arrays (`doc/cv_study.rst`, `doc/ramp_study.rst`) fix the gate bias and check the split-capacitor method. The comparator pair (`comparator_pair`, `doc/comparators.rst`) is drawn and measured, the column itself is not built yet, and `signoff/pending` lists everything that is still open.
+coomcap is a library of SKY130 layout primitives, drawn in Python with `klayout.db`, and a 9-bit single-ended cyclic ADC column built from them. The column resolves 1.5 bits per cycle at a 1.5 V supply over a 0.3 V to 0.9 V input. Its sampling capacitor is split into two equal halves, C1a and C1b, which form the mid-point reference in the charge domain, so the voltage coefficient of the MOS capacitors appears as a smooth bow in the transfer curve and not as DNL. The library holds the split MOS-capacitor arrays (`moscap_nvt` in nfet_03v3_nvt, `moscap_lvt` in nfet_01v8_lvt, and `moscap_stack_nvt` with MiM units over the MOS units), a common-centroid pair (`diffpair_cc`), current mirrors (`mirror_n`, `mirror_p`), switches with their drivers (`switch_tg`, `switch_p`, `switch_n`) and P+ and N+ guard rings, with a layout check that finds each listed ring. The column's capacitor array (`cap_array`) is compared with its MiM twin (`mimcap_array`) by the caparea bench (`doc/capacitor_area.rst`), and its residue amplifier (`residue_amp`, `doc/residue_amp.rst`) passes DRC, LVS, extraction, its gain and settling rows and a planted shrunk-pair fault in the column configuration, which stays open until the column is built. A behavioural model of the cyclic loop in the charge domain (`coomcap.loop`) and the C–V and ramp studies on the extracted arrays (`doc/cv_study.rst`, `doc/ramp_study.rst`) fix the gate bias and check the split-capacitor method. The comparator pair (`comparator_pair`, `doc/comparators.rst`), two StrongARM latches behind static preamplifiers that keep their kickback off the amplifier output (`doc/kickback_study.rst`), passes DRC, LVS, extraction and its offset, decision and kickback rows. The column itself is not built yet, and `signoff/pending` lists everything that is still open.
 
 ## 1. Commands
 
