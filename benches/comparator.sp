@@ -16,7 +16,10 @@ Offset, decision time and supply of comparator_pair
 *
 * The decision time is taken at 1 mV past each instance's own threshold,
 * after a first strobe 50 mV on the other side, in both directions. The
-* same two transients give the supply of XSL over the first strobe period.
+* same two transients give the supply of XSL over the first strobe period,
+* its 1 uA of IBIAS included. Mismatch samples skip them, because only the
+* offset row takes samples; the run echoes the kit's mismatch switch so
+* that the post script knows which rows to expect.
 * The kickback on the column's residue node is run by its own bench,
 * comparator_kickback.sp, because its load is the extracted amplifier and
 * array, and it needs no mismatch samples.
@@ -31,6 +34,7 @@ Offset, decision time and supply of comparator_pair
 .param tedge   = 0.5n
 .param tdecide = 80n
 .param vshift  = 0
+.param ibcmp   = 1u
 
 .option reltol=1e-4 vntol=1e-6 abstol=1e-13 method=gear
 
@@ -43,6 +47,7 @@ Offset, decision time and supply of comparator_pair
 .csparam tstrobe = {tstrobe}
 .csparam tdecide = {tdecide}
 .csparam period  = {period}
+.csparam mismatch = {MC_MM_SWITCH}
 
 * ----------------------------------------------------------------------------
 * Supply and references
@@ -64,11 +69,13 @@ vshift   vsh    0      dc {vshift}
 vinl     vin_l  0      dc {vcl}
 bprel    vin_sl 0      v = v(vin_l) + v(vsh) + v(pre) * u(150n - time)
 vsupp    vdd    vdd_sl dc 0
-xsl      vin_sl vcl    vch    stb   ql_sl qh_sl vdd_sl 0    comparator_pair
+ibsl     vdd_sl ibc_sl dc {ibcmp}
+xsl      vin_sl vcl    vch    stb   ql_sl qh_sl ibc_sl vdd_sl 0    comparator_pair
 
 vinh     vin_h  0      dc {vch}
 bpreh    vin_sh 0      v = v(vin_h) + v(vsh) + v(pre) * u(150n - time)
-xsh      vin_sh vcl    vch    stb   ql_sh qh_sh vdd   0     comparator_pair
+ibsh     vdd    ibc_sh dc {ibcmp}
+xsh      vin_sh vcl    vch    stb   ql_sh qh_sh ibc_sh vdd   0     comparator_pair
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -131,7 +138,9 @@ else
   echo threshold h $&offset_h
 end
 
-* decision time 1 mV past each threshold, and supply
+* decision time 1 mV past each threshold, and supply, without mismatch
+echo sample $&mismatch
+if mismatch = 0
 let over_rise  = 1m
 let over_fall  = -1m
 let away_rise  = -51m
@@ -160,6 +169,7 @@ foreach sense rise fall
   let supply_ua = supply_a * 1e6
   echo current $sense $&supply_ua
   destroy
+end
 end
 .endc
 
