@@ -12,7 +12,7 @@ from . import draw as d
 from . import guardring, mos
 from .matched import (CLEARANCE, REACH, Row, Terminals, balanced_pattern, diff_pair, finger_row, tie,
                       tracks_fit)
-from .mimcap import INSET
+from .mimcap import INSET, check_line
 from .moscap import TRACK_WIDTH
 from .tech import MIM, RULES, flavour, snap
 
@@ -62,7 +62,6 @@ LETTERS = {
 # an optional MiM load on the output, top plate first
 LOAD = "XCC"
 LOAD_NETS = ["OUT", "VSS"]
-LOAD_MODEL = "cap_mim_m3_1"
 
 # nets of the pair primitive's ports
 PAIR_NETS = {"D1": "FOLD1", "D2": "FOLD2", "S": "TAIL", "G1": "INP", "G2": "INN"}
@@ -813,16 +812,10 @@ def dummy_line(name, dummy):
 
 def load_size(subckt):
     """W and L of the MiM load, which must be one capacitor from OUT to VSS."""
-    instance = subckt.instance(LOAD)
-    if instance.model != f"sky130_fd_pr__{LOAD_MODEL}" or instance.nets != LOAD_NETS:
-        raise ValueError(f"{subckt.name}: {LOAD} must be a {LOAD_MODEL} from {' to '.join(LOAD_NETS)}, "
-                         f"not a {instance.model} on {' '.join(instance.nets)}")
-    missing = [key for key in ("w", "l") if key not in instance.params]
-    if missing:
-        raise ValueError(f"{subckt.name}: {LOAD} gives no {', '.join(missing)}")
-    if instance.params.get("m", 1) != 1:
-        raise ValueError(f"{subckt.name}: {LOAD} must be one capacitor (m = 1)")
-    w, l = instance.params["w"], instance.params["l"]
+    w, l, _, top, bottom = check_line(subckt.name, subckt.instance(LOAD))
+    if [top, bottom] != LOAD_NETS:
+        raise ValueError(f"{subckt.name}: {LOAD} must be a capacitor from {' to '.join(LOAD_NETS)}, "
+                         f"not on {top} and {bottom}")
     if min(w, l) < MIM.capm_width - 1e-9 or snap(w) != round(w, 6) or snap(l) != round(l, 6):
         raise ValueError(f"{subckt.name}: {LOAD} must be {MIM.capm_width:g} um wide at least, on the grid")
     if w > ROW_LIMIT:

@@ -167,7 +167,9 @@ def test_no_load_draws_no_capm(tmp_path):
 
 @pytest.mark.parametrize("line, message", [
     ("XCC OUT VDD sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1", "from OUT to VSS"),
-    ("XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=2", "one capacitor"),
+    ("XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=2", "must be one unit"),
+    ("XCC OUT VSS sky130_fd_pr__cap_mim_m3_2 W=12 L=12 m=1", "not a sky130_fd_pr__cap_mim_m3_1"),
+    ("XCC OUT sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1", "two plates"),
     ("XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=0.995 L=12 m=1", "1 um wide at least"),
     ("XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=36 L=12 m=1", "over the"),
     ("XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 L=12", "gives no w"),
