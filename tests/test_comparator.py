@@ -51,6 +51,13 @@ def write_kick_log(path, kicks=KICKS, loaded=((25.1, 4.5), (31.3, 2.1)), extra="
     return path
 
 
+def run_post(folder, *args):
+    """The post script run on the log in folder."""
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(POST), *args], env=env, cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
 def replaced(path, old, new):
     text = path.read_text()
     assert old in text
@@ -205,9 +212,7 @@ def test_kickback_missing_log_fails(tmp_path):
 
 def test_post_script_prints_kickback_figures(tmp_path):
     write_kick_log(tmp_path / "run.log")
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(POST), "kickback"], env=env, cwd=ROOT,
-                            capture_output=True, text=True, timeout=60)
+    result = run_post(tmp_path, "kickback")
     assert result.returncode == 0, result.stderr
     assert "kickback_mv = 46.4" in result.stdout
     assert "kick_shift_mv = 29.2" in result.stdout
@@ -215,9 +220,7 @@ def test_post_script_prints_kickback_figures(tmp_path):
 
 def test_post_script_fails_without_bench_name(tmp_path):
     write_kick_log(tmp_path / "run.log")
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(POST)], env=env, cwd=ROOT,
-                            capture_output=True, text=True, timeout=60)
+    result = run_post(tmp_path)
     assert result.returncode != 0
     assert "give one of" in result.stderr
 
@@ -274,18 +277,14 @@ def test_decision_before_the_strobe_fails(tmp_path):
 
 
 def test_post_script_fails_without_log(tmp_path):
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(POST), "comparator"], env=env, cwd=ROOT,
-                            capture_output=True, text=True, timeout=60)
+    result = run_post(tmp_path, "comparator")
     assert result.returncode != 0
     assert "no log" in result.stderr
 
 
 def test_post_script_prints_figures(tmp_path):
     write_log(tmp_path / "run.log", low=-3.0, high=-27.5)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(POST), "comparator"], env=env, cwd=ROOT,
-                            capture_output=True, text=True, timeout=60)
+    result = run_post(tmp_path, "comparator")
     assert result.returncode == 0, result.stderr
     assert "offset_mv = -27.5" in result.stdout
     assert "offset_h_mv = -27.5" in result.stdout
