@@ -10,7 +10,7 @@ Cross-check of the cv bench: one group of the arrays without wiring
 * wiring between A and the two gate nets must make up the rest of the
 * bench's C1a.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
 vg       g    0    dc 1.30

@@ -6,7 +6,7 @@ Operating point of residue_amp at OUT = 0.60 V, tt
 *
 * Run from this folder with ngspice -b op.sp; op.txt holds its output.
 
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../../../schematics/residue_amp.spice
 .temp 27
 
