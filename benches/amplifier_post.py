@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from coomcap import amplifier  # noqa: E402
+from coomcap.sim import amplifier  # noqa: E402
 
 
 def main():

@@ -105,7 +105,7 @@ meas tran vout_end     find v(vout) at=400n
 meas tran x_end        find v(x)    at=400n
 
 * The rows are echoed without an equals sign, so signoff does not read
-* them as figures. coomcap.aphase reads them from the log.
+* them as figures. coomcap.study.aphase reads them from the log.
 echo aphase_sample $&vout_sample $&x_held $&x_sample
 echo aphase_settle $&vout_settle
 echo aphase $&vout_end $&x_end

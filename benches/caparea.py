@@ -9,12 +9,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from coomcap import caparea  # noqa: E402
+from coomcap.checks import capmcheck  # noqa: E402
+from coomcap.study import caparea  # noqa: E402
 
 
 def main():
     try:
-        found = caparea.run(Path.cwd(), os.environ)
+        found = caparea.run(Path.cwd(), os.environ, capmcheck.count_edges)
     except ValueError as error:
         print(f"caparea: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from coomcap import comparator  # noqa: E402
+from coomcap.sim import comparator  # noqa: E402
 
 
 # the figures of each bench, by the post script's one argument

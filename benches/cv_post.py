@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from coomcap import cv  # noqa: E402
+from coomcap.sim import cv  # noqa: E402
 
 # group: (cell, gate voltage in V)
 GROUPS = {

@@ -87,7 +87,7 @@ vxlg_f   x_lg_f   gate     dc 0
 set num_threads=1
 
 * The rows are echoed without an equals sign, so that no reader takes them
-* as figures. coomcap.cvstudy reads them from the log.
+* as figures. coomcap.study.cvstudy reads them from the log.
 foreach vx 1.20 1.25 1.30 1.35
   alter vgate dc = $vx
   foreach vp 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90

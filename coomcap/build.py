@@ -8,7 +8,7 @@
 import sys
 from pathlib import Path
 
-from . import draw
+from .pdk import draw
 from .specimens import SPECIMENS
 
 

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from coomcap import build, draw
-from coomcap.tech import LAYERS
+from coomcap import build
+from coomcap.pdk import draw
+from coomcap.pdk.tech import LAYERS
 
 SCHEMATICS = Path(__file__).resolve().parent.parent / "schematics"
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from coomcap import amplifier
+from coomcap.sim import amplifier
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "amplifier"

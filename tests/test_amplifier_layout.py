@@ -8,12 +8,12 @@ from functools import partial
 
 import pytest
 
-from coomcap import draw
-from coomcap.amplifier_layout import (MIRRORS, PORTS, ROW_LIMIT, Part, amplifier_specimen, band, diode, lone_row,
-                                      mirror_rows, pair_rows, shares, sites)
-from coomcap.connect import Connectivity
-from coomcap.matched import DUMMY, Terminals, balanced_pattern, finger_row, strip_nets
-from coomcap.tech import GRID, LAYERS
+from coomcap.blocks.amplifier import MIRRORS, PORTS, amplifier_specimen, diode, lone_row, mirror_rows
+from coomcap.blocks.bands import ROW_LIMIT, Part, band, pair_rows, shares, sites
+from coomcap.checks.connect import Connectivity
+from coomcap.pdk import draw
+from coomcap.pdk.tech import GRID, LAYERS
+from coomcap.primitives.matched import DUMMY, Terminals, balanced_pattern, finger_row, strip_nets
 import conftest
 from conftest import SCHEMATICS, built, edited, labelled_once_on_metal, region, value_of, with_value
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from coomcap import aphase, corners
+from coomcap.sim import corners
+from coomcap.study import aphase
 
 LIBRARY = Path(__file__).resolve().parent / "cases" / "corners" / "sky130.lib.spice"
 

@@ -11,8 +11,9 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from coomcap import caparea
-from coomcap.caparea import MIM, PLAIN, STACKED, Groups
+from coomcap.checks.capmcheck import count_edges
+from coomcap.study import caparea
+from coomcap.study.caparea import MIM, PLAIN, STACKED, Groups
 
 ROOT  = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "caparea.py"
@@ -92,7 +93,7 @@ AREAS = {PLAIN: 400.0, MIM: 600.0, STACKED: 500.0}
 def test_ratio_matches_hand_calculation_from_drawn_boxes(tmp_path):
     # (400 um2 / 500 fF) / (600 um2 / 500 fF) = 0.6667 and (500 / 500) / (600 / 500) = 0.8333
     environment = project(tmp_path)
-    printed = caparea.lines(caparea.run(tmp_path, environment, simulate=logged(rows())))
+    printed = caparea.lines(caparea.run(tmp_path, environment, count_edges, simulate=logged(rows())))
     assert "plain_to_mim = 0.666667" in printed
     assert "stacked_to_mim = 0.833333" in printed
     assert "mos_to_mim = 0.666667" in printed
@@ -149,13 +150,15 @@ def test_totals_are_compared_at_the_typical_corner_only(tmp_path):
     # At ss_hot the kit raises cap_mim_m3_1 by about 13 %
     mim = rows(mim="141.25 141.25 282.5")
     with pytest.raises(ValueError, match="differs from that of mimcap_array by -11.50 %"):
-        caparea.run(tmp_path / "tt", project(tmp_path / "tt"), simulate=logged(mim))
-    found = caparea.run(tmp_path / "ss", project(tmp_path / "ss", process="ss", cap="high"), simulate=logged(mim))
+        caparea.run(tmp_path / "tt", project(tmp_path / "tt"), count_edges, simulate=logged(mim))
+    found = caparea.run(tmp_path / "ss", project(tmp_path / "ss", process="ss", cap="high"), count_edges,
+                        simulate=logged(mim))
     assert found["total_error_cap_array_pct"] == pytest.approx(-11.504, abs=1e-3)
 
     split = rows(plain="125 130 250", mim="141.25 141.25 282.5")
     with pytest.raises(ValueError, match="C1b differs from C1a"):
-        caparea.run(tmp_path / "ss2", project(tmp_path / "ss2", process="ss", cap="high"), simulate=logged(split))
+        caparea.run(tmp_path / "ss2", project(tmp_path / "ss2", process="ss", cap="high"), count_edges,
+                    simulate=logged(split))
 
 
 # ----------------------------------------------------------------------------
@@ -167,7 +170,7 @@ def test_missing_layout_fails(tmp_path):
     environment = project(tmp_path)
     (tmp_path / "build" / "gds" / f"{MIM}.gds").unlink()
     with pytest.raises(ValueError, match="no layout at .*mimcap_array.gds"):
-        caparea.run(tmp_path, environment, simulate=logged(rows()))
+        caparea.run(tmp_path, environment, count_edges, simulate=logged(rows()))
 
 
 @pytest.mark.parametrize("netlist, message", [
@@ -181,7 +184,7 @@ def test_missing_layout_fails(tmp_path):
 def test_wrong_netlist_fails(tmp_path, netlist, message):
     environment = project(tmp_path, netlist=netlist)
     with pytest.raises(ValueError, match=message):
-        caparea.run(tmp_path, environment, simulate=logged(rows()))
+        caparea.run(tmp_path, environment, count_edges, simulate=logged(rows()))
 
 
 @pytest.mark.parametrize("log, message", [
@@ -195,7 +198,7 @@ def test_wrong_netlist_fails(tmp_path, netlist, message):
 def test_garbled_log_fails(tmp_path, log, message):
     environment = project(tmp_path)
     with pytest.raises(ValueError, match=message):
-        caparea.run(tmp_path, environment, simulate=logged(log))
+        caparea.run(tmp_path, environment, count_edges, simulate=logged(log))
 
 
 @pytest.mark.parametrize("name", caparea.ENVIRONMENT)
@@ -203,7 +206,7 @@ def test_unset_variable_fails(tmp_path, name):
     environment = project(tmp_path)
     del environment[name]
     with pytest.raises(ValueError, match=f"{name} not set"):
-        caparea.run(tmp_path, environment, simulate=logged(rows()))
+        caparea.run(tmp_path, environment, count_edges, simulate=logged(rows()))
 
 
 # ----------------------------------------------------------------------------

@@ -6,8 +6,8 @@
 import klayout.db as kdb
 import pytest
 
-from coomcap import capmcheck
-from coomcap.tech import LAYERS
+from coomcap.checks import capmcheck
+from coomcap.pdk.tech import LAYERS
 from conftest import built
 
 CAPM = (0.0, 0.0, 4.0, 4.0)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from coomcap import comparator
+from coomcap.sim import comparator
 
 ROOT      = Path(__file__).resolve().parents[1]
 POST      = ROOT / "benches" / "comparator_post.py"

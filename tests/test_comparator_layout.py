@@ -8,11 +8,11 @@ from functools import partial
 
 import pytest
 
-from coomcap import draw
-from coomcap.amplifier_layout import RISER_PITCH
-from coomcap.comparator_layout import NETS, PORTS, comparator_specimen, twin
-from coomcap.connect import Connectivity
-from coomcap.tech import GRID
+from coomcap.blocks.bands import RISER_PITCH
+from coomcap.blocks.comparator import NETS, PORTS, comparator_specimen, twin
+from coomcap.checks.connect import Connectivity
+from coomcap.pdk import draw
+from coomcap.pdk.tech import GRID
 import conftest
 from conftest import built, labelled_once_on_metal, region, value_of, with_value
 

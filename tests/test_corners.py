@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from coomcap import corners
+from coomcap.sim import corners
 
 LIBRARY = Path(__file__).resolve().parent / "cases" / "corners" / "sky130.lib.spice"
 

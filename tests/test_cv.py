@@ -12,7 +12,7 @@ import klayout.db as kdb
 import numpy as np
 import pytest
 
-from coomcap import cv
+from coomcap.sim import cv
 
 ROOT  = Path(__file__).resolve().parents[1]
 POST  = ROOT / "benches" / "cv_post.py"

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from coomcap import cvstudy
+from coomcap.study import cvstudy
 
 CASES = Path(__file__).resolve().parent / "cases" / "cv_study"
 VP    = cvstudy.SWEEP_VP

@@ -5,7 +5,7 @@
 
 import pytest
 
-from coomcap import aphase, cvstudy, equation3, loop
+from coomcap.study import aphase, cvstudy, equation3, loop
 
 
 def test_integrated_mid_point_is_the_mean_of_the_end_levels():

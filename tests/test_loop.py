@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coomcap import cvstudy, linearity, loop, mismatch, rampstudy
+from coomcap.study import cvstudy, linearity, loop, mismatch, rampstudy
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "loop"

@@ -5,11 +5,11 @@
 
 import pytest
 
-from coomcap import draw
-from coomcap.connect import Connectivity
-from coomcap.matched import centred_pattern, check_centroid, current_mirror, diff_pair
-from coomcap.specimens import mirror_specimen, pair_specimen
-from coomcap.tech import GRID
+from coomcap.checks.connect import Connectivity
+from coomcap.pdk import draw
+from coomcap.pdk.tech import GRID
+from coomcap.primitives.matched import (centred_pattern, check_centroid, current_mirror, diff_pair, mirror_specimen,
+                                        pair_specimen)
 from conftest import built, edited, on_metal, region
 
 SPECIMENS = {

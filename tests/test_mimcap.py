@@ -10,13 +10,15 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from coomcap import draw, mimcap, spice, stack
-from coomcap.connect import Connectivity
-from coomcap.mimcap import (BUS_EDGE, DUMMY_WIDTH, PATTERN, PLATE_GAP, PORTS, SAME_GAP, TAB, TAB_GAP, TARGETS,
-                            capacitance, check_layout, check_line, check_targets, gaps, half_turn, labels,
-                            mimcap_array, mimcap_specimen, unit_instances, unit_side)
-from coomcap.moscap import DUMMY_GROUP, GROUP_PROPERTY, Group, centroid, check_pattern
-from coomcap.tech import GRID, LAYERS
+from coomcap.checks.connect import Connectivity
+from coomcap.pdk import draw, spice
+from coomcap.pdk.schematic import Group
+from coomcap.pdk.tech import GRID, LAYERS
+from coomcap.primitives import mimcap, stack
+from coomcap.primitives.mimcap import (BUS_EDGE, DUMMY_WIDTH, PATTERN, PLATE_GAP, PORTS, SAME_GAP, TAB, TAB_GAP,
+                                       TARGETS, capacitance, check_layout, check_line, check_targets, gaps, half_turn,
+                                       labels, mimcap_array, mimcap_specimen, unit_instances, unit_side)
+from coomcap.primitives.moscap import DUMMY_GROUP, GROUP_PROPERTY, centroid, check_pattern
 from conftest import built, edited, on_metal, region
 
 CASES = Path(__file__).resolve().parent / "cases" / "mimcap"

@@ -9,11 +9,14 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from coomcap import build, draw, mos
-from coomcap.moscap import (GROUP_PROPERTY, TRACK_PITCH, Group, centroid, check_half_turn, check_pattern,
-                            column_gates, half_turn, moscap_array, track_slots)
-from coomcap.specimens import SPLIT_PATTERN, moscap_specimen
-from coomcap.tech import GRID
+from coomcap import build
+from coomcap.pdk import draw
+from coomcap.pdk.schematic import Group
+from coomcap.pdk.tech import GRID
+from coomcap.primitives import mos
+from coomcap.primitives.moscap import (GROUP_PROPERTY, SPLIT_PATTERN, TRACK_PITCH, centroid, check_half_turn,
+                                       check_pattern, column_gates, half_turn, moscap_array, moscap_specimen,
+                                       track_slots)
 from conftest import built, edited, on_metal, plain, region, turned
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -5,7 +5,7 @@
 
 import pytest
 
-from coomcap import ngspice
+from coomcap.sim import ngspice
 
 
 def fake(tmp_path, body):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from coomcap import plots
+from coomcap.study import plots
 
 CASES = Path(__file__).resolve().parent / "cases" / "plots"
 

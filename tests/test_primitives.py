@@ -6,7 +6,8 @@
 import klayout.db as kdb
 import pytest
 
-from coomcap import draw, guardring, mos
+from coomcap.pdk import draw
+from coomcap.primitives import guardring, mos
 from conftest import on_metal, region
 
 

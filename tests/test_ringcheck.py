@@ -11,7 +11,10 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from coomcap import build, draw, guardring, ringcheck
+from coomcap import build
+from coomcap.checks import ringcheck
+from coomcap.pdk import draw
+from coomcap.primitives import guardring
 from coomcap.specimens import SPECIMENS
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from coomcap import spice
+from coomcap.pdk import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "spice"

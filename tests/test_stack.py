@@ -11,13 +11,15 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from coomcap import draw, moscap, stack
-from coomcap.mimcap import INSET
-from coomcap.moscap import GROUP_PROPERTY, Group, moscap_array
-from coomcap.specimens import SPECIMENS, SPLIT_PATTERN, moscap_specimen
-from coomcap.stack import (ISLAND_LONG, ISLAND_SHORT, MIM_MARK, MIM_PROPERTY, capm_places, check_over_own,
-                           clear_of, moscap_stack, stack_specimen)
-from coomcap.tech import GRID, MIM, RULES
+from coomcap.pdk import draw
+from coomcap.pdk.schematic import Group
+from coomcap.pdk.tech import GRID, MIM, RULES
+from coomcap.primitives import moscap, stack
+from coomcap.primitives.mimcap import INSET
+from coomcap.primitives.moscap import GROUP_PROPERTY, SPLIT_PATTERN, moscap_array, moscap_specimen
+from coomcap.primitives.stack import (ISLAND_LONG, ISLAND_SHORT, MIM_MARK, MIM_PROPERTY, capm_places, check_over_own,
+                                      clear_of, moscap_stack, stack_specimen)
+from coomcap.specimens import SPECIMENS
 from conftest import built, edited, on_metal, plain, region, turned
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -5,10 +5,9 @@
 
 import pytest
 
-from coomcap import draw
-from coomcap.connect import Connectivity
-from coomcap.specimens import switch_specimen
-from coomcap.switch import PORTS
+from coomcap.checks.connect import Connectivity
+from coomcap.pdk import draw
+from coomcap.primitives.switch import PORTS, switch_specimen
 from conftest import built, edited, on_metal, region
 
 SPECIMENS = ["switch_tg", "switch_p", "switch_n"]
