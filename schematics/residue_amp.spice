@@ -12,8 +12,9 @@
 * With all three capacitors in feedback in the H phase, OUT carries little
 * load, and the fold and mirror poles leave under 30 degrees of phase
 * margin. XCC, a MiM capacitor of about 0.2 pF beside the amplifier, sets
-* the output pole for the H phase. At 0.3 pF the extracted cell settled
-* in 187 ns at ss_hot, over the 180 ns that the A phase allows.
+* the output pole for the H phase. Drawn at 12 um x 12 um (about 0.3 pF)
+* it made the extracted cell settle in 195.8 ns at ss_hot with the bench's
+* 86 fF load, over the 180 ns that the A phase allows.
 
 .subckt residue_amp INP INN OUT IBIAS VDD VSS
 
