@@ -57,7 +57,7 @@ The ports are listed below.
 3. Layout
 ---------
 
-The cell is drawn by ``coomcap.amplifier_layout`` from the project's
+The cell is drawn by ``coomcap.blocks.amplifier`` from the project's
 primitives as bands stacked from bottom to top, each in its own guard ring,
 and joined by met3 risers. The bands are listed below from the bottom.
 
@@ -93,24 +93,30 @@ FOLD1 and FOLD2 run on risers mirrored about the centre line, and no riser but
 FOLD1, FOLD2 and TAIL reaches the pair, so INN stays short. The end dummies of
 the rows are tied to the strip they share, so several sit on FOLD1, FOLD2,
 N1, N2, IBIAS and BP1 rather than on a supply. The cell passes DRC, LVS and
-extraction in ``signoff run signoff/column.toml``. Only the input pair is
-exactly common-centroid. The folded PMOS mirror leaves XM3 and XM4 about a
-third of a unit apart in centroid, and XM9 and XM10 one unit apart.
+extraction in ``signoff run signoff/column.toml`` at commit 4a5c8e6, run by
+``make``. Only the input pair is exactly common-centroid, and a layout test
+holds the centroids of INP and INN together. The PMOS mirror is folded into
+the rows baRb and acba (a for XM3, b for XM4), which leaves XM3 and XM4 a third
+of a unit apart in centroid along the rows and a third of a row apart across
+them. XM9 and XM10 share the row AB and sit one unit apart. These patterns are
+those that ``coomcap.blocks.amplifier`` draws at commit 3f455f3, whose cells
+are those of 4a5c8e6.
 
 4. Characteristics
 ------------------
 
 The figures below were printed by the amplifier bench on the extracted cell,
-with the extracted ``cap_array`` as its feedback network, in
-``signoff run signoff/column.toml`` at commit c8e5e2b
-(``build/signoff/column/spec/amplifier/CORNER/run.log``). The gain is the
-least over OUT = 0.28 V to 0.92 V in 20 mV steps, each level held by a DC
-servo. Loop gain is broken at the INN gate. In the A configuration C2 is in
-feedback and C1 sits on the references, and in the H configuration all three
-capacitors are in feedback. Both carry 86 fF on OUT for the comparators and
-switches, 36 fF more than before the comparators gained their
-preamplifiers (Comparator pair, Section 5). settle_ns is the later of the two times at which a 0.3 V residue
-step, up or down, comes within 0.1 mV of its final value.
+with the extracted ``cap_array`` as its feedback network, in ``signoff run
+signoff/column.toml`` at commit 4a5c8e6, run by ``make``
+(``build/signoff/column/spec/amplifier/CORNER/run.log`` and ``post.log``). The
+gain is the least over OUT = 0.28 V to 0.92 V in 20 mV steps, each level held
+by a DC servo. Loop gain is broken at the INN gate. In the A configuration C2
+is in feedback and C1 sits on the references, and in the H configuration all
+three capacitors are in feedback. Both carry 86 fF on OUT for the comparators
+and switches, 36 fF more than before the comparators gained their
+preamplifiers (Comparator pair, Section 5). settle_ns is the later of the two
+times at which a 0.3 V residue step, up or down, comes within 0.1 mV of its
+final value.
 
 .. list-table::
    :header-rows: 1
@@ -171,23 +177,59 @@ step, up or down, comes within 0.1 mV of its final value.
      - 134.7
      - 108.2
 
-The supply current counts the 2 uA of IBIAS. Over 30 mismatch samples at tt
-(the offset bench, ``benches/amplifier_offset.sp``, in the same run), the
-input offset has a mean of −0.11 mV and a sigma of 2.78 mV, so mean ± 3 sigma
-lies at −8.46 mV and +8.23 mV. The threshold budget of the plan allows 20 mV
+The supply current counts the 2 uA of IBIAS. The offset bench
+(``benches/amplifier_offset.sp``) ran 30 mismatch samples at tt in the same
+run. The mean and the sigma (with n − 1) of its 30 offset_mv figures are
+−0.11 mV and 2.78 mV, so mean ± 3 sigma lies at −8.46 mV and +8.23 mV, as the
+row amplifier_offset_mc prints. The threshold budget of the plan allows 20 mV
 of residue shift, or about 18 mV of offset (coomcap column ADC architecture,
-Section 8.2). The noise is about a fifth of the 0.586 mV input row before
-the halved first residue doubles it.
+Section 8.2). The noise is about a fifth of the 0.586 mV input row before the
+halved first residue doubles it.
 
-A hand calculation at OUT = 0.60 V and tt, gm2 times the output resistance
-from the operating point, gives 66.4 dB against 67.8 dB simulated on the
-schematic, and a unit test holds the two together.
+At OUT = 0.60 V and tt, gm2 times the output resistance,
+(gm6 ro6 (ro2 ‖ ro4)) ‖ (gm8 ro8 ro10), gives 66.4 dB from the operating point
+of the schematic (``ngspice -b op.sp`` in ``tests/cases/amplifier`` at commit
+3f455f3). The amplifier bench on the schematic gives 67.8 dB at that level and
+65.2 dB as its least, at OUT = 0.28 V (``signoff sim signoff/column.toml
+amplifier --schematic --corner tt`` at commit 3f455f3). A unit test holds the
+hand figure within 3 dB of the simulated one, from committed copies of both
+outputs that these runs repeat.
 
 The gain at ss_hot is the narrowest margin, 1.4 dB at OUT = 0.92 V, where XM4
-and XM6 run out of headroom. A 3 uA bias brought settling at ss_hot to
-129 ns but the gain to 57.6 dB (``signoff sim signoff/column.toml amplifier
---corner ss_hot`` on the extracted cell), and a 0.3 pF XCC gave 187 ns of
-settling at ss_hot in the run before cb1f99b, so both were set back.
+and XM6 run out of headroom. Two changes that would speed up settling were
+tried with the 86 fF load, each in a scratch copy of commit 3f455f3 with the
+cells rebuilt, by ``signoff sim signoff/column.toml amplifier --corner
+ss_hot`` on the extracted cell. The first raised the bench's ibias parameter
+to 3 uA, so every branch carries 1.5 times its current. The second drew XCC at
+W = L = 12 um, about 0.3 pF. Their figures at ss_hot are listed below, with
+the cell as built from the run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - As built
+     - IBIAS of 3 uA
+     - XCC of 12 um × 12 um
+   * - gain_db
+     - 61.39
+     - 57.64
+     - 61.39
+   * - settle_ns
+     - 167.1
+     - 116.1
+     - 195.8
+   * - phase margin, H, degrees
+     - 58.7
+     - 58.4
+     - 62.7
+   * - supply current, uA
+     - 19.9
+     - 29.7
+     - 19.9
+
+The larger bias fails amplifier_gain, and the larger XCC fails settle, so
+neither was taken.
 
 5. Planted fault
 ----------------
@@ -195,13 +237,40 @@ settling at ss_hot in the run before cb1f99b, so both were set back.
 ``tests/faults/shrunk_input_pair.patch`` reduces W and L of XM1 and XM2
 together, to the smallest pair that the pair primitive can draw: two fingers
 of 1.4 um at L = 0.15 um. It is the ``[[fault]]`` entry shrunk_input_pair of
-the column configuration, which must fail amplifier_gain. On the schematic at
-tt the shrunk pair gives 57.8 dB (``signoff sim signoff/column.toml
-amplifier --schematic --corner tt`` on a patched copy). On the extracted cell, in the
-faults check of the run of Section 4
-(``build/signoff/column/faults/shrunk_input_pair/run/spec/amplifier/CORNER/post.log``),
-it gives 58.46 dB at tt, 54.70 dB at ss_hot and 58.41 dB at ff_cold, so
-amplifier_gain fails at every corner and the fault is caught.
+the column configuration, which must fail amplifier_gain. The least gain of
+the clean and the shrunk pair is listed below. The schematic figures come
+from ``signoff sim signoff/column.toml amplifier --schematic --corner tt`` at
+commit 3f455f3, once on a clean copy and once on a copy with the patch
+applied. The extracted figures come from the run of Section 4, whose faults
+check builds the patched cell and runs the bench on it
+(``build/signoff/column/faults/shrunk_input_pair/run/spec/amplifier/CORNER/post.log``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Corner
+     - Clean, dB
+     - Shrunk pair, dB
+   * - schematic
+     - tt
+     - 65.21
+     - 57.80
+   * - extracted
+     - tt
+     - 64.64
+     - 58.46
+   * - extracted
+     - ss_hot
+     - 61.39
+     - 54.70
+   * - extracted
+     - ff_cold
+     - 64.46
+     - 58.41
+
+amplifier_gain fails at every corner, so the fault is caught, and the faults
+check of that run passes.
 
 6. Not run
 ----------
@@ -214,3 +283,4 @@ The items below were not run.
   clipping.
 - The crossings of the specification's ranges.
 - Offset at ss_hot and ff_cold.
+- The two changes of Section 4 at tt and ff_cold, and on the schematic.
