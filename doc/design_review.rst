@@ -1,6 +1,6 @@
 .. ----------------------------------------------------------------------------
 .. design_review.rst
-.. Findings of the plan reviews and what covers them
+.. Findings on the column plan and the state of their tests
 .. ----------------------------------------------------------------------------
 
 =============
@@ -11,27 +11,41 @@ Design review
 --------
 
 The plan of the 9-bit 1.5-bit/cycle cyclic ADC column with MOS capacitors
-(coomcap column ADC architecture) was reviewed before design work began. The
-reviewers had no part in the plan and were given only the requirements and the
-plan. They worked concrete cases through it by reading and hand calculation,
-and reported only faults that they could show with a failing case
-(Design review of the column ADC plan, Section 1).
+(coomcap column ADC architecture) was read against the requirements before
+design work began. Concrete cases were worked through it, its budgets were
+recomputed, and only faults that could be shown with a failing case were kept
+(Design review of the column ADC plan, Section 1). The figures of each failing
+case come from that calculation and not from a run.
 
-Each finding was checked against the plan, and the plan was changed for every
-one of them (coomcap column ADC architecture, Sections 2, 3, 4, 6 and 8). No
+Each finding was read against the plan, and the plan was changed for every one
+of them (coomcap column ADC architecture, Sections 2, 3, 4, 6 and 8). No
 requirement was eased. Two derived rows were added to the specification before
 design work started: carry_codes, and the wider 0.28 V to 0.92 V output range
 of amplifier_gain.
 
-At present the primitive library is built (the MOS-capacitor arrays, the
+Built today are the primitive library (the split MOS-capacitor arrays, the
 common-centroid pair, the current mirrors, the switches and the guard rings
-with their check), with the behavioural loop and the C–V and ramp studies. Where the part that will cover a finding does not exist yet, the table
-names that part and its row in the pending list. One LSB is 1.172 mV.
+with their check), the behavioural loop with the C–V and ramp studies, the
+column's capacitor array ``cap_array`` with its MiM twin ``mimcap_array`` and
+its stacked twin ``moscap_stack_nvt``, the residue amplifier ``residue_amp``
+and the comparator pair ``comparator_pair``. The column's other parts (the
+top-plate switches, DAC steering gates, input select, output hold, load and
+bias) are not built, and neither are the column itself, its conversion,
+linearity and noise benches, or the digital logic. The last column of each
+table says which part of the test that a finding needs is built and run, and
+which is not, with the row of ``signoff/pending`` that holds the rest.
+
+Figures are named with the run that made them. "Column run at 4a5c8e6" is
+``signoff run signoff/column.toml`` in ``make`` at commit 4a5c8e6, and
+"primitives run at 4a5c8e6" is ``signoff run signoff/primitives.toml`` in the
+same ``make``. "Study run at ea1d18e" is ``make study`` at commit ea1d18e. One
+LSB is 1.172 mV.
 
 2. Findings of the first review
 -------------------------------
 
-The findings, their fixes and the tests that cover them are listed below.
+The findings, their fixes and the state of the test or run that each needs
+are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +55,7 @@ The findings, their fixes and the tests that cover them are listed below.
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - R1. Comparator thresholds never reach DNL
      - A lower comparator moved by +90 mV gives D1 = 0 at VIN = 0.600 V with a
        residue near 0.91 V, and codes 256 to about 272 disappear. The planned
@@ -51,12 +65,14 @@ The findings, their fixes and the tests that cover them are listed below.
      - The linearity command measures both trip points of the comparators in
        the extracted column, at the same corner and sample, and the loop
        decides at them.
-     - Partly. The loop decides at the trip points that it is given, and
-       unit tests place each threshold just inside and just outside each
-       window edge, in both signs, with linear and with MOS capacitors
-       (``tests/test_loop.py``). The threshold fault
-       (unbuilt:fault:comparator_threshold) and the measured trip points of
-       the linearity bench (unbuilt:bench:linearity) are not built yet.
+     - Partly built. The loop decides at the trip points that it is given,
+       and unit tests (``tests/test_loop.py``) place each threshold just
+       inside and just outside each window edge, in both signs, with linear
+       and with MOS capacitors. The threshold patch moves the VCL comparator
+       past the window on the comparator bench (R6). Not built: the trip
+       points measured in the column by the linearity bench
+       (unbuilt:bench:linearity), and the ``[[fault]]`` entry that must fail
+       dnl (unbuilt:fault:comparator_threshold).
    * - R2. Merged halves cannot move DNL
      - With C1a and C1b merged and D = 1 taken from a 0.6 V reference, the
        mid-point moves by (a1/2)(0.3 V)², about 4 mV or 1.7 LSB at the
@@ -65,12 +81,13 @@ The findings, their fixes and the tests that cover them are listed below.
      - high
      - The three DAC charge levels are taken from one transistor-level A-phase
        run of the extracted column for each of D = 0, 1 and 2.
-     - Partly. The loop takes the three DAC levels as inputs, a unit test
-       holds the DNL of a mid-point moved by 0.5 LSB to the hand figure, and
-       the ramp study gives merged halves 3.7 LSB at the 0.45 V ramp. The
-       levels from the extracted column and the fault for DNL
-       (unbuilt:fault:merged_halves_dnl, unbuilt:bench:linearity) are not
-       built yet.
+     - Partly built. The loop takes the three DAC levels as inputs, and a
+       unit test holds the DNL of a mid-point moved by 0.5 LSB to the
+       calculated figure. Merged halves give 3.7 LSB at the 0.45 V ramp at tt
+       (study run at ea1d18e, Ramp study of the cyclic loop, Section 3). Not
+       built: the levels from A-phase runs of the extracted column
+       (unbuilt:bench:linearity), and the fault for DNL
+       (unbuilt:fault:merged_halves_dnl).
    * - R3. A ramp at 0.6 V cannot see the split
      - Sixty 1 LSB steps around 0.6 V span 0.565 V to 0.635 V, inside the D1
        thresholds (0.525 V, 0.675 V) and the D2 thresholds (0.5625 V,
@@ -79,11 +96,12 @@ The findings, their fixes and the tests that cover them are listed below.
      - high
      - Every ramp and the carry inputs of the conversion bench are centred
        on 0.525 V and 0.675 V as well as on 0.6 V.
-     - The ramp study (Ramp study of the cyclic loop, Section 3) gives
-       merged halves 0.47 LSB at 0.6 V, 1.9 LSB at 0.525 V, 3.7 LSB at
-       0.45 V and missing codes at 0.675 V and 0.75 V, with the split array
-       under 0.01 LSB at all five centres. The carry inputs belong to the conversion bench
-       (unbuilt:bench:conversion).
+     - Partly built. The ramps are run at every centre in the ramp study
+       (study run at ea1d18e, Ramp study of the cyclic loop, Section 3). At
+       tt merged halves give 0.47 LSB at 0.6 V, 1.9 LSB at 0.525 V and
+       3.7 LSB at 0.45 V, and miss codes at 0.675 V and 0.75 V, while split
+       halves stay at 0.006 LSB or less at all five centres. Not built: the
+       carry inputs of the conversion bench (unbuilt:bench:conversion).
    * - R4. Kit Monte Carlo leaves MOS capacitors matched
      - nfet_03v3_nvt varies only its threshold, about 2.9 mV for a
        9 um × 0.9 um unit, which slides a C–V curve held in inversion and
@@ -95,13 +113,15 @@ The findings, their fixes and the tests that cover them are listed below.
        unused oxide-thickness mismatch constant for the 3.3 V oxide. If no
        9-bit sample misses codes, the calibration test also runs at 12 bits
        in the behavioural loop and the 9-bit miss is listed.
-     - Partly. ``coomcap.mismatch`` draws the error per unit, and the ramp
-       study's Monte Carlo prints the spread of C1/C2, the split error, the
-       uncalibrated DNL and the missing codes of 30 samples. No sample misses
-       codes, which is listed as miss:study:mc_missing_codes. The cv bench
-       does not add the error yet, and the linearity bench and the
-       calibration test are unbuilt:bench:linearity and
-       unbuilt:bench:calibration_test.
+     - Partly built. ``coomcap.study.mismatch`` draws the error for each
+       unit, and the Monte Carlo of the ramp study prints the spread of
+       C1/C2, the split error, the uncalibrated DNL and the missing codes of
+       30 samples in the behavioural loop (study run at ea1d18e, Ramp study
+       of the cyclic loop, Section 5). No sample misses codes, which is
+       listed as miss:study:mc_missing_codes. Not built: the error in the cv
+       bench (C–V study of the MOS capacitors, Section 7), the linearity
+       bench at 30 seeds (unbuilt:bench:linearity) and the calibration test
+       (unbuilt:bench:calibration_test).
    * - R5. Threshold budget did not close
      - A comparator at the 60 mV limit, plus 1.1 times a 17 mV amplifier
        offset, plus a few mV of kickback, reaches about 82 mV against a
@@ -110,15 +130,17 @@ The findings, their fixes and the tests that cover them are listed below.
      - high
      - The threshold error is budgeted at 50 mV at 3 sigma, with a comparator
        design target of 25 mV inside the 60 mV comparator_offset limit.
-     - Partly. The narrow side of the window lies at +69 mV to +71 mV at the
-       three corners (C–V study of the MOS capacitors, Section 6), so the
-       50 mV budget closes there. The linearity bench with measured thresholds and
-       offsets at 30 samples is unbuilt:bench:linearity. On the extracted
-       comparator pair, mean ± 3 sigma of 30 samples lies inside −8.0 mV to
-       +23.9 mV at every corner, inside the 25 mV target, and the row
-       comparator_offset holds it. The kick on the real load moves the
-       thresholds by 0.2 mV or less, and the measured terms add to
-       33.4 mV (Comparator pair, Sections 4 to 6).
+     - Partly built. The narrow side of the window lies at +69.2 mV to
+       +71.6 mV over the three corners (study run at ea1d18e, C–V study of
+       the MOS capacitors, Section 6), so the 50 mV budget closes there. On
+       the extracted comparator pair, mean ± 3 sigma of 30 samples lies
+       inside −8.0 mV to +23.9 mV at every corner, inside the 25 mV target,
+       and the row comparator_offset holds it. With 1.1 times the
+       amplifier's 8.46 mV and a kick that moves the thresholds by 0.2 mV or
+       less, the measured terms add to 33.4 mV (column run at 4a5c8e6,
+       Comparator pair, Sections 4 to 6). Not built: the linearity bench
+       with measured thresholds and offsets at 30 samples
+       (unbuilt:bench:linearity).
    * - R6. Redundancy window not symmetric
      - The conversion is linear in q, not in V. With a1 near 0.1/V the lower
        threshold can move +70 mV or −79 mV before a residue runs past VRL or
@@ -129,13 +151,18 @@ The findings, their fixes and the tests that cover them are listed below.
        stated in the datasheet. The threshold fault is planted beyond the
        wider edge, and the forced calibration input is held between about
        0.45 V and 0.59 V.
-     - The loop steps each threshold in 1 mV steps at each corner with the
-       fitted laws and records where missing codes begin. The edges are in
-       C–V study of the MOS capacitors, Section 6, and go into the column datasheet
-       (unbuilt:doc:datasheet). The planted comparator_threshold fault moves
-       the VCL threshold to +130.9 mV at tt, past the wider edge, in a test
-       on the comparator bench. Its [[fault]] entry, which must fail dnl,
-       waits for the linearity bench (unbuilt:fault:comparator_threshold).
+     - Partly built. The loop steps each threshold in 1 mV steps at each
+       corner with the fitted laws and records where missing codes begin
+       (study run at ea1d18e, C–V study of the MOS capacitors, Section 6).
+       The comparator_threshold patch moves the VCL threshold to +148.3 mV
+       on the schematic at tt, past the wider edge (Comparator pair,
+       Section 7, and ``signoff sim signoff/column.toml comparator
+       --schematic --corner tt`` on a copy of commit 3f455f3 with the patch
+       applied). A test applies the patch to a copy and finds that threshold
+       past 75 mV on the comparator bench. Not built: the column datasheet
+       that gives the edges (unbuilt:doc:datasheet), the ``[[fault]]`` entry
+       that must fail dnl (unbuilt:fault:comparator_threshold), and the
+       forced calibration input (unbuilt:block:digital).
    * - R7. Amplifier offset moves the end codes
      - An amplifier offset of about 6 mV at 1 sigma shifts the transfer curve
        by about 1.7 times itself, about 29 mV or 25 LSB at 3 sigma. A ramp
@@ -146,12 +173,12 @@ The findings, their fixes and the tests that cover them are listed below.
        overdrives the range by the offset budget and judges DNL on the codes
        reached, and the datasheet states the input range that all samples
        reach.
-     - Partly. The amplifier bench on the extracted residue_amp gives
-       62.84 dB at OUT = 0.28 V and 61.39 dB at 0.92 V at ss_hot, and an
-       offset of −0.11 mV ± 8.35 mV at 3 sigma over 30 samples at tt
-       (Residue amplifier, Section 4). The codes at 0.300 V and 0.900 V for
-       each of 30 seeds wait for the linearity bench
-       (unbuilt:bench:linearity).
+     - Partly built. The amplifier bench on the extracted residue_amp
+       gives 62.84 dB at OUT = 0.28 V and 61.39 dB at 0.92 V at ss_hot, and
+       the offset bench −0.11 mV ± 8.35 mV at 3 sigma over 30 samples at tt
+       (column run at 4a5c8e6, Residue amplifier, Section 4). Not built: the
+       overdriven linearity ramp and the codes at 0.300 V and 0.900 V for
+       each of 30 seeds (unbuilt:bench:linearity).
    * - R8. No row judged the transistor-level conversion
      - A 150 ns settling time at ss_hot would have printed 370 kS/s although
        no conversion ran at that speed. A transistor-level code 2 LSB away
@@ -161,7 +188,7 @@ The findings, their fixes and the tests that cover them are listed below.
        the transistor-level carry inputs and the behavioural loop to 1 LSB.
        rate_ksps is the rate actually run, and is printed as 0 when
        carry_codes fails.
-     - Not built yet. A run of the conversion bench (unbuilt:bench:conversion)
+     - Not built. A run of the conversion bench (unbuilt:bench:conversion)
        at ss_hot with the phase shortened until settling breaks must show a
        code difference above 1 LSB and a rate of 0.
    * - R9. Comparators strobed on the sampling edge
@@ -170,16 +197,18 @@ The findings, their fixes and the tests that cover them are listed below.
        instant C1 samples VOUT, this is about 0.2 LSB at each D2 transition.
      - medium
      - The comparators are strobed at mid-phase in H and S phases.
-     - Partly. The kickback bench strobes at mid-phase on the extracted
-       amplifier and array. The first comparators, with their input pair on
-       VOUT, kicked it by up to 46 mV and moved their thresholds by up to
-       +29 mV, far above the plan's estimate. A static preamplifier now
-       isolates VOUT. The kick is 1.5 mV or less, the step left when C1
-       samples at the phase end 0.10 mV or less, and the threshold shift
-       0.2 mV or less at every corner, and the rows kick_peak, kick_left and
-       kick_shift hold them under 5 mV (Comparator pair, Section 5). The
-       conversion with the strobe enabled and disabled is
-       unbuilt:bench:conversion.
+     - Partly built. The kickback bench strobes the comparators at
+       mid-phase on the extracted amplifier and array. The first comparators,
+       with their input pair on VOUT, kicked it by up to 46 mV and moved
+       their thresholds by up to +29 mV, far above the plan's estimate
+       (``.ci/run`` at commit 68e936a, Comparator pair, Section 5). A static
+       preamplifier now isolates VOUT. The kick is 1.5 mV or less, the step
+       left when C1 samples at the phase end 0.103 mV or less, and the
+       threshold shift 0.2 mV or less at every corner, and the rows
+       kick_peak, kick_left and kick_shift hold them under 5 mV (column run
+       at 4a5c8e6, Comparator pair, Section 5). Not built: the
+       transistor-level conversion with the strobe enabled and disabled
+       (unbuilt:bench:conversion).
    * - R10. Shrunk input pair may still meet 60 dB
      - The pair sits near moderate inversion at 10 uA. Shrinking it to
        W = 0.42 um costs about 5 dB and a shorter L a few dB more, so an
@@ -188,10 +217,11 @@ The findings, their fixes and the tests that cover them are listed below.
      - The patch reduces W and L together. If the smallest legal pair still
        meets 60 dB, the fault is listed as a miss with both gains, and the
        clean design is not made weaker.
-     - The shrunk-pair fault, W and L of the pair reduced together to the
-       smallest pair that the pair primitive draws, gives 58.46, 54.70 and
-       58.41 dB at tt, ss_hot and ff_cold against 64.64, 61.39 and 64.46 dB
-       clean, so amplifier_gain catches it (Residue amplifier, Section 5).
+     - Built. The shrunk-pair fault, W and L of the pair reduced together
+       to the smallest pair that the pair primitive draws, gives 58.46, 54.70
+       and 58.41 dB at tt, ss_hot and ff_cold against 64.64, 61.39 and
+       64.46 dB clean, so amplifier_gain fails at every corner and the faults
+       check passes (column run at 4a5c8e6, Residue amplifier, Section 5).
    * - R11. MOS array not denser than MiM
      - A 25 fF nfet_03v3_nvt unit at L = 0.9 um with contacted S/D takes
        about 15.5 um² (1.6 fF/um²), against about 1.4 fF/um² for cap_mim_m3_1
@@ -201,10 +231,12 @@ The findings, their fixes and the tests that cover them are listed below.
      - The plan states the expected ratio and keeps capacitor_area as a
        printed stretch miss. The lvt factor is corrected, and caparea
        compares arrays of equal capacitance, dummies and enclosures.
-     - The caparea bench of the column configuration compares cap_array
-       and moscap_stack_nvt with the MiM twin mimcap_array at equal
-       capacitance and prints capacitor_area (Capacitor builds and their
-       area). ``tests/test_mimcap.py`` holds the MiM unit pitch to the kit's
+     - Built. The caparea bench of the column configuration compares
+       cap_array and moscap_stack_nvt with the MiM twin mimcap_array at equal
+       capacitance at tt, and prints capacitor_area as 0.775 at tt and 0.653
+       to 0.914 over the corners, a stretch miss (column run at 4a5c8e6,
+       Capacitor builds and their area, Section 5).
+       ``tests/test_mimcap.py`` holds the MiM unit pitch to the kit's
        minimum spacings.
 
 3. Second review
@@ -226,7 +258,7 @@ load_current. The findings are listed below with the part that covers each.
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - S1. Nine decisions cannot round to 9 bits
      - Nine 1.5-bit decisions leave raw steps of 0.5 LSB, and with opposite
        25 mV comparator offsets at the last decision \|DNL\| reaches about
