@@ -13,9 +13,10 @@ Design review
 The plan of the 9-bit 1.5-bit/cycle cyclic ADC column with MOS capacitors
 (coomcap column ADC architecture) was read against the requirements before
 design work began. Concrete cases were worked through it, its budgets were
-recomputed, and only faults that could be shown with a failing case were kept
-(Design review of the column ADC plan, Section 1). The figures of each failing
-case come from that calculation and not from a run.
+recomputed, and only faults that could be shown with a failing case were
+kept. The findings and their failing cases are those of Design review of the
+column ADC plan, Sections 1 and 3. Their figures were worked out from the
+plan, and those of D1 from the first arrays, and no run is named for them.
 
 Each finding was read against the plan, and the plan was changed for every one
 of them (coomcap column ADC architecture, Sections 2, 3, 4, 6 and 8). No
@@ -169,7 +170,7 @@ are listed below.
        over 0.3 V to 0.9 V then reports codes 0 to 24 missing, and residues
        reach 0.28 V to 0.92 V, outside the range where gain was checked.
      - medium
-     - amplifier_gain covers a 0.28 V to 0.92 V output. The linearity ramp
+     - amplifier_gain holds a 0.28 V to 0.92 V output. The linearity ramp
        overdrives the range by the offset budget and judges DNL on the codes
        reached, and the datasheet states the input range that all samples
        reach.
@@ -242,13 +243,14 @@ are listed below.
 3. Second review
 ----------------
 
-A second review of the changed plan was filed as an issue with four cases,
-found by reading the plan and the specification, and the first layouts added
-a fifth. The plan was then given to one more reviewer, who worked by hand and
-with short behavioural models and found four more. The plan was changed for
-each (coomcap column ADC architecture, Sections 2, 3, 4, 6 and 8), and three
-derived rows were added to the locked column limits: range, range_mc and
-load_current. The findings are listed below with the part that covers each.
+The changed plan was read again against the specification, which gave four
+cases (S1 to S4), and the first layouts gave a fifth (D1). A further reading
+of the plan against the requirements, with concrete cases worked through by
+calculation and with short behavioural models, gave four more (S5 to S8). The
+plan was changed for each (coomcap column ADC architecture, Sections 2, 3, 4,
+6 and 8), and three derived rows were added to the locked column limits:
+range, range_mc and load_current. The findings are listed below with the state
+of the test or run that each needs.
 
 .. list-table::
    :header-rows: 1
@@ -266,9 +268,12 @@ load_current. The findings are listed below with the part that covers each.
      - high
      - Twelve decisions in 24 phases of 200 ns (208 kS/s). The calibrated
        sum is rounded once to 9 bits.
-     - Partly. The behavioural loop makes twelve decisions and rounds once.
-       The calibration model (unbuilt:block:digital) and the linearity bench
-       (unbuilt:bench:linearity) are not built yet.
+     - Partly built. The behavioural loop makes twelve decisions and rounds
+       once, and a unit test places every transition of the ideal loop on
+       the grid that twelve decisions leave. Not built: the loop run with
+       opposite 25 mV offsets at the last decision and the calibration model
+       (unbuilt:block:digital), and the linearity bench
+       (unbuilt:bench:linearity).
    * - S2. An offset clips the input range unseen
      - An offset that shifts the curve by +30 mV gives the top code from
        0.87 V up, and the DNL rows judge only the codes reached.
@@ -276,21 +281,23 @@ load_current. The findings are listed below with the part that covers each.
      - S0 samples VIN on C2 and the split mid-point on C1, so the first
        residue is halved, and calibration maps VRL and VRH to the end codes.
        The rows range and range_mc hold the lost range to 1 LSB.
-     - Partly. The loop forms the halved first residue, and a unit test
-       checks it. range and range_mc wait for the linearity bench
-       (column:spec:range, column:spec:range_mc).
+     - Partly built. The loop forms the halved first residue, and a unit
+       test checks it. Not built: the calibration of VRL and VRH to the end
+       codes (unbuilt:block:digital), and the rows range and range_mc, which
+       wait for the linearity bench and the column (column:spec:range,
+       column:spec:range_mc).
    * - S3. Slewing at a carry is hidden
      - A larger step 1 % short at ss_hot is about 1 LSB on one side of a
        carry, while the loop uses the DC transfer and every row passes.
      - high
      - The conversion bench records the residue at the end of every A phase
        on both sides of each carry, and the loop takes in their deviations.
-     - Partly. The settle row holds the A-phase settling of the extracted
-       residue_amp with the extracted array to 180 ns at every corner
-       (167.1 ns at ss_hot with 86 fF for the comparators and switches,
-       Residue amplifier, Section 4). The full-rate
-       residues at the carries wait for unbuilt:bench:conversion and
-       unbuilt:bench:linearity.
+     - Partly built. The settle row holds the A-phase settling of the
+       extracted residue_amp with the extracted array to 180 ns at every
+       corner, 167.1 ns at ss_hot with 86 fF for the comparators and switches
+       (column run at 4a5c8e6, Residue amplifier, Section 4). Not built: the
+       full-rate residues at the carries (unbuilt:bench:conversion) and
+       their use in the linearity loop (unbuilt:bench:linearity).
    * - S4. Load and pixel source unchecked
      - A voltage source at VIN hides a load cascode that collapses at a
        0.3 V line at ss_hot, and 500 fF needs 60 ns of S0 at 5 uA.
@@ -298,7 +305,7 @@ load_current. The findings are listed below with the part that covers each.
      - VIN comes through a source follower of kit devices and a stated line
        capacitance, loaded by the column's own sink. load_current holds
        5 uA or more over a 0.3 V to 0.9 V line.
-     - Not built yet (unbuilt:block:column, unbuilt:bench:conversion).
+     - Not built (unbuilt:block:column, unbuilt:bench:conversion).
    * - D1. The first arrays were less dense than MiM
      - moscap_nvt held 520 fF in 1270 um² (0.41 fF/um²), because 25
        full-size dummies and buses beside the array took three quarters of
@@ -307,24 +314,29 @@ load_current. The findings are listed below with the part that covers each.
      - A density target of 1.2 fF/um² over the whole cell, dummies no wider
        than one unit row or column, buses over the units, and a stacked
        MiM-over-MOS build as the rival for the area stretch row.
-     - The redrawn moscap_nvt reaches 1.34 fF/um² at tt (Split MOS-capacitor
-       arrays, Section 4). The caparea bench compares cap_array and
-       moscap_stack_nvt with the MiM twin mimcap_array (Capacitor builds and
-       their area).
+     - Partly built. The redrawn moscap_nvt reaches 1.34 fF/um² at tt and
+       1.32 fF/um² to 1.37 fF/um² over the corners (primitives run at
+       4a5c8e6, Split MOS-capacitor arrays, Section 4), and the caparea bench
+       compares cap_array and moscap_stack_nvt with the MiM twin
+       mimcap_array (R11). Not built: a stacked rival that meets the kit's
+       rule capm.10. moscap_stack_nvt breaks it, so the caparea bench leaves
+       it out of capacitor_area (miss:primitive:stack_capm10), and the
+       cap_mim_m3_2 stack that the plan now names as the rival (coomcap
+       column ADC architecture, Section 4.1) is not drawn yet.
    * - S5. No forced-decision input inside the window
      - With D1 forced to 1 the second residue equals VIN, so forcing at VRL
        or VRH puts it on a fixed point, and a −3 mV offset makes every
        measured DAC step about 10 mV wrong.
      - high
      - The forced pairs are converted at VQL = 0.45 V and VQH = 0.75 V.
-     - Not built yet (unbuilt:block:digital).
+     - Not built (unbuilt:block:digital).
    * - S6. Calibration noise not budgeted
      - One forced pair measures a step with about 0.5 mV rms of noise, which
        gives a worst \|DNL\| of 0.87 LSB over 30 samples.
      - high
      - Each weight is the mean of 64 forced pairs or more, and the loop gives
        each calibration conversion the measured noise.
-     - Not built yet (unbuilt:block:digital, unbuilt:bench:noise).
+     - Not built (unbuilt:block:digital, unbuilt:bench:noise).
    * - S7. One DAC step cannot hold the split mismatch
      - A 0.127 % mismatch between the halves moves the D = 1 level by
        0.19 mV rms, up to 0.5 LSB over 30 samples, and an unbounded
@@ -332,17 +344,20 @@ load_current. The findings are listed below with the part that covers each.
      - medium
      - The two DAC steps are calibrated apart, and the D = 1 correction is
        bounded to ±1 mV.
-     - Partly. The ramp study's Monte Carlo gives the uncalibrated DNL of
-       30 samples, worst −0.41 LSB, mostly from C1/C2 rather than the split
-       (Ramp study of the cyclic loop, Section 5). The bounded correction is
-       unbuilt:block:digital.
+     - Partly built. The Monte Carlo of the ramp study gives the
+       uncalibrated DNL of 30 samples, worst −0.41 LSB, mostly from C1/C2
+       rather than the split (study run at ea1d18e, Ramp study of the cyclic
+       loop, Section 5). Not built: the two DAC steps calibrated apart with
+       the bounded D = 1 correction (unbuilt:block:digital), and dnl_mc with
+       that correction (unbuilt:bench:linearity).
    * - S8. Ramps centred on the old decision inputs
      - With the halved first residue, D1 changes at 0.45 V and 0.75 V, and
        the merged counter-case shows only about 1.9 LSB at 0.525 V and
        0.675 V.
      - medium
      - Ramps and carry inputs at 0.45 V, 0.525 V, 0.6 V, 0.675 V and 0.75 V.
-     - The ramp study runs all five centres (Ramp study of the cyclic loop,
-       Section 3): merged halves give 2.9 LSB to 4.6 LSB at 0.45 V and miss
-       codes at 0.75 V. The carry inputs belong to
-       unbuilt:bench:conversion.
+     - Partly built. The ramp study runs all five centres (study run at
+       ea1d18e, Ramp study of the cyclic loop, Section 3). Merged halves give
+       2.9 LSB to 4.6 LSB at 0.45 V over the corners and miss codes at
+       0.75 V. Not built: the carry inputs of the conversion bench
+       (unbuilt:bench:conversion).
