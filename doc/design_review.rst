@@ -135,13 +135,13 @@ are listed below.
        +71.6 mV over the three corners (study run at ea1d18e, C–V study of
        the MOS capacitors, Section 6), so the 50 mV budget closes there. On
        the extracted comparator pair, mean ± 3 sigma of 30 samples lies
-       inside −8.0 mV to +23.9 mV at every corner, inside the 25 mV target,
-       and the row comparator_offset holds it. With 1.1 times the
-       amplifier's 8.46 mV and a kick that moves the thresholds by 0.2 mV or
-       less, the measured terms add to 33.4 mV (column run at 4a5c8e6,
-       Comparator pair, Sections 4 to 6). Not built: the linearity bench
-       with measured thresholds and offsets at 30 samples
-       (unbuilt:bench:linearity).
+       inside −8.0 mV to +23.9 mV at every corner in the column run at
+       4a5c8e6, inside the 25 mV target, and the row comparator_offset
+       holds it. With 1.1 times the amplifier offset of 8.46 mV at 3 sigma
+       and a kick that moves the thresholds by 0.2 mV or less, from the same
+       run, the measured terms add to 33.4 mV (Comparator pair, Sections 4
+       to 6). Not built: the linearity bench with measured thresholds and
+       offsets at 30 samples (unbuilt:bench:linearity).
    * - R6. Redundancy window not symmetric
      - The conversion is linear in q, not in V. With a1 near 0.1/V the lower
        threshold can move +70 mV or −79 mV before a residue runs past VRL or
