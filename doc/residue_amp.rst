@@ -192,8 +192,8 @@ of the schematic (``ngspice -b op.sp`` in ``tests/cases/amplifier`` at commit
 3f455f3). The amplifier bench on the schematic gives 67.8 dB at that level and
 65.2 dB as its least, at OUT = 0.28 V (``signoff sim signoff/column.toml
 amplifier --schematic --corner tt`` at commit 3f455f3). A unit test holds the
-hand figure within 3 dB of the simulated one, from committed copies of both
-outputs that these runs repeat.
+calculated figure within 3 dB of the simulated one, from committed copies of
+both outputs that these runs repeat.
 
 The gain at ss_hot is the narrowest margin, 1.4 dB at OUT = 0.92 V, where XM4
 and XM6 run out of headroom. Two changes that would speed up settling were
