@@ -91,16 +91,16 @@ and joined by met3 risers. The bands are listed below from the bottom.
 
 FOLD1 and FOLD2 run on risers mirrored about the centre line, and no riser but
 FOLD1, FOLD2 and TAIL reaches the pair, so INN stays short. The end dummies of
-the rows are tied to the strip they share, so several sit on FOLD1, FOLD2,
-N1, N2, IBIAS and BP1 rather than on a supply. The cell passes DRC, LVS and
+the rows are tied to the strip they share, so several sit on FOLD1, FOLD2, N1,
+N2, IBIAS and BP1 rather than on a supply. The cell passes DRC, LVS and
 extraction in ``signoff run signoff/column.toml`` at commit 4a5c8e6, run by
 ``make``. Only the input pair is exactly common-centroid, and a layout test
 holds the centroids of INP and INN together. The PMOS mirror is folded into
-the rows baRb and acba (a for XM3, b for XM4), which leaves XM3 and XM4 a third
-of a unit apart in centroid along the rows and a third of a row apart across
-them. XM9 and XM10 share the row AB and sit one unit apart. These patterns are
-those that ``coomcap.blocks.amplifier`` draws at commit 3f455f3, whose cells
-are those of 4a5c8e6.
+the rows baRb and acba (a for XM3, b for XM4), which leaves XM3 and XM4 a
+third of a unit apart in centroid along the rows, and a third of the distance
+between the two rows apart across them. XM9 and XM10 share the row AB and sit
+one unit apart. These patterns are those that ``coomcap.blocks.amplifier``
+draws at commit 3f455f3, whose cells are those of 4a5c8e6.
 
 4. Characteristics
 ------------------
