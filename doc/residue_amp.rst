@@ -12,17 +12,18 @@ Residue amplifier
 
 ``residue_amp`` is a single-ended folded-cascode OTA. Its nfet_01v8_lvt input
 pair (XM1 at INP, XM2 at INN) works at a common mode of VX = 1.30 V, the gate
-bias chosen by the C–V study. INN is the summing node X and INP takes VX, so
-OUT falls as X rises. The pair folds into pfet_01v8_lvt current sources
-(XM3, XM4) and cascodes (XM5, XM6), and the output branch sinks through NMOS
-cascodes (XM7, XM8) over a low-voltage cascode mirror (XM9, XM10). Every
-current is mirrored from the one port IBIAS, which sinks 2 uA: the tail
-carries 8 uA, each folding source 6 uA and each output branch 2 uA. A MiM
-capacitor XCC of 10 um x 10 um (about 0.2 pF) from OUT to VSS sets the output
-pole for the H phase, in which all three capacitors are in feedback and OUT
-carries little other load. Every pfet_01v8_lvt has L of 1.5 um or more. The
-sizes are in ``schematics/residue_amp.spice``, and the layout reads them from
-there by instance name.
+bias chosen in C–V study of the MOS capacitors, Section 4. INN is the summing
+node X and INP takes VX, so OUT falls as X rises. The pair
+folds into pfet_01v8_lvt current sources (XM3, XM4) and cascodes (XM5, XM6),
+and the output branch sinks through NMOS cascodes (XM7, XM8) over a
+low-voltage cascode mirror (XM9, XM10). Every current is mirrored from the one
+port IBIAS, which sinks 2 uA: the tail carries 8 uA, each folding source 6 uA
+and each output branch 2 uA. A MiM capacitor XCC of 10 um x 10 um (about
+0.2 pF) from OUT to VSS sets the output pole for the H phase, in which all
+three capacitors are in feedback and OUT carries little other load. Every
+pfet_01v8_lvt has L of 1.5 um or more. The sizes are in
+``schematics/residue_amp.spice``, and the layout reads them from there by
+instance name.
 
 2. Ports
 --------
