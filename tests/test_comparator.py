@@ -330,7 +330,13 @@ def test_known_shift_moves_both_thresholds(runs):
         assert moved == pytest.approx(-SHIFT_V * 1e3, abs=1.0)
 
 
+# The window's widest edge over the corners, -82 mV at ss_hot with the MOS
+# capacitor laws (C-V study of the MOS capacitors, Section 6). The planted
+# fault must lie past it, not just past the 75 mV of ideal capacitors.
+WIDEST_EDGE_MV = 82.0
+
+
 def test_threshold_fault_moves_past_the_window(runs):
     assert runs["clean"]["offset_l_mv"] < comparator.WINDOW_MV
-    assert runs["faulted"]["offset_l_mv"] > comparator.WINDOW_MV
+    assert runs["faulted"]["offset_l_mv"] > WIDEST_EDGE_MV
     assert runs["faulted"]["offset_mv"] == runs["faulted"]["offset_l_mv"]
