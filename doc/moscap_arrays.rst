@@ -77,10 +77,12 @@ The ports are listed below. Each is labelled once in the top cell.
 ~~~~~~~~~
 
 The unit sizes and array figures of the two specimens are given below. The
-cell size is the bounding box of the GDS top cell, over which the cv bench
-computes the density. It is larger than the guard ring by the ring's outer
-implant (0.125 um on each side) or, in ``moscap_nvt``, by its thick-oxide
-marker (0.18 um on each side).
+devices are read from the schematics, and the dimensions were measured on the
+GDS that ``make`` drew at commit 4a5c8e6, whose cell areas the sign-off run of
+that commit also prints. The cell size is the bounding box of the GDS top
+cell, over which the cv bench computes the density. It is larger than the
+guard ring by the ring's outer implant (0.125 um on each side) or, in
+``moscap_nvt``, by its thick-oxide marker (0.18 um on each side).
 
 .. list-table::
    :header-rows: 1
@@ -117,9 +119,10 @@ marker (0.18 um on each side).
      - 246.6 um²
 
 The native device's model covers L from 0.5 um to 0.908 um only, so its
-units are made wider and not longer. The lvt unit needs W of at least 2.42 um
-for its six tracks (Section 3.3), and L = 0.45 um sets C2 near 250 fF at that
-width.
+units are made wider and not longer. The generator refuses a unit narrower
+than 2.42 um, the width that six tracks at their pitch and the via1 landings
+of the outer ones need (Section 3.3). L = 0.45 um then sets C2 of the lvt
+array near 250 fF (254.7 fF at tt in Section 4.1).
 
 3.2 Dummies
 ~~~~~~~~~~~
@@ -140,17 +143,16 @@ proportion to its size.
 ~~~~~~~~~~
 
 Every row carries the same six met2 tracks over its units, at a pitch of
-0.42 um. From top to bottom they are VSS, A, F, F, B and VSS. Each S/D net
-has one track per four of its units, so every group has the same length of
-track over the gates per unit. Each unit joins one track of its own net with
-a via1 on every S/D strip, and the S/D strips carry met1 only where the
-tracks cross them.
+0.42 um on the GDS of Section 3.1. From top to bottom they are VSS, A, F, F, B
+and VSS. Each S/D net has one track per four of its units, so every group has
+the same length of track over the gates per unit. Each unit joins one track of
+its own net with a via1 on every S/D strip, and the S/D strips carry met1 only
+where the tracks cross them.
 
 The ground tracks at both ends of the bundle give every live track a metal
-neighbour on each side. Without them, the A and B tracks at the edges of the
-bundle coupled more to the gate poly than the shielded F tracks. That
-version was not committed, and ``signoff sim signoff/primitives.toml cv
---corner tt`` gave it C1/C2 = 1.0140 on ``moscap_nvt``.
+neighbour on each side, so the A and B tracks at the edges of the bundle
+couple to the gate poly as the F tracks between them do. With them, C1/C2 of
+``moscap_nvt`` is 0.99971 at tt (Section 4.1).
 
 Four met3 buses run over the array from the top track to the bottom track,
 one over each column, and each joins the tracks of its own net through via2.
@@ -169,8 +171,8 @@ of each T1 bar.
 ~~~~~~~~~~~~~~~
 
 The figures below were printed by the cv bench in
-``signoff run signoff/primitives.toml`` at commit 8f54799, which ended
-SIGNOFF PASS (``build/signoff/primitives/spec/cv/CORNER/post.log``). The
+``signoff run signoff/primitives.toml`` in ``make`` at commit 4a5c8e6, which
+ended PASS (``build/signoff/primitives/spec/cv/CORNER/post.log``). The
 bench runs on the extracted arrays. The gates are at 1.30 V and the S/D is
 swept from 0.30 V to 0.90 V. The fit is C(V) = C0(1 + a1 V) on C1 + C2, with V
 from gate to S/D as in Equation (1) of the reference paper. Capacitances,
@@ -243,15 +245,20 @@ from the printed figures.
 
 The split error is zero to the six digits that the bench prints, because the
 extracted netlists give A and B the same devices and the same wiring. C1
-falls short of C2 by 0.03 % at every corner, well inside the required
-0.5 %. The per-unit mismatch of the oxide is not in
-these figures, because the specification runs the split rows at the three
-corners without mismatch samples.
+falls short of C2 by 0.03 % at every corner. No row of the specification
+holds C1/C2, which the foreground calibration measures, and its effect on the
+redundancy window is given in the C–V study of the MOS capacitors, Section 6.
+The per-unit mismatch of the oxide is not in these figures, because the
+specification runs the split rows at the three corners without mismatch
+samples.
 
 The density counts the dummies, the gate bars and the guard ring. The
 previous arrays, with a ring of 25 full-size dummy units and buses beside the
-array, gave 0.420 fF/um² and 0.634 fF/um² at tt
-(``signoff sim signoff/primitives.toml cv --corner tt`` at commit ad657ef).
+array, gave 0.420 fF/um² and 0.634 fF/um² at tt. These were re-made in a clone
+at commit ad657ef with ``python3 -m coomcap.build build/gds moscap_nvt
+moscap_lvt``, ``signoff extract signoff/primitives.toml moscap_nvt
+moscap_lvt`` and ``signoff sim signoff/primitives.toml cv --corner tt``, which
+printed density_nvt_ff_um2 = 0.41991 and density_lvt_ff_um2 = 0.634.
 
 The lvt device leaves inversion inside the sweep at 1.30 V, so a straight
 line fits its C1 + C2 badly and a1_lvt_per_v carries no physical meaning. The
@@ -263,11 +270,12 @@ The a1 and density rows are stretch rows, printed and not judged.
 4.2 Extracted wiring
 ~~~~~~~~~~~~~~~~~~~~
 
-The wiring capacitance between nets is listed below, as written by
-``signoff extract signoff/primitives.toml moscap_nvt moscap_lvt`` at commit
-8f54799 (nominal capacitance). The charge that the cv bench reads for a group
-includes its coupling to both gate nets, because T1 and X are joined in the
-amplify phase.
+The wiring capacitance between nets is listed below, summed over the capacitors
+of each pair of nets in the extracted netlists of ``signoff run
+signoff/primitives.toml`` in ``make`` at commit 4a5c8e6
+(``build/signoff/primitives/netlists/``, nominal capacitance). The charge that
+the cv bench reads for a group includes its coupling to both gate nets, because
+T1 and X are joined in the amplify phase.
 
 .. list-table::
    :header-rows: 1
@@ -294,19 +302,22 @@ amplify phase.
      - 13.554 fF, 4.336 fF
      - 9.976 fF, 3.680 fF
 
-X to VSS loads the summing node. The ground tracks add about 1.1 fF of it in
-``moscap_nvt`` (6.50 fF in the extraction of the version without them), and
-the previous array had 14.5 fF. Most of the A and B coupling to VSS comes from
-the ground tracks beside their tracks. It loads the sampling switches only,
-and does not enter the charge transfer.
+X to VSS loads the summing node. It is 7.609 fF in ``moscap_nvt``, against
+14.538 fF in the previous array (``signoff extract signoff/primitives.toml
+moscap_nvt moscap_lvt`` at commit ad657ef, the run of Section 4.1 that re-made
+its densities). The A and B coupling to VSS loads the sampling switches
+only, and does not enter the charge transfer.
 
 5. Cross-check
 --------------
 
-C1a at tt and S/D = 0.60 V was compared with bare devices. A copy of
-``benches/cv_unit.sp`` with its devices set to 16 fingers of each unit size
-(W=2.75 L=0.9 m=16 and W=2.6 L=0.45 m=16) was run with ``ngspice -b``. The
-results are listed below.
+C1a at tt and S/D = 0.60 V was compared with bare devices.
+``benches/cv_unit.sp`` holds the sixteen fingers of each unit size
+(W=2.75 L=0.9 m=16 and W=2.6 L=0.45 m=16) with the gates at 1.30 V, and
+``ngspice -b benches/cv_unit.sp`` at commit 3f455f3 printed the bare-finger
+figures below. The wiring is the sum of A to T1 and A to X in Section 4.2, and
+the cv bench figure is that of Section 4.1, both from the sign-off run at
+commit 4a5c8e6, whose cells commit 3f455f3 keeps.
 
 .. list-table::
    :header-rows: 1
@@ -318,14 +329,17 @@ results are listed below.
      - cv bench C1a
    * - nfet_03v3_nvt
      - 122.259 fF
-     - 5.615 fF
-     - 127.874 fF
+     - 5.614 fF
+     - 127.873 fF
      - 127.874 fF
    * - nfet_01v8_lvt
      - 123.893 fF
      - 3.413 fF
      - 127.306 fF
      - 127.306 fF
+
+The sum and the bench agree within 0.001 fF in both flavours, so the cv
+bench's C1a is the bare fingers and the extracted wiring to the two gate nets.
 
 6. Not run
 ----------
