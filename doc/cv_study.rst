@@ -22,7 +22,8 @@ the redundancy window that the fitted C–V law leaves.
 
 Every figure below was printed by ``make study`` at commit ea1d18e, on the
 dense arrays of the library, in the file of ``build/study/`` that each section
-names. VX = 1.30 V and the body at ground are the settings of Section 4.
+names, except where a sign-off run is named instead. VX = 1.30 V and the body
+at ground are the settings of Section 4.
 
 2. Method
 ---------
@@ -144,14 +145,16 @@ S/D = 0.3 V to 0.9 V (``make study`` at commit ea1d18e,
      - 2.2 %
 
 The cv bench of the primitive library, a second simulation of the same array,
-printed a1_nvt = 0.1165/V at tt, 0.1444/V at ss_hot and 0.0878/V at ff_cold in
-``signoff run signoff/primitives.toml`` at commit ed74bf1 (Capacitor builds
-and their area, Section 3), the same to four digits as ``cv.txt`` here. The
-capacitance falls less as VX rises, because the channel is held deeper in
-inversion, and tying the body to the S/D halves a1 at every corner. ss_hot has
-the largest a1 and ff_cold the smallest. At VX = 1.35 V and tt the fall is
-5.7 % with the body at ground and 2.8 % tied, which agrees with the sweeps
-made for the plan (coomcap column ADC architecture, Section 3.1).
+printed a1_nvt_per_v = 0.11649 at tt, 0.144396 at ss_hot and 0.0877698 at
+ff_cold in ``signoff run signoff/primitives.toml`` in ``make`` at commit
+4a5c8e6 (Split MOS-capacitor arrays, Section 4.1). These round to the a1 of the
+order-1 fits in Section 5.1, 0.1165/V, 0.1444/V and 0.0878/V, and the arrays
+are drawn alike at both commits. The capacitance falls less as VX rises,
+because the channel is held deeper in inversion, and tying the body to the S/D
+halves a1 at every corner. ss_hot has the largest a1 and ff_cold the smallest.
+At VX = 1.35 V and tt the fall is 5.7 % with the body at ground and 2.8 % tied,
+which agrees with the sweeps made for the plan (coomcap column ADC
+architecture, Section 3.1).
 
 The order-2 fits at VX = 1.30 V with the body at ground are given below
 (``make study`` at commit ea1d18e, ``build/study/cv.txt`` and
@@ -220,7 +223,8 @@ C1a equals C1b to every printed digit, and C1 = C1a + C1b falls short of C2
 by 0.03 % at every corner, VX and body connection (C1/C2 = 0.9997 from the
 order-1 fits at VX = 1.30 V, as ``build/study/equation3.txt`` prints it). The
 units are equal in number and size, and the 4 x 4 pattern balances the wiring
-from the S/D tracks to the gates (Split MOS-capacitor arrays, Section 4).
+from the S/D tracks to the gates (Split MOS-capacitor arrays, Sections 3.3 and
+4.2).
 Section 6 and the ramp study give its effect.
 
 3.2 nfet_01v8_lvt
@@ -270,10 +274,9 @@ figures are those of C1 + C2 (``make study`` at commit ea1d18e,
      - 53.4 %
      - 1.21/V
 
-The fall at VX = 1.35 V is 53 %, against 49 % in the sweep made for the plan
-with L = 1 um. The specimen uses L = 0.45 um. The nvt slope at VX = 1.30 V and
-tt is 0.123/V by the same measure, so the lvt flavour varies about twelve
-times as much and cannot serve as C1 or C2 at a 1.5 V supply.
+The fall at VX = 1.35 V and tt is 53 % with L = 0.45 um. The nvt slope at
+VX = 1.30 V and tt is 0.123/V by the same measure, so the lvt flavour varies
+about twelve times as much and cannot serve as C1 or C2 at a 1.5 V supply.
 
 4. Choice of VX and body
 ------------------------
@@ -283,9 +286,10 @@ The figures are those of Section 3.1 (``make study`` at commit ea1d18e,
 ``build/study/cv.txt``).
 
 - a1 at 1.35 V is only 20 % below that at 1.30 V, and both are about twice the
-  0.055/V at which the INL stretch row would hold without correction. The bow
-  must therefore be corrected from the fitted a1 in either case, and that
-  correction works for any a1 that is known.
+  0.055/V at which the INL stretch row would hold without correction (coomcap
+  column ADC architecture, Section 3). The bow must therefore be corrected from
+  the fitted a1 in either case, and that correction works for any a1 that is
+  known.
 - VX = 1.30 V keeps 125 mV between VX and the lowest supply (1.425 V at
   ss_hot), against 75 mV at 1.35 V. The amplifier's NMOS input pair, its
   folding PMOS sources and the PMOS top-plate switches all work from that
@@ -466,15 +470,17 @@ The extracted switches add 5.9 mV to 8.7 mV to every residue at every corner
 (``make study`` at commit ea1d18e, column ``inject`` of
 ``build/study/equation3.txt``). When the PMOS top-plate switches open, X jumps
 by 13.6 mV to 15.5 mV (column ``held_mv`` of ``build/study/aphase.txt``), and
-that charge reaches VOUT in the amplify phase. The added error grows with D.
-At the primary points it is 1.59 mV to 2.15 mV larger at D = 2 than at D = 0,
-and over the nine points of a corner it spans 2.39 mV to 2.79 mV, so it is not
-a pure offset. It exceeds the 5 mV term for kickback and charge injection in
-the threshold budget (coomcap column ADC architecture, Section 8.2), and it
-stays in ``signoff/pending`` as a miss for the column's switch bank. The
-``switch_p`` specimen (two fingers of W = 2 um, L = 0.35 um) has about a
-twentieth of the on-resistance that the 10 ns sampling RC allows, so a smaller
-top-plate switch is the first remedy.
+that charge reaches VOUT in the amplify phase. The added error grows with D. At
+the primary points it is 1.59 mV to 2.15 mV larger at D = 2 than at D = 0, and
+over the nine points of a corner it spans 2.39 mV to 2.79 mV, so it is not a
+pure offset. It exceeds the 5 mV term for kickback and charge injection in the
+threshold budget (coomcap column ADC architecture, Section 8.2), and it stays
+in ``signoff/pending`` as a miss for the column's switch bank. The ``switch_p``
+specimen (two fingers of W = 2 um, L = 0.35 um) has 1.99 kohm at ss_hot, about
+a twentieth of the 40 kohm that the 10 ns sampling RC allows (devices bench in
+``signoff run signoff/primitives.toml`` in ``make`` at commit 4a5c8e6, and
+Matched devices, switches, guard rings, Section 6), so a smaller top-plate
+switch is the first remedy.
 
 6. Redundancy window
 --------------------
@@ -574,5 +580,5 @@ The items below were not run in this study.
 - The amplify phase with the column's own amplifier, which comes with the
   column.
 - A capacitance error per unit in the cv bench of the primitive library. The
-  model exists in ``coomcap.mismatch`` and is used by the ramp study.
+  model exists in ``coomcap.study.mismatch`` and is used by the ramp study.
 - The crossings of the specification's ranges.
