@@ -10,7 +10,7 @@ Ramp study of the cyclic loop
 1. Design
 ---------
 
-``coomcap.loop`` models the column's conversion in the charge domain. It
+``coomcap.study.loop`` models the column's conversion in the charge domain. It
 follows the phases of the column: S0 samples VIN on C2 and the mid-point on
 C1, H joins T1 to X with all three capacitors on VOUT, and eleven pairs of
 sample and amplify phases follow. Each amplify phase finds the output at which
@@ -250,9 +250,11 @@ each end, from the same run (``make study`` at commit ea1d18e,
 The MOS case bows by 3.3 LSB to 5.2 LSB of INL, because the code follows the
 charge q(VIN) and not VIN. The extracted case keeps every code and bows within
 0.014 LSB of the mos case, and the merged case misses 4 to 6 codes at every
-corner. A unit test holds the bow at mid-range to the hand figure from the
-charge law, 3.92 LSB for a1 = 0.11/V. The INL stretch row of 2 LSB therefore
-needs the digital correction of the bow from the fitted law.
+corner. The unit test test_mos_bow_matches_the_charge_law holds the bow at
+mid-range to the hand figure from the charge law, 3.92 LSB for a1 = 0.11/V
+(``python3 -m pytest tests/test_loop.py`` passed at commit 3f455f3). The INL
+stretch row of 2 LSB therefore needs the digital correction of the bow from the
+fitted law.
 
 4. Figures
 ----------
@@ -281,15 +283,16 @@ ea1d18e.
 5. Monte Carlo
 --------------
 
-The kit's Monte Carlo varies only the threshold of nfet_03v3_nvt, which
-barely moves a capacitor held in inversion. ``coomcap.mismatch`` therefore
-moves the C0 of each group by the mean of an error drawn for each of its
-units, with a sigma of 0.58 % / sqrt(W·L), the kit's own oxide-thickness
-mismatch constant for the 3.3 V oxide. The ``moscap_nvt`` unit of four
-fingers of W = 2.75 um and L = 0.9 um has W·L = 9.9 um², so one unit has a
-sigma of 0.184 %, and C1a and C1b of four units each differ by 0.130 % rms.
-The draws are made around the mos case of tt, from one generator seeded with
-1, for 30 samples.
+The kit's Monte Carlo varies only the threshold of nfet_03v3_nvt, which barely
+moves a capacitor held in inversion. ``coomcap.study.mismatch`` therefore moves
+the C0 of each group by the mean of an error drawn for each of its units, with
+a sigma of 0.58 % / sqrt(W·L). That is the kit's own oxide-thickness mismatch
+constant for the 3.3 V oxide (sw_mm_tox_hv, 5.8e-3 of the oxide thickness, in
+the kit's combined models), which the kit's nfet_03v3_nvt model leaves
+commented out. The ``moscap_nvt`` unit of four fingers of W = 2.75 um and
+L = 0.9 um has W·L = 9.9 um², so one unit has a sigma of 0.184 %, and C1a and
+C1b of four units each differ by 0.130 % rms. The draws are made around the
+mos case of tt, from one generator seeded with 1, for 30 samples.
 
 The spread of the 30 samples is summarised below (``make study`` at commit
 ea1d18e, ``build/study/montecarlo.txt``). The ratio and the split are taken at
@@ -323,21 +326,22 @@ and greatest are read from them.
 
 The model gives 0.092 % for the sigma of C1/C2, that is 0.184 % × sqrt(2/8)
 with eight units in C1 and eight in C2, and 0.130 % for the split, that is
-0.184 % × sqrt(2/4), and a unit test holds the drawn sigma of each group to its
-own figure over 4000 draws. The 30 samples here fall 1.3 standard errors low on
-the ratio and 1.2 on the split, with the standard error of a sigma from 30
-samples taken as sigma / sqrt(58).
+0.184 % × sqrt(2/4), and the unit test test_draws_follow_the_unit_sigma holds
+the drawn sigma of each group to its own figure over 4000 draws (passed at
+commit 3f455f3 with the test above). The 30 samples here fall 1.3 standard
+errors low on the ratio and 1.2 on the split, with the standard error of a
+sigma from 30 samples taken as sigma / sqrt(58).
 
 No sample misses a code before calibration. The worst, sample 12 at −0.414 LSB,
 has C1/C2 − 1 of −0.1295 % and a split of −0.1884 %. The worst code of 23
 samples is 135 or 393, the first-decision transitions, where the gain of the
 first amplify phase and the mid-point that the two halves form enter the code
 in full. The ratio sets most of the DNL. A least-squares fit of the signed
-worst DNL on the ratio and the split over the 30 samples gives 2.6 LSB per % of
-C1/C2 − 1 and 0.11 LSB per % of split, and the ratio alone accounts for 85 % of
-its variance. The calibration test needs samples that miss codes, so it must
-also run at the reference's 12 bits, and the 9-bit case stays in
-``signoff/pending`` as a miss.
+worst DNL on the ratio and the split, worked out from the same 30 rows, gives
+2.6 LSB per % of C1/C2 − 1 and 0.11 LSB per % of split, and the ratio alone
+accounts for 85 % of its variance. The calibration test needs samples that miss
+codes, so it must also run at the reference's 12 bits, and the 9-bit case stays
+in ``signoff/pending`` as a miss.
 
 6. Not run
 ----------
