@@ -11,12 +11,12 @@ Matched devices, switches, guard rings
 ---------
 
 The primitives below are the devices that the column's amplifier, comparators,
-switch bank and bias are drawn from. Each generator in ``coomcap`` returns one
-cell with its own guard ring and every port labelled on metal. NMOS devices sit
-in a P+ ring on VSS, which is also their body. PMOS devices sit in an N+ ring
-on VDD, whose N-well covers the devices and is their body. Sizes are read from
-the specimen's schematic under ``schematics/`` by instance name, so every size
-is written once.
+switch bank and bias are drawn from. Each generator in ``coomcap.primitives``
+returns one cell with its own guard ring and every port labelled on metal. NMOS
+devices sit in a P+ ring on VSS, which is also their body. PMOS devices sit in
+an N+ ring on VDD, whose N-well covers the devices and is their body. Sizes are
+read from the specimen's schematic under ``schematics/`` by instance name, so
+every size is written once.
 
 Matched devices are drawn on one diffusion as a row of units. A unit holds an
 even count of fingers and begins and ends on a source strip, so neighbouring
@@ -30,10 +30,10 @@ the bars, with the source track in the middle.
 2. Common-centroid pair
 -----------------------
 
-``diff_pair`` places the units of devices A and B along the row in a pattern
-whose units share one centre, such as ABBA, and refuses any other. The two
-devices share the tail S. The ports of the specimen ``diffpair_cc`` are listed
-below.
+``diff_pair`` of ``coomcap.primitives.matched`` places the units of devices A
+and B along the row in a pattern whose units share one centre, such as ABBA,
+and refuses any other. The two devices share the tail S. The ports of the
+specimen ``diffpair_cc`` are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -57,14 +57,17 @@ below.
 3. Current mirrors
 ------------------
 
-``current_mirror`` draws one diode-connected reference (IN) and one or more
-outputs at whole ratios of its unit count (OUT, or OUT1, OUT2 and so on). The
-pattern is built so that every device has the row's centre: a letter with an
-odd count of units takes the middle place, and the others are spread over both
-halves in mirror image. A 1:4 mirror with one reference unit is placed as
-OOROO. The sources are on the body net and reach the guard ring on both sides.
+``current_mirror`` of the same module draws one diode-connected reference (IN)
+and one or more outputs at whole ratios of its unit count (OUT, or OUT1, OUT2
+and so on). The pattern is built so that every device has the row's centre: a
+letter with an odd count of units takes the middle place, and the others are
+spread over both halves in mirror image. A 1:4 mirror with one reference unit
+is placed as OOROO. The sources are on the body net and reach the guard ring on
+both sides.
 
-The specimens are given below. Each unit holds two fingers.
+The specimens are given below. Each unit holds two fingers. The devices are
+read from the schematics, and each cell size is the bounding box of the GDS
+that ``make`` drew at commit 4a5c8e6.
 
 .. list-table::
    :header-rows: 1
@@ -182,38 +185,40 @@ The specimens are sized as below.
      - pfet_01v8
      - 1 x 1 um x 0.15 um
 
-The cells measure 6.90 um x 10.13 um (switch_tg), 5.37 um x 8.63 um
-(switch_p) and 6.45 um x 9.13 um (switch_n).
+The cells measure 6.900 um x 10.125 um (switch_tg), 5.370 um x 8.625 um
+(switch_p) and 6.445 um x 9.125 um (switch_n), the bounding boxes of the GDS
+that ``make`` drew at commit 4a5c8e6.
 
 5. Guard rings and their check
 ------------------------------
 
-``guardring.draw_ring`` draws a closed tap ring with a contact row, li and met1
-along every side. A P+ ring lies on the substrate. An N+ ring lies in an N-well
-that also covers the enclosed area, with 0.18 um of well around the tap (0.33 um
-for thick oxide).
+``draw_ring`` of ``coomcap.primitives.guardring`` draws a closed tap ring with
+a contact row, li and met1 along every side. A P+ ring lies on the substrate.
+An N+ ring lies in an N-well that also covers the enclosed area, with 0.18 um
+of well around the tap (0.33 um for thick oxide).
 
-Extraction cannot see a guard ring, so ``coomcap.ringcheck`` checks the built
-GDS against the list ``signoff/guard_rings.txt``, and ``make`` runs it on every
-specimen before sign-off. Each entry names a cell, a target (ndiff, pdiff, diff
-or a box), a ring type and a net. An entry passes only where every piece of
-its target lies in the hole of one closed tap ring of that type, on that net,
-with no point of the ring farther than 1.0 um from a contact under li. A P+
-ring is tap under psdm outside N-well, and an N+ ring is tap under nsdm inside
-N-well. A missing file, an unreadable or empty list, a line that does not
-parse and an empty target all fail.
+Extraction cannot see a guard ring, so ``coomcap.checks.ringcheck`` checks the
+built GDS against the list ``signoff/guard_rings.txt``, and ``make`` runs it on
+every specimen before sign-off. Each entry names a cell, a target (ndiff,
+pdiff, diff or a box), a ring type and a net. An entry passes only where every
+piece of its target lies in the hole of one closed tap ring of that type, on
+that net, with no point of the ring farther than 1.0 um from a contact under
+li. A P+ ring is tap under psdm outside N-well, and an N+ ring is tap under
+nsdm inside N-well. A missing file, an unreadable or empty list, a line that
+does not parse and an empty target all fail.
 
 The planted fault ``tests/faults/removed_guard_ring.patch`` draws the ring of
 ``moscap_nvt`` into a cell that is never placed. It is a ``[[fault]]`` entry of
-``signoff/primitives.toml``, and the check fails it with the message
-"FAIL moscap_nvt ndiff p VSS: no closed p ring around".
+``signoff/primitives.toml``, and in ``signoff run signoff/primitives.toml`` in
+``make`` at commit 4a5c8e6 the check failed it with the message "FAIL
+moscap_nvt ndiff p VSS: no closed p ring around".
 
 6. Characteristics
 ------------------
 
 The figures below come from the ``devices`` bench in
 ``signoff run signoff/primitives.toml`` on the extracted specimens, run by
-``.ci/run`` in a clean clone at commit 7d3ba36
+``make`` at commit 4a5c8e6, which ended PASS
 (``build/signoff/primitives/spec/table.md``). Each switch is closed with CTL at
 the corner's supply and carries 1 mV. The transmission gate is swept from
 0.30 V to 0.90 V and its worst point is given. Each mirror takes 5 uA into IN
@@ -269,16 +274,20 @@ mean less and plus 3 sigma.
      - +9.65 mV
 
 The pair's offset was compared with a hand estimate. The kit's threshold
-mismatch constant for nfet_01v8_lvt is 5.456 mV um, and each device holds
-4 um² of gate, so the offset is sqrt(2) x 5.456 mV / 2 = 3.9 mV at 1 sigma,
-against 3.2 mV from the 30 samples of the run above, whose band of
-−9.69 mV to +9.65 mV spans 6 sigma. A sigma taken from 30 samples is itself uncertain by
-about 13 %, and the kit's mismatch model also varies the oxide thickness.
+mismatch constant for nfet_01v8_lvt is 5.456 mV um
+(sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt in the kit's combined models), and each
+device holds 4 um² of gate, so the offset is sqrt(2) x 5.456 mV / 2 = 3.9 mV at
+1 sigma, against 3.2 mV from the 30 samples of the run above, whose band of
+−9.69 mV to +9.65 mV spans 6 sigma. A sigma taken from 30 samples is itself
+uncertain by about 13 %, so 3.2 mV lies about 1.3 standard errors below the
+estimate. The kit's combined models, which the sign-off simulates, vary only
+the threshold of nfet_01v8_lvt between devices, and their oxide-thickness term
+for it is commented out.
 
-The mirrors are small for bias use. Their reference holds 4 um² of gate, so
-the nfet_01v8_lvt constant gives 2.7 mV of threshold error at 1 sigma on the
-reference alone, which moves its current by several percent at any gm/Id above 10 /V. A
-bias mirror of the column needs several times that gate area.
+The mirrors are small for bias use. Their reference holds 4 um² of gate, so the
+nfet_01v8_lvt constant gives 2.7 mV of threshold error at 1 sigma on the
+reference alone, which moves its current by several percent at any gm/Id above
+10 /V. A bias mirror of the column needs several times that gate area.
 
 7. Not run
 ----------
