@@ -229,16 +229,16 @@ area per fF of the build over that of the MiM twin.
 The same run printed the areas, 380.6 um² for ``cap_array``, 490.8 um² for
 ``mimcap_array`` and 272.2 um² for ``moscap_stack_nvt``.
 
-The stretch row capacitor_area is missed, with a best figure of 0.653 at
-ff_cold and 0.775 at tt. The native device gives about 3.1 fF/um² of gate
-(``ngspice -b benches/cv_unit.sp`` at commit 3f455f3 printed 122.259 fF for the
-39.6 um² of C1a's sixteen bare fingers at tt). Its contacted S/D strips, gate
-bars and guard ring bring the whole cell to 1.34 fF/um², against 1.04 fF/um²
-for a MiM array whose units on different nets must stand 1.48 um apart (C1 + C2
-over the area of each cell at tt, from the table and areas above). Only a MiM
-share over the MOS units could reach 0.5, and the kit's rule capm.10 forbids a
-capm over the edges of the MOS layers, so the stacked build's 0.553 cannot be
-made.
+The stretch row capacitor_area is missed. The sign-off report of that run gives
+its worst figure, 0.914 at ss_hot, and the best is 0.653 at ff_cold, with 0.775
+at tt. The native device gives about 3.1 fF/um² of gate (``ngspice -b
+benches/cv_unit.sp`` at commit 3f455f3 printed 122.259 fF for the 39.6 um² of
+C1a's sixteen bare fingers at tt). Its contacted S/D strips, gate bars and
+guard ring bring the whole cell to 1.34 fF/um², against 1.04 fF/um² for a MiM
+array whose units on different nets must stand 1.48 um apart (C1 + C2 over the
+area of each cell at tt, from the table and areas above). Only a MiM share over
+the MOS units could reach 0.5, and the kit's rule capm.10 forbids a capm over
+the edges of the MOS layers, so the stacked build's 0.553 cannot be made.
 
 6. Not run
 ----------
