@@ -8,8 +8,8 @@ Kickback study of comparator_pair candidates on the column's residue node
 * port that sinks IBCMP from VDD. VQ sits in the input line of XK, so the
 * charge that the comparators draw from OUT is integrated from the strobe
 * edge over 10 ns and over the whole strobe, and echoed per level as
-* "charge LEVEL_mV FIRST_fC STROBE_fC". A cell without a preamplifier is
-* run in a wrapper that hangs IBIAS on a diode, with IBCMP = 0.
+* "charge LEVEL_mV FIRST_fC STROBE_fC". A cell without a preamplifier
+* takes the wrapper of kickback_study_cells.spice, which ties IBIAS to VDD.
 
 .param vcl     = 0.525
 .param vch     = 0.675

@@ -3,21 +3,19 @@
 * Comparator pair with static preamplifiers, not signed off
 * ----------------------------------------------------------------------------
 *
-* The StrongARM latches of comparator_pair.spice, each behind a static
-* PMOS-input preamplifier, so that VIN sees only the preamplifiers' gates
-* and the latch draws its input pair's channel charge from the preamplifier
+* Candidate 2 of the kickback study. The StrongARM latches of the first
+* comparator_pair (commit b1d4785) sit behind static PMOS-input
+* preamplifiers, so that VIN sees only the preamplifiers' gates and the
+* latch draws its input pair's channel charge from the preamplifier
 * outputs. The latch input pair is cut to W = 1 um, L = 1 um, m = 2, which
 * keeps that charge small enough for the preamplifier outputs to absorb.
-* Every other latch device is unchanged.
+* Every other latch device is unchanged. The adopted comparator_pair draws
+* this pair at W = 1.4 um.
 *
-* Each preamplifier is a pfet_01v8_lvt pair on a 1 uA tail with
-* nfet_01v8 diode loads, W = 0.5 um and L = 8 um, for a gain of 1.7 to
-* 2.0 over the corners.
-* A PMOS input keeps the tail out of triode at VCL = 0.525 V, where an
-* nfet_01v8_lvt pair left its tail under 0.1 V. Cross-coupled loads gave
-* a gain of 4 but recovered too slowly from a 50 mV overdrive for the
-* 1 mV decision. L_AN and H_AN fall as VIN rises and drive the latch's
-* reference side, so Q keeps its sense.
+* Each preamplifier is a pfet_01v8_lvt pair on a 1 uA tail with nfet_01v8
+* diode loads, W = 0.5 um and L = 8 um. A PMOS input keeps the tail out of
+* triode at VCL = 0.525 V. L_AN and H_AN fall as VIN rises and drive the
+* latch's reference side, so Q keeps its sense.
 *
 * IBIAS sinks 1 uA from the column's bias generator. One mirror branch
 * turns it into BP for both tails, so the cell draws 4 uA of static
