@@ -18,15 +18,16 @@ S phases.
 Each comparator is a static preamplifier followed by a StrongARM latch and an
 output latch that holds the decision until the next strobe. The preamplifier
 is a pfet_01v8_lvt pair (W = 4 um, L = 1 um, m = 4) on a 1 uA tail, with
-nfet_01v8 diode loads (W = 0.5 um, L = 8 um, m = 2), for a gain of 1.7 to 2.0
-over the corners. Its gates conduct all the time, so the strobe forms no
-channel under them, and the latch draws the charge of its own input pair
-(nfet_01v8_lvt, W = 1.4 um, L = 1 um, m = 2) from the preamplifier outputs,
-not from VIN. A PMOS pair keeps its tail out of triode at VCL. IBIAS sinks
-1 uA into an nfet_01v8 diode, and one mirror branch sets BP, the gate of
-both tails, so the cell draws 4 uA of static current, IBIAS included. The
-latch devices and the output latch are those of the first build, whose
-input pair sat on VIN directly (Section 4). The two comparators have the same
+nfet_01v8 diode loads (W = 0.5 um, L = 8 um, m = 2), for a gain of 1.72 to
+1.97 over the corners on the schematic (Section 4). Its gates conduct all the
+time, so the strobe forms no channel under them, and the latch draws the
+charge of its own input pair (nfet_01v8_lvt, W = 1.4 um, L = 1 um, m = 2) from
+the preamplifier outputs, not from VIN. A PMOS pair keeps its tail out of
+triode at VCL. IBIAS sinks 1 uA into an nfet_01v8 diode, and one mirror branch
+sets BP, the gate of both tails, so the cell draws 4 uA of static current by
+design, IBIAS included, and 4.19 uA to 4.25 uA on the schematic (Section 4).
+The latch devices and the output latch are those of the first build, whose
+input pair sat on VIN directly (Section 5). The two comparators have the same
 sizes, which are read from ``schematics/comparator_pair.spice`` by instance
 name.
 
@@ -56,24 +57,25 @@ The ports are listed below.
 3. Layout
 ---------
 
-The cell is 38.8 um wide and 70.0 um tall. Its bands are stacked from the
-top, each holding a row of the VCL comparator left of the centre line and
-the same row of the VCH comparator right of it, NMOS in P+ rings on VSS and
-PMOS in N+ rings on VDD. The latch rows come first, then the diode loads,
-the two preamplifier pairs, the NMOS bias mirror and the PMOS tail row. Each
-preamplifier pair is drawn with the common-centroid pair primitive in ABBA
-order, in its own N-well ring, the two rings sharing the side on the centre
-line. The latch input pair shares one row, so W = 1.4 um, where its three
-S/D tracks fit. Nets between bands run on met3 risers, those of the VCH
-comparator the mirror image of those of the VCL one, and BP, IBIAS and
-STROBE on risers near the centre line. The tail row holds XB2 between the
-two tails, so that BP joins all three on one gate line.
+The cell is 38.8 um wide and 70.0 um tall, the bounding box of the GDS that
+``make`` drew at commit 4a5c8e6, and the sign-off run of Section 4 gives it
+2716.7 um². Its bands are stacked from the top, each holding a row of the VCL
+comparator left of the centre line and the same row of the VCH comparator
+right of it, NMOS in P+ rings on VSS and PMOS in N+ rings on VDD. The latch
+rows come first, then the diode loads, the two preamplifier pairs, the NMOS
+bias mirror and the PMOS tail row. Each preamplifier pair is drawn with the
+common-centroid pair primitive in ABBA order, in its own N-well ring, the two
+rings sharing the side on the centre line. The latch input pair shares one
+row, so W = 1.4 um, where its three S/D tracks fit. Nets between bands run on
+met3 risers, those of the VCH comparator the mirror image of those of the VCL
+one, and BP, IBIAS and STROBE on risers near the centre line. The tail row
+holds XB2 between the two tails, so that BP joins all three on one gate line.
 
 4. Characteristics
 ------------------
 
 The comparator bench (``benches/comparator.sp``, post script
-``benches/comparator_post.py``, logic in ``coomcap/comparator.py``) finds each
+``benches/comparator_post.py``, logic in ``coomcap.sim.comparator``) finds each
 threshold by a binary search on VIN inside one run, one strobe per step, to
 0.2 mV, so each mismatch sample keeps its own offset. VIN comes from an ideal
 source here. offset_mv is the worse of the two comparators, with its sign.
@@ -83,16 +85,18 @@ directions, and supply_ua the mean supply current of one ``comparator_pair``
 (both comparators and the 1 uA of IBIAS) at a 5 MHz strobe with 50 % duty.
 Only the run without mismatch measures decision_ns and supply_ua.
 
-The search was checked once against a second simulation. On the schematic at
-tt, 20 mV in series with both search inputs moved the found thresholds by
-−20.2 mV and −20.0 mV. ``tests/test_comparator.py`` holds this to 1 mV, and
-the figures are from a run of its cases with ``coomcap.comparator.simulate``
-on the cell of commit c8e5e2b.
+The search was checked against a second simulation. On the schematic at tt,
+20 mV in series with both search inputs moved the found thresholds by
+−20.2 mV and −20.0 mV, in two runs of ``coomcap.sim.comparator.simulate``
+with shifts of 0 and 0.020 V at commit 2c2e47b, whose cells are those of
+commit 4a5c8e6. ``tests/test_comparator.py`` runs the same cases and holds
+the move to 1 mV.
 
-The figures below come from ``signoff run signoff/column.toml`` at commit
-c8e5e2b (``build/signoff/column/spec/comparator/``, values in
-``spec/values.csv``), on the extracted cell. The offset is mean ± 3 sigma of
-30 mismatch samples at each corner, and the nominal offsets are from the run
+The figures below come from ``signoff run signoff/column.toml``, run by
+``make`` at commit 4a5c8e6 (``build/signoff/column/spec/comparator/``,
+values in ``spec/values.csv``), on the extracted cell. The offset is
+mean ± 3 sigma of 30 mismatch samples at each corner. The nominal offsets,
+decision_ns and supply_ua are printed by the post script of each corner's run
 without mismatch.
 
 .. list-table::
@@ -125,11 +129,55 @@ without mismatch.
 
 The offset holds the ±60 mV of comparator_offset, and mean + 3 sigma stays
 inside the 25 mV design target by 1.1 mV at ss_hot. About +8.5 mV of it is
-fixed offset of the VCL comparator, and +3 mV of the VCH one, which the
-schematic does not have (0.1 mV). The extraction shows unequal wiring
-capacitance on the two halves of each latch, on P and N, ON and OP, and the
-latch tail. The risers chosen near the centre line lengthen the met2 tracks
-on one side, which is the likely cause, and it has not been mended.
+fixed offset of the VCL comparator, and about +3 mV of the VCH one, which
+the schematic does not have.
+
+The schematic figures below were run at commit 2c2e47b, whose
+``comparator_pair`` is that of commit 4a5c8e6. The preamplifier gain is the
+differential output over 2 mV of input with STROBE low, and the static
+current that of one cell with STROBE low once a strobe has set its held
+outputs, IBIAS included. Both come from ``benches/kickback_study_bias.sp``
+with ``schematics/comparator_pair.spice``, run as Comparator kickback study,
+Section 3, describes. The nominal offsets
+come from ``signoff sim signoff/column.toml comparator --schematic --corner
+tt,ss_hot,ff_cold --samples 0`` and are found to the search's 0.2 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, schematic
+     - tt
+     - ss_hot
+     - ff_cold
+   * - preamplifier gain, VCL comparator
+     - 1.88
+     - 1.96
+     - 1.76
+   * - preamplifier gain, VCH comparator
+     - 1.86
+     - 1.97
+     - 1.72
+   * - static current (uA)
+     - 4.23
+     - 4.19
+     - 4.25
+   * - offset, VCL comparator, no mismatch (mV)
+     - +0.1
+     - −0.3
+     - −0.1
+   * - offset, VCH comparator, no mismatch (mV)
+     - −0.1
+     - −0.3
+     - −0.1
+
+The wiring capacitors of the extracted netlist of the sign-off run
+(``build/signoff/column/netlists/comparator_pair.spice``) were summed on each
+latch node. The VCL latch is unequal, with 10.5 fF on P against 8.8 fF on N
+and 17.6 fF on ON against 15.7 fF on OP, while the two halves of the VCH
+latch differ by less than 0.4 fF. The risers chosen near the centre line
+lengthen the met2 tracks on one side, which is the likely cause of the VCL
+comparator's offset. The offset of the VCH comparator is not explained by
+these sums and has not been traced, and neither offset has been mended.
 
 The schematic writes each device as one line with its m, and the kit then
 draws one mismatch value for all of its fingers, so a schematic mismatch run
@@ -204,9 +252,13 @@ rows kick_peak, kick_left and kick_shift hold all three figures under the
 5 mV budget for kickback and charge injection (coomcap column ADC
 architecture, Section 8.2).
 
-The preamplifier inputs add about 36 fF to OUT. The amplifier bench's CLOAD,
-which stands for the comparators and switches, was raised from 50 fF to
-86 fF, and settle_ns became 145.6, 167.1 and 126.9 ns at tt, ss_hot and
+Between strobes the cell presents 50.0 fF to 60.5 fF at VIN on the
+schematic, over the corners and VIN = 0.45 V to 0.75 V, against 24.3 fF to
+25.0 fF for the first build, so it adds up to 36 fF to OUT
+(``benches/kickback_study_cin.sp`` at commit 2c2e47b, run as Comparator
+kickback study, Section 3, describes). The amplifier bench's CLOAD, which
+stands for the comparators and switches, was raised from 50 fF to 86 fF at
+commit 7e37310, and settle_ns is 145.6, 167.1 and 126.9 ns at tt, ss_hot and
 ff_cold in the run of Section 4, against the 180 ns limit.
 
 6. Threshold budget
@@ -214,7 +266,8 @@ ff_cold in the run of Section 4, against the 180 ns limit.
 
 The threshold error of Section 8.2 of the architecture adds the comparator
 offset, 1.1 times the amplifier offset and the kick. The measured terms are
-listed below, each at its worst corner.
+listed below, each at its worst corner, all from the sign-off run of
+Section 4.
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +278,8 @@ listed below, each at its worst corner.
    * - comparator offset, mean ± 3 sigma, extracted
      - 25
      - +23.9
-   * - 1.1 times the amplifier offset at 3 sigma (Residue amplifier, Section 4)
+   * - 1.1 times the amplifier offset of −8.46 mV at 3 sigma (Residue
+       amplifier, Section 4)
      - 20
      - 9.3
    * - threshold shift from the kick
@@ -236,9 +290,10 @@ listed below, each at its worst corner.
      - 33.4
 
 The total closes inside the 50 mV budget and inside the narrow side of the
-redundancy window, at +69 mV to +71 mV over the corners (C–V study of the
-MOS capacitors, Section 6). The linearity bench will hold it with the
-measured thresholds (unbuilt:bench:linearity).
+redundancy window, whose hand edge lies at +69.2 mV to +71.6 mV over the
+corners (C–V study of the MOS capacitors, Section 6, from ``make study`` at
+commit ea1d18e). The linearity bench will hold it with the measured
+thresholds (unbuilt:bench:linearity).
 
 7. Planted fault
 ----------------
@@ -246,9 +301,12 @@ measured thresholds (unbuilt:bench:linearity).
 ``tests/faults/comparator_threshold.patch`` shrinks the reference device of
 the VCL comparator's preamplifier (XL_A2) from four fingers of 4 um to one
 finger of 1 um, which moves that comparator's threshold to +148.3 mV on the
-schematic at tt, past the +75 mV of the redundancy window and past its wider
-edge near +80 mV. A test applies it to a copy and runs the bench
-(``tests/test_comparator.py``). The specification asks DNL to catch it, so
+schematic at tt (``coomcap.sim.comparator.simulate`` on the patched
+schematic at commit 2c2e47b). This is past the +75 mV of the redundancy
+window with ideal capacitors and past every positive window edge of the
+C–V study, the largest of which is +77 mV with linear capacitors (C–V study
+of the MOS capacitors, Section 6). A test applies it to a copy and runs the
+bench (``tests/test_comparator.py``). The specification asks DNL to catch it, so
 its ``[[fault]]`` entry comes with the linearity bench, and
 ``unbuilt:fault:comparator_threshold`` stays listed.
 
@@ -258,8 +316,8 @@ its ``[[fault]]`` entry comes with the linearity bench, and
 The items below were not run.
 
 - Kickback with the column's own switches, and the decision-dependent part
-  of the charge that C1 samples at each D2 transition (design review R9,
-  unbuilt:bench:conversion).
+  of the charge that C1 samples at each D2 transition (finding R9 in
+  Design review, Section 2, and unbuilt:bench:conversion).
 - A reference network on VCL and VCH. The benches drive them from ideal
   sources, so no kick reaches them.
 - IBIAS from the column's bias generator and its spread over the corners,
