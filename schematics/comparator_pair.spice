@@ -9,11 +9,13 @@
 * channel charge from the preamplifier outputs. The latch input pair is
 * W = 1.4 um, L = 1 um, m = 2, small enough for those outputs to absorb its
 * charge. It shares one layout row, whose three S/D tracks need W = 1.4 um,
-* and on the schematic it kicks VOUT by 2.1 mV at most (ss_hot).
+* and on the schematic it kicks VOUT by 1.98 mV at most (ss_hot, the
+* kickback study's deck at 2d7bcb6).
 *
 * Each preamplifier is a pfet_01v8_lvt pair on a 1 uA tail with nfet_01v8
-* diode loads (W = 0.5 um, L = 8 um), for a gain of 1.7 to 2.0 over the
-* corners. A PMOS input keeps the tail out of triode at VCL = 0.525 V.
+* diode loads (W = 0.5 um, L = 8 um), for a gain of 1.72 to 1.97 over the
+* corners (kickback_study_bias.sp at 2c2e47b). A PMOS input keeps the tail
+* out of triode at VCL = 0.525 V.
 * L_AN and H_AN fall as VIN rises and drive the latch's reference side, so
 * Q is high while the input is above the reference.
 *
