@@ -4,8 +4,10 @@
 # ----------------------------------------------------------------------------
 
 import os
+import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
@@ -16,6 +18,7 @@ from coomcap.sim import cv
 
 ROOT  = Path(__file__).resolve().parents[1]
 POST  = ROOT / "benches" / "cv_post.py"
+CASES = ROOT / "tests" / "cases" / "cv"
 VP    = np.round(np.arange(0.30, 0.90 + 1e-9, 0.05), 2)
 
 
@@ -194,6 +197,52 @@ def test_post_prints_figures(cases):
     assert float(figures["density_lvt_ff_um2"]) == pytest.approx(535.0 / 500.0, rel=1e-5)
     assert float(figures["density_stack_ff_um2"]) == pytest.approx(535.0 / 200.0, rel=1e-5)
     assert float(figures["split_error_stack_pct"]) == 0
+
+
+def case_log(cases, name):
+    """A committed case log, copied into a run folder as run.log."""
+    folder = cases / Path(name).stem
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / name, folder / "run.log")
+    return folder
+
+
+def printed(done):
+    assert done.returncode == 0, done.stderr
+    return dict(line.split(" = ") for line in done.stdout.splitlines())
+
+
+def row_limit(name):
+    limits = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())
+    (row,) = [row for row in limits["spec"] if row["name"] == name]
+    return row["max"]
+
+
+def test_post_finds_c1b_above_c1a(cases):
+    figures = printed(run_post(cases, case_log(cases, "split_nvt.txt")))
+
+    # C1b = 1.003 C1a at every point, so |C1a - C1b| / ((C1a + C1b) / 2) is
+    # 0.003 / 1.0015 = 0.29955 %, and C1a = 130 - 20 x 0.6 = 118 fF at 0.6 V
+    assert float(figures["split_error_nvt_pct"]) == pytest.approx(0.3 / 1.0015, rel=1e-5)
+    assert figures["c1a_nvt_ff"] == "118"
+    assert figures["c1b_nvt_ff"] == "118.354"
+    assert figures["c2_nvt_ff"] == "236"
+    for group in ("lvt", "stack"):
+        assert float(figures[f"split_error_{group}_pct"]) == 0
+        assert figures[f"c1a_{group}_ff"] == figures[f"c1b_{group}_ff"] == "118"
+
+
+def test_post_finds_c1a_just_past_the_row(cases):
+    figures = printed(run_post(cases, case_log(cases, "split_lvt_past.txt")))
+
+    # C1a = 1.00201 C1b, so 0.00201 / 1.001005 = 0.20080 %, past the 0.2 % row
+    found = float(figures["split_error_lvt_pct"])
+    assert found == pytest.approx(0.201 / 1.001005, rel=1e-5)
+    assert row_limit("split_error_lvt") == 0.2
+    assert found > row_limit("split_error_lvt")
+    assert figures["c1a_lvt_ff"] == "118.237"
+    assert figures["c1b_lvt_ff"] == "118"
+    assert float(figures["split_error_nvt_pct"]) == 0
 
 
 @pytest.mark.parametrize("case", ["missing_folder", "missing_log", "garbled", "no_lvt", "no_stack", "cut_short"])
