@@ -16,6 +16,7 @@ from coomcap.checks import ringcheck
 from coomcap.pdk import draw
 from coomcap.primitives import guardring
 from coomcap.specimens import SPECIMENS
+from conftest import region
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "guard_rings"
@@ -102,6 +103,18 @@ def test_ring_of_wrong_type_fails(tmp_path, capsys, drawn, well, listed):
     code, lines, _ = run(capsys, CASES / listed, write(tmp_path, layout))
     assert code == 1
     assert f"no closed {wanted} ring around" in lines[0]
+
+
+def test_n_ring_outside_nwell_fails(tmp_path, capsys):
+    layout = draw.new_layout()
+    cell = ringed(layout, "bare_n", kind="n", net="VDD")
+    cell.shapes(draw.layer(layout, "nwell")).clear()
+    assert region(cell, "nwell").is_empty()
+    assert not region(cell, "tap").is_empty() and not region(cell, "nsdm").is_empty()
+    code, lines, _ = run(capsys, CASES / "bare_n.txt", write(tmp_path, layout, "bare_n"))
+    assert code == 1
+    assert lines[0].startswith("FAIL bare_n pdiff n VDD: no closed n ring around the piece at (3.000, 2.000)")
+    assert lines[-1] == "ringcheck: 1 of 1 entries failed"
 
 
 @pytest.mark.parametrize("net, message", [
