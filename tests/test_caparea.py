@@ -222,6 +222,57 @@ def test_deck_includes_run_files_and_three_instances_of_each_array():
     assert sorted(instances) == sorted([PLAIN, MIM, STACKED] * 3)
 
 
+def driven_ports(text, netlist):
+    """Instance, array and port that each AC source of a deck drives, ports by the netlist's order."""
+    ports = {cell: found[0] for cell, found in caparea.read_cells(netlist).items()}
+    statements = [line.split() for line in text.splitlines() if line and not line.startswith(("*", "."))]
+    instances = {words[0]: (words[-1], words[1:-1]) for words in statements if words[0].startswith("x")}
+    driven = {}
+    for words in statements:
+        if words[0].startswith("v") and "ac" in words:
+            node = words[1] if words[2] == "sd" else words[2]
+            driven[words[0]] = [(name, cell, port) for name, (cell, nets) in instances.items()
+                                for net, port in zip(nets, ports[cell]) if net == node]
+    return driven
+
+
+def swapped_a_b(cell):
+    return edited(cell, f".subckt {cell} T1 X A B F VSS", f".subckt {cell} T1 X B A F VSS")
+
+
+def test_each_source_drives_its_own_group_port():
+    text = caparea.deck(Path("/run/header.spice"), CELLS)
+    driven = driven_ports(text, CELLS)
+    expected = {}
+    for cell, tag in caparea.TAGS.items():
+        for group in caparea.GROUPS:
+            expected[f"vs{tag}_{group}"] = [(f"x{tag}_{group}", cell, group.upper())]
+    assert driven == expected
+
+    # the row of each array lists its groups as C1a, C1b and C2
+    for cell, tag in caparea.TAGS.items():
+        assert f"echo capgroups {cell} $&c_{tag}_a $&c_{tag}_b $&c_{tag}_f" in text
+
+
+@pytest.mark.parametrize("cell", [PLAIN, MIM, STACKED])
+def test_netlist_with_a_and_b_swapped_fails_before_simulating(tmp_path, cell):
+    # The deck wires ports by position, so a source meant for A would drive B
+    netlist = swapped_a_b(cell)
+    (tmp_path / "swapped.spice").write_text(netlist)
+    tag = caparea.TAGS[cell]
+    driven = driven_ports(caparea.deck(Path("/run/header.spice"), CELLS), tmp_path / "swapped.spice")
+    assert driven[f"vs{tag}_a"] == [(f"x{tag}_a", cell, "B")]
+    assert driven[f"vs{tag}_b"] == [(f"x{tag}_b", cell, "A")]
+
+    # and the bench refuses it before any run, so C1a and C1b are never swapped
+    def simulate(folder, header, netlist):
+        raise AssertionError("the bench simulated a netlist with A and B swapped")
+
+    environment = project(tmp_path / "project", netlist=netlist)
+    with pytest.raises(ValueError, match=f"{cell} has ports T1 X B A F VSS, not T1 X A B F VSS"):
+        caparea.run(tmp_path / "project", environment, count_edges, simulate=simulate)
+
+
 @pytest.mark.parametrize("script, message", [
     ("exit 1", "ngspice exited with 1"),
     ("echo 'Error: unknown subckt: xpl_a'", "ngspice reported 'Error: unknown subckt"),
