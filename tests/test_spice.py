@@ -29,6 +29,20 @@ def test_values(text, number):
     assert spice.value(text) == pytest.approx(number)
 
 
+# SPICE ignores case, so M is milli and only meg is mega
+@pytest.mark.parametrize("text, number", [
+    ("2m",        2e-3),
+    ("2M",        2e-3),
+    ("2meg",      2e6),
+    ("2MEG",      2e6),
+    ("2Meg",      2e6),
+    ("1.5m",      1.5e-3),
+    ("1.5e1meg",  1.5e7),
+])
+def test_milli_and_meg(text, number):
+    assert spice.value(text) == pytest.approx(number, rel=1e-12)
+
+
 @pytest.mark.parametrize("case, message", [
     ("garbled.spice", "cannot read"),
     ("bad_number.spice", "not a number"),
