@@ -5,13 +5,14 @@
 
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from coomcap.sim import amplifier
+from coomcap.sim import amplifier, ngspice
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "amplifier"
@@ -121,13 +122,28 @@ def test_post_script_prints_figures(tmp_path):
 # Hand gain from the operating point
 # ----------------------------------------------------------------------------
 
-def read_op(path):
+OP_NAMES = ("gm2", "gds2", "gds4", "gm6", "gds6", "gm8", "gds8", "gds10", "vout")
+
+
+@pytest.fixture(scope="module")
+def op_log(tmp_path_factory):
+    """The log of one op.sp run on the schematic at tt, in a folder of its own."""
+    if shutil.which("ngspice") is None:
+        raise ValueError("ngspice is not on the PATH")
+    folder = tmp_path_factory.mktemp("op")
+    return ngspice.batch(CASES / "op.sp", folder, "op.log", where="op.sp")
+
+
+def read_op(log):
+    """Every operating-point value that op.sp echoes, by name."""
     values = {}
-    for line in path.read_text().splitlines():
-        if line.startswith("*"):
+    for line in log.read_text(errors="replace").splitlines():
+        words = line.split()
+        if words[:1] != ["opvalue"]:
             continue
-        name, number = line.split()
-        values[name] = float(number)
+        assert len(words) == 3, line
+        values[words[1]] = float(words[2])
+    assert sorted(values) == sorted(OP_NAMES)
     return values
 
 
@@ -139,16 +155,16 @@ def hand_gain_db(op, gm_scale=1.0):
     return 20 * math.log10(gm_scale * op["gm2"] * r_out)
 
 
-def simulated_gain_db():
-    return amplifier.gain_at(amplifier.read_gains(CASES / "gain_tt.txt"), 0.60)
+def simulated_gain_db(log):
+    return amplifier.gain_at(amplifier.read_gains(log), 0.60)
 
 
-def test_hand_gain_matches_simulation():
-    op = read_op(CASES / "op.txt")
+def test_hand_gain_matches_simulation(op_log):
+    op = read_op(op_log)
     assert op["vout"] == pytest.approx(0.60, abs=1e-3)
-    assert abs(hand_gain_db(op) - simulated_gain_db()) < 3.0
+    assert abs(hand_gain_db(op) - simulated_gain_db(op_log)) < 3.0
 
 
-def test_hand_gain_catches_a_halved_gm():
-    op = read_op(CASES / "op.txt")
-    assert abs(hand_gain_db(op, gm_scale=0.5) - simulated_gain_db()) > 3.0
+def test_hand_gain_catches_a_halved_gm(op_log):
+    op = read_op(op_log)
+    assert abs(hand_gain_db(op, gm_scale=0.5) - simulated_gain_db(op_log)) > 3.0

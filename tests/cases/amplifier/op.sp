@@ -4,7 +4,8 @@ Operating point of residue_amp at OUT = 0.60 V, tt
 * Small-signal parameters for the hand gain of residue_amp
 * ----------------------------------------------------------------------------
 *
-* Run from this folder with ngspice -b op.sp; op.txt holds its output.
+* The hand-gain test of the amplifier runs it with ngspice -b in a folder of
+* its own. The 1 Hz gain is echoed as a gainpoint row, as the bench does.
 
 .lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include ../../../schematics/residue_amp.spice
@@ -33,7 +34,7 @@ echo opvalue gds10 $&@m.xamp.xm10.msky130_fd_pr__nfet_01v8[gds]
 echo opvalue vout $&v(out)
 ac lin 1 1 1
 let gain = db(v(out) / v(inn))
-echo opvalue gain_db $&gain
+echo gainpoint 0.60 $&gain
 .endc
 
 .end
