@@ -29,7 +29,8 @@ def test_values(text, number):
     assert spice.value(text) == pytest.approx(number)
 
 
-# SPICE ignores case, so M is milli and only meg is mega
+# SPICE ignores case, so M is milli, only meg is mega and mil is 25.4 um,
+# and letters after a scale factor are a unit
 @pytest.mark.parametrize("text, number", [
     ("2m",        2e-3),
     ("2M",        2e-3),
@@ -38,6 +39,10 @@ def test_values(text, number):
     ("2Meg",      2e6),
     ("1.5m",      1.5e-3),
     ("1.5e1meg",  1.5e7),
+    ("2mil",      50.8e-6),
+    ("2MIL",      50.8e-6),
+    ("2mF",       2e-3),
+    ("2megohm",   2e6),
 ])
 def test_milli_and_meg(text, number):
     assert spice.value(text) == pytest.approx(number, rel=1e-12)

@@ -7,7 +7,7 @@ Operating point of residue_amp at OUT = 0.60 V, tt
 * The hand-gain test of the amplifier runs it with ngspice -b in a folder of
 * its own. The 1 Hz gain is echoed as a gainpoint row, as the bench does.
 
-.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../../schematics/residue_amp.spice
 .temp 27
 
