@@ -190,7 +190,7 @@ halved first residue doubles it.
 At OUT = 0.60 V and tt, gm2 times the output resistance,
 (gm6 ro6 (ro2 ‖ ro4)) ‖ (gm8 ro8 ro10), gives 66.2 dB from the operating point
 of the schematic, against 67.8 dB from the AC run of the same deck
-(``ngspice -b op.sp`` in ``tests/cases/amplifier``, with the kit's combined
+(``ngspice -b op.sp`` in ``tests/cases/amplifier`` at commit 528ecad, with the kit's combined
 models as the sign-off takes them). The amplifier bench on the schematic gives
 67.8 dB at that level and 65.2 dB as its least, at OUT = 0.28 V (``signoff sim
 signoff/column.toml amplifier --schematic --corner tt`` at commit 3f455f3). The
