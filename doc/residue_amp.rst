@@ -190,12 +190,13 @@ halved first residue doubles it.
 At OUT = 0.60 V and tt, gm2 times the output resistance,
 (gm6 ro6 (ro2 ‖ ro4)) ‖ (gm8 ro8 ro10), gives 66.2 dB from the operating point
 of the schematic, against 67.8 dB from the AC run of the same deck
-(``ngspice -b op.sp`` in ``tests/cases/amplifier`` at commit 528ecad, with the kit's combined
-models as the sign-off takes them). The amplifier bench on the schematic gives
-67.8 dB at that level and 65.2 dB as its least, at OUT = 0.28 V (``signoff sim
-signoff/column.toml amplifier --schematic --corner tt`` at commit 3f455f3). The
-hand-gain unit test runs op.sp, passes its gain row through the bench's gain
-reader, and holds the calculated figure within 3 dB of it.
+(``ngspice -b op.sp`` in ``tests/cases/amplifier`` at commit 528ecad, with
+the kit's combined models as the sign-off takes them). The amplifier bench on
+the schematic gives 67.8 dB at that level and 65.2 dB as its least, at
+OUT = 0.28 V (``signoff sim signoff/column.toml amplifier --schematic --corner
+tt`` at commit 3f455f3). The hand-gain unit test runs op.sp, passes its gain
+row through the bench's gain reader, and holds the calculated figure within
+3 dB of it.
 
 The gain at ss_hot is the narrowest margin, 1.4 dB at OUT = 0.92 V, where XM4
 and XM6 run out of headroom. Two changes that would speed up settling were
