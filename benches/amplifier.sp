@@ -6,12 +6,12 @@ Open-loop gain, loop stability, settling and supply of residue_amp
 *
 * One amplifier and one extracted cap_array serve every measurement. The
 * array's ports reach OUT and the DAC source through resistor switches
-* (1 Ohm closed, 1e15 Ohm open, without noise), and the switches, CLOAD,
-* the 1 F coupling, the injection sources and the servo are set with alter
-* before each analysis. A DC servo, an inductor with a level shift from OUT
-* to the summing node, holds OUT at its level in every operating point. It
-* is 1e12 H for the gain and noise, 1e9 H for the loop gain and 1e5 H for
-* the transients, so it is open at every frequency that is measured.
+* without noise, and the switches, CLOAD, the 1 F coupling, the injection
+* sources and the servo are set with alter before each analysis. A DC
+* servo, an inductor with a level shift from OUT to the summing node, holds
+* OUT at its level in every operating point. It is 1e12 H for the gain and
+* noise, 1e9 H for the loop gain and 1e5 H for the transients, so it is
+* open at every frequency that is measured.
 *
 * The setups are given below. The array hangs on the summing node alone in
 * the open-loop setup, so OUT carries the amplifier and nothing else.
@@ -39,6 +39,14 @@ Open-loop gain, loop stability, settling and supply of residue_amp
 * over the three corners (kickback_study_cin.sp on the schematic). Noise is
 * input-referred and integrated from 1 kHz to the A loop's unity-gain
 * frequency, in the open-loop setup.
+*
+* A run takes 26.4 s, 25.7 s and 27.3 s of CPU at tt, ss_hot and ff_cold,
+* where the deck with an amplifier for each measurement took 303 s, 292 s
+* and 317 s (ngspice -b run.sp under /usr/bin/time, in the run folders of
+* signoff sim signoff/column.toml amplifier --corner tt,ss_hot,ff_cold at
+* 68220ef and of make at 0e4b0b5). Tolerances, servo values and the step
+* limit are those of that deck, and no figure moved by more than 0.003 ns,
+* 0.001 degree, 0.0001 dB or 0.001 uA at the three corners.
 
 .param vx     = 1.30
 .param vrh    = 0.90
@@ -51,7 +59,6 @@ Open-loop gain, loop stability, settling and supply of residue_amp
 
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
 .csparam vx     = {vx}
-.csparam vrh    = {vrh}
 .csparam vrl    = {vrl}
 .csparam vstart = {vstart}
 .csparam cload  = {cload}
@@ -76,6 +83,9 @@ ibs      vdd_a ib    dc {ibias}
 xamp     vxr   inn   out  ib   vdd_a 0 residue_amp
 xcap     x     x     c1   c1   f     0 cap_array
 
+* A closed switch is 1 Ohm, not less. With ron = 1m the first 100 ns of the
+* falling step took about 15 Newton iterations a time step, against 3 at
+* 1 Ohm (ngspice -b at tt, the transient alone, on this deck at 68220ef).
 rf       f     out   {roff} noisy=0
 rdac     c1    dac   {ron}  noisy=0
 rfb      c1    out   {roff} noisy=0

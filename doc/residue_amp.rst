@@ -232,6 +232,38 @@ the cell as built from the run above.
 The larger bias fails amplifier_gain, and the larger XCC fails settle, so
 neither was taken.
 
+The bench simulates one amplifier and one extracted array, and changes their
+connections with ``alter`` between analyses. The gain and the noise are taken
+with the array and the 86 fF off OUT, the loop gains with the array in the A
+or the H configuration, and each residue step in a transient of its own.
+Before commit 68220ef each measurement had its own amplifier, with six
+amplifiers and five arrays in one circuit. ``signoff sim signoff/column.toml
+amplifier --corner tt,ss_hot,ff_cold`` at 68220ef gave every figure of the
+first table again. The 99 gain levels were unchanged at 0.0001 dB, and no
+other figure moved by more than 0.003 ns, 0.001 degree, 0.001 uA, 0.0001 MHz
+or 0.0001 uV.
+
+The CPU time of one run is listed below. It was measured with
+``/usr/bin/time`` on ``ngspice -b run.sp`` in the run folders of that command,
+and in those of ``make`` at commit 0e4b0b5 for the earlier deck, and it
+includes loading the kit and the cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Earlier deck, s
+     - One amplifier, s
+   * - tt
+     - 303.2
+     - 26.4
+   * - ss_hot
+     - 292.1
+     - 25.7
+   * - ff_cold
+     - 316.7
+     - 27.3
+
 5. Planted fault
 ----------------
 

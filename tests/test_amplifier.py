@@ -5,17 +5,19 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from coomcap.sim import amplifier
+from coomcap.sim import amplifier, ngspice
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "amplifier"
 POST  = ROOT / "benches" / "amplifier_post.py"
+DECK  = ROOT / "benches" / "amplifier.sp"
 
 LEVELS = [round(0.28 + 0.02 * index, 2) for index in range(33)]
 
@@ -115,6 +117,94 @@ def test_post_script_prints_figures(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert "gain_db = 62.5" in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Bench deck
+# ----------------------------------------------------------------------------
+
+DECK_FIGURES = ["supply_ua", "ugf_a_mhz", "pm_a_deg", "ugf_h_mhz", "pm_h_deg", "noise_uv",
+                "settle_fall_ns", "settle_rise_ns", "settle_ns", "step_fall_mv", "step_rise_mv"]
+
+
+def instances(text, cell):
+    """Instance lines of a subcircuit, the last word of an X line being its cell."""
+    count = 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] == cell:
+            count += 1
+    return count
+
+
+def test_deck_simulates_one_amplifier_and_one_array():
+    text = DECK.read_text()
+    assert instances(text, "residue_amp") == 1
+    assert instances(text, "cap_array") == 1
+
+
+def test_instance_count_sees_a_second_amplifier():
+    text = DECK.read_text() + "xtwo vxr inn2 out2 ib2 vdd 0 residue_amp\n"
+    assert instances(text, "residue_amp") == 2
+
+
+# ----------------------------------------------------------------------------
+# Bench deck on stand-in cells
+# ----------------------------------------------------------------------------
+
+# The stand-in amplifier is one transconductor whose gm is (1 + lean) times
+# larger for a falling summing node, so a positive lean makes the rising
+# residue settle first and a negative one the falling residue.
+STAND_IN = """Amplifier bench on stand-in cells
+.param vdd=1.5
+.subckt residue_amp INP INN OUT IBIAS VDD VSS
+rbias IBIAS VSS 100k
+rsup  VDD   VSS 100k
+bgm   VSS   OUT i = 1e-4 * (1 + {lean} * tanh((v(INP) - v(INN)) / 1u)) * (v(INP) - v(INN))
+rout  OUT   VSS 1e8
+cout  OUT   VSS 200f
+.ends
+.subckt cap_array T1 X A B F VSS
+ca    A     T1  125f
+cb    B     T1  125f
+cf    F     X   250f
+.ends
+"""
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def run_stand_in(folder, lean):
+    body = DECK.read_text().split("\n", 1)[1]
+    (folder / "run.sp").write_text(STAND_IN.format(lean=lean) + body)
+    log = ngspice.batch("run.sp", folder, timeout=120, where="stand-in amplifier bench")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return log, found
+
+
+def test_stand_in_rise_slower(tmp_path):
+    log, found = run_stand_in(tmp_path, -0.5)
+    assert found["settle_rise_ns"] > found["settle_fall_ns"] + 10
+    assert found["settle_ns"] == found["settle_rise_ns"]
+    amplifier.check_levels(amplifier.read_gains(log))
+
+
+def test_stand_in_fall_slower(tmp_path):
+    log, found = run_stand_in(tmp_path, 0.5)
+    assert found["settle_fall_ns"] > found["settle_rise_ns"] + 10
+    assert found["settle_ns"] == found["settle_fall_ns"]
+
+
+def test_stand_in_prints_every_figure(tmp_path):
+    _, found = run_stand_in(tmp_path, 0.0)
+    assert not [name for name in DECK_FIGURES if name not in found]
+    assert found["supply_ua"] == pytest.approx(17.0, rel=1e-3)
+    assert found["step_fall_mv"] == pytest.approx(-300, abs=1)
+    assert found["step_rise_mv"] == pytest.approx(300, abs=1)
 
 
 # ----------------------------------------------------------------------------
