@@ -101,21 +101,26 @@ def unit_sizes(subckt):
     return model[len(KIT_PREFIX):], w, l, int(fingers)
 
 
+def group_of(subckt, instance):
+    """Group name and pattern letter of a capacitor unit, from its instance name."""
+    prefix = next((key for key in GROUPS if instance.name.startswith(key)), None)
+    if prefix is None or not re.fullmatch(r"\d+", instance.name[len(prefix):]):
+        raise ValueError(f"{subckt.name}: {instance.name} belongs to no capacitor group")
+    return GROUPS[prefix]
+
+
 def groups_of(subckt, ground="VSS"):
     """The capacitor groups of a schematic, by instance name."""
     found = {}
     for instance in subckt.instances:
         if instance.name == DUMMY_INSTANCE:
             continue
-        prefix = next((key for key in GROUPS if instance.name.startswith(key)), None)
-        if prefix is None or not re.fullmatch(r"\d+", instance.name[len(prefix):]):
-            raise ValueError(f"{subckt.name}: {instance.name} belongs to no capacitor group")
+        name, letter = group_of(subckt, instance)
         drain, gate, source, body = instance.nets
         if drain != source:
             raise ValueError(f"{subckt.name}: {instance.name} must have source and drain tied")
         if body != ground:
             raise ValueError(f"{subckt.name}: {instance.name} must have its body on {ground}")
-        name, letter = GROUPS[prefix]
         seen = found.setdefault(name, [letter, gate, drain, 0])
         if (seen[1], seen[2]) != (gate, drain):
             raise ValueError(f"{subckt.name}: the units of {name} do not share one gate and one S/D net")

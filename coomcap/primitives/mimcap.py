@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from ..pdk import draw as d
-from ..pdk.schematic import DUMMY_INSTANCE, GROUPS, Group, subcircuit
+from ..pdk.schematic import DUMMY_INSTANCE, Group, group_of, subcircuit
 from ..pdk.tech import GRID, LABELS_MET4, MIM, PINS_MET4, RULES, snap
 from .moscap import DUMMY_GROUP, GROUP_PROPERTY, check_pattern, check_split
 
@@ -495,10 +495,7 @@ def unit_instances(subckt):
             continue
         w, l, _, top, bottom = check_line(subckt.name, instance)
         sizes.add((w, l))
-        prefix = next((key for key in GROUPS if instance.name.startswith(key)), None)
-        if prefix is None or not instance.name[len(prefix):].isdigit():
-            raise ValueError(f"{subckt.name}: {instance.name} belongs to no capacitor group")
-        name, letter = GROUPS[prefix]
+        name, letter = group_of(subckt, instance)
         seen = found.setdefault(name, [letter, top, bottom, 0])
         if (seen[1], seen[2]) != (top, bottom):
             raise ValueError(f"{subckt.name}: the units of {name} do not share one top and one bottom plate net")
