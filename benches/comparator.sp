@@ -27,27 +27,38 @@ Offset, decision time and supply of comparator_pair
 * VSHIFT sits in series with both search inputs, so a known shift must move
 * the found thresholds by the same amount.
 
-.param vcl     = 0.525
-.param vch     = 0.675
-.param period  = 200n
-.param tstrobe = 100n
-.param tedge   = 0.5n
-.param tdecide = 80n
-.param vshift  = 0
-.param ibcmp   = 1u
+.param vcl          = 0.525
+.param vch          = 0.675
+.param period       = 200n
+.param tstrobe      = 100n
+.param tedge        = 0.5n
+.param tdecide      = 25n
+.param vshift       = 0
+.param ibcmp        = 1u
+.param search_steps = 11
+.param search_trtol = 14
 
 .option reltol=1e-4 vntol=1e-6 abstol=1e-13 method=gear
 
-* The held outputs are bistable while the strobe is low, so the operating
-* point is steered to one state.
-.nodeset v(ql_sl)=0 v(qh_sl)=0 v(ql_sh)=0 v(qh_sh)=0
+* The held outputs are bistable while the strobe is low. A nodeset let the
+* operating point settle on their metastable point at ff_cold, so each one
+* is held low while the operating point is solved and let go at time zero.
+.ic v(ql_sl)=0 v(qh_sl)=0 v(ql_sh)=0 v(qh_sh)=0
 
-.csparam vcl     = {vcl}
-.csparam vch     = {vch}
-.csparam tstrobe = {tstrobe}
-.csparam tdecide = {tdecide}
-.csparam period  = {period}
-.csparam mismatch = {MC_MM_SWITCH}
+* Preamplifier outputs near their level. Without this guess the Newton
+* iteration of the operating point fails at ff_cold, and the gmin stepping
+* that follows costs about as much as the search step's transient.
+.nodeset v(xsl.l_an)=0.74 v(xsl.l_ap)=0.74 v(xsl.h_an)=0.74 v(xsl.h_ap)=0.74
+.nodeset v(xsh.l_an)=0.74 v(xsh.l_ap)=0.74 v(xsh.h_an)=0.74 v(xsh.h_ap)=0.74
+
+.csparam vcl          = {vcl}
+.csparam vch          = {vch}
+.csparam tstrobe      = {tstrobe}
+.csparam tdecide      = {tdecide}
+.csparam period       = {period}
+.csparam mismatch     = {MC_MM_SWITCH}
+.csparam search_steps = {search_steps}
+.csparam search_trtol = {search_trtol}
 
 * ----------------------------------------------------------------------------
 * Supply and references
@@ -89,11 +100,14 @@ let tlong = 5n + period + tdecide
 * offset search of both instances at once
 * The rows are echoed without an equals sign, so they are not figures.
 * comparator_post.py reads them from the log.
+* The search runs at twice the default trtol, and the decision transients
+* at the default.
+option trtol=$&search_trtol
 let lo_l = -0.2048
 let hi_l = 0.2048
 let lo_h = -0.2048
 let hi_h = 0.2048
-repeat 11
+repeat $&search_steps
   let mid_l   = (lo_l + hi_l) / 2
   let mid_h   = (lo_h + hi_h) / 2
   let drive_l = vcl + mid_l
@@ -139,8 +153,11 @@ else
 end
 
 * decision time 1 mV past each threshold, and supply, without mismatch
+* Both transients end TDECIDE after the second strobe, so a decision that
+* is not held by the time the search reads it fails the run.
 echo sample $&mismatch
 if mismatch = 0
+option trtol=7
 let over_rise  = 1m
 let over_fall  = -1m
 let away_rise  = -51m

@@ -3,6 +3,7 @@
 # Figures of the comparator benches from their logs
 # ----------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 from . import corners, ngspice
@@ -11,6 +12,7 @@ from .cv import read_number
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "comparator.sp"
 KICK_DECK = ROOT / "benches" / "comparator_kickback.sp"
+SHIFT_LINE = re.compile(r"^\.param vshift +=\s*0$", re.MULTILINE)
 
 SIDES     = ("l", "h")
 SENSES    = ("rise", "fall")
@@ -147,10 +149,9 @@ def write_deck(folder, corner, cells, shift=0.0):
     folder.mkdir(parents=True, exist_ok=True)
     lines = DECK.read_text().splitlines(keepends=True)
     body = "".join(lines[1:])
-    default = ".param vshift  = 0\n"
-    if body.count(default) != 1:
-        raise ValueError(f"{DECK}: no single '{default.strip()}' line")
-    body = body.replace(default, f".param vshift  = {shift:.6f}\n")
+    body, count = SHIFT_LINE.subn(f".param vshift = {shift:.6f}", body)
+    if count != 1:
+        raise ValueError(f"{DECK}: no single '.param vshift = 0' line")
 
     includes = "".join(f".include {Path(cell).resolve()}\n" for cell in cells)
     deck = folder / "comparator.sp"
