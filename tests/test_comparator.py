@@ -193,6 +193,13 @@ def test_kickback_left_above_its_peak_fails(tmp_path):
         comparator.kick_figures(write_kick_log(tmp_path / "run.log", kicks=kicks))
 
 
+@pytest.mark.parametrize("kick", [(-46.4, 0.11, -0.08), (46.4, -0.11, -0.08), (-0.1, -0.2, 0.0)])
+def test_negative_kickback_fails(tmp_path, kick):
+    log = write_kick_log(tmp_path / "run.log", kicks=[*KICKS[:4], kick])
+    with pytest.raises(ValueError, match="negative kickback at 750.0 mV"):
+        comparator.kick_figures(log)
+
+
 def test_loaded_search_unbracketed_fails(tmp_path):
     log = replaced(write_kick_log(tmp_path / "run.log"), "loaded h 31.3 2.1", "loaded h unbracketed")
     with pytest.raises(ValueError, match="never found"):
@@ -270,6 +277,36 @@ def test_decision_that_was_not_held_fails(tmp_path):
         comparator.figures(log)
 
 
+def test_falling_decision_held_at_the_low_level(tmp_path):
+    log = replaced(write_log(tmp_path / "run.log"), "decision l fall 11.0 2.99e-05", "decision l fall 11.0 0.09")
+    assert comparator.figures(log)["decision_ns"] == 11.0
+
+
+@pytest.mark.parametrize("side, row", [("l", "decision l fall 11.0"), ("h", "decision h fall 3.0")])
+@pytest.mark.parametrize("end", [0.11, 0.5, 1.0])
+def test_falling_decision_above_the_low_level_fails(tmp_path, side, row, end):
+    log = replaced(write_log(tmp_path / "run.log"), f"{row} 2.99e-05", f"{row} {end}")
+    with pytest.raises(ValueError, match=f"comparator {side} did not hold its fall decision"):
+        comparator.figures(log)
+
+
+def test_rising_decision_just_below_the_high_level_fails(tmp_path):
+    log = replaced(write_log(tmp_path / "run.log"), "decision l rise 10.0 1", "decision l rise 10.0 0.89")
+    with pytest.raises(ValueError, match="comparator l did not hold its rise decision"):
+        comparator.figures(log)
+
+
+def test_rising_decision_just_above_the_high_level_holds(tmp_path):
+    log = replaced(write_log(tmp_path / "run.log"), "decision l rise 10.0 1", "decision l rise 10.0 0.91")
+    assert comparator.figures(log)["decision_ns"] == 11.0
+
+
+@pytest.mark.parametrize("currents", [(0.0, 3.4), (3.4, 0.0), (-0.9, 3.4)])
+def test_supply_that_is_not_positive_fails(tmp_path, currents):
+    with pytest.raises(ValueError, match="not positive"):
+        comparator.figures(write_log(tmp_path / "run.log", currents=currents))
+
+
 def test_decision_before_the_strobe_fails(tmp_path):
     log = write_log(tmp_path / "run.log", delays=(10.0, -40.0, 2.0, 3.0))
     with pytest.raises(ValueError, match="before its strobe"):
@@ -291,12 +328,30 @@ def test_post_script_prints_figures(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Deck written for runs outside signoff
+# ----------------------------------------------------------------------------
+
+def test_written_deck_carries_the_shift(tmp_path):
+    deck = comparator.write_deck(tmp_path, "tt", [CELL], shift=SHIFT_V).read_text()
+    assert deck.count(".param vshift = 0.020000\n") == 1
+    assert f".include {CELL.resolve()}\n" in deck
+
+
+def test_deck_without_its_shift_line_fails(tmp_path, monkeypatch):
+    bare = tmp_path / "bare.sp"
+    bare.write_text(comparator.DECK.read_text().replace(".param vshift", "* .param vshift"))
+    monkeypatch.setattr(comparator, "DECK", bare)
+    with pytest.raises(ValueError, match="no single"):
+        comparator.write_deck(tmp_path / "run", "tt", [CELL])
+
+
+# ----------------------------------------------------------------------------
 # Search check and threshold fault, on the schematic at tt
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """Clean, shifted and faulted runs of the bench, three ngspice at once."""
+    """Clean, shifted and faulted runs of the bench, two ngspice at once."""
     if shutil.which("ngspice") is None:
         raise ValueError("ngspice is not on the PATH")
     if not CELL.is_file():
@@ -318,7 +373,7 @@ def runs(tmp_path_factory):
         "shifted": ([CELL], SHIFT_V),
         "faulted": ([faulted / "schematics" / "comparator_pair.spice"], 0.0),
     }
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(comparator.simulate, base / name, "tt", cells, shift)
                    for name, (cells, shift) in cases.items()}
     return {name: future.result() for name, future in futures.items()}
