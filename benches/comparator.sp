@@ -12,7 +12,8 @@ Offset, decision time and supply of comparator_pair
 * strobe, and the held output is read TDECIDE after the strobe edge. Eleven
 * bisection steps over +-204.8 mV leave a 0.2 mV bracket, whose centre is
 * echoed. A bracket that never moved off an end has not found the
-* threshold, and its row says so.
+* threshold, and its row says so. TDECIDE is 25 ns, and decision_ns is
+* 9.1 ns to 10.6 ns over the corners in the run named below.
 *
 * The decision time is taken at 1 mV past each instance's own threshold,
 * after a first strobe 50 mV on the other side, in both directions. The
@@ -26,6 +27,19 @@ Offset, decision time and supply of comparator_pair
 *
 * VSHIFT sits in series with both search inputs, so a known shift must move
 * the found thresholds by the same amount.
+*
+* CPU per run, median, from /usr/bin/time on copies of the run folders of
+* signoff sim signoff/column.toml comparator --corner tt,ss_hot,ff_cold
+* --samples 30 at f50d59e, each run beside the same run of the deck of
+* 5b83c93 (sign-off run at 0e4b0b5), which is in brackets:
+*
+*   run              tt             ss_hot         ff_cold
+*   mismatch, 30     12.7 (16.1) s  12.4 (15.5) s  12.9 (21.3) s
+*   no mismatch      15.5 (20.2) s  15.6 (19.7) s  14.7 (26.0) s
+*
+* Over the 93 runs this is 0.72 of the earlier deck's CPU, and 0.70 in a
+* second pass, whose host ran faster. Loading the kit and solving one
+* operating point take 1.0 s to 2.0 s of each run.
 
 .param vcl          = 0.525
 .param vch          = 0.675
@@ -100,8 +114,10 @@ let tlong = 5n + period + tdecide
 * offset search of both instances at once
 * The rows are echoed without an equals sign, so they are not figures.
 * comparator_post.py reads them from the log.
-* The search runs at twice the default trtol, and the decision transients
-* at the default.
+* The search runs at twice the default trtol. With search_steps = 17 on
+* copies of the same run folders (tt, ss_hot, ff_cold and samples 1 and 2
+* of each), trtol 14 moved each threshold by 0.016 mV or less against
+* trtol 7. The decision transients run at the default.
 option trtol=$&search_trtol
 let lo_l = -0.2048
 let hi_l = 0.2048

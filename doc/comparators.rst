@@ -85,12 +85,62 @@ directions, and supply_ua the mean supply current of one ``comparator_pair``
 (both comparators and the 1 uA of IBIAS) at a 5 MHz strobe with 50 % duty.
 Only the run without mismatch measures decision_ns and supply_ua.
 
+Each search step is a fresh transient, and its held output is read 25 ns
+after the strobe edge. The two transients of decision_ns end 25 ns after
+their second strobe, so a comparator whose decision is not held by then
+fails the run without mismatch. The held outputs are held low while each operating point is
+solved, as an earlier decision below the reference leaves them. The search
+runs at trtol 14 and the decision transients at the default of 7. In
+17-step searches on the extracted cell at the three corners, without
+mismatch and in samples 1 and 2, trtol 14 moved each threshold by 0.016 mV
+or less against trtol 7 (``search_steps = 17`` in copies of the run folders
+of ``signoff sim signoff/column.toml comparator --corner tt,ss_hot,ff_cold
+--samples 30`` at commit f50d59e).
+
+Up to commit 5b83c93 a nodeset steered the held outputs instead, and it did
+not always hold them. In the sign-off run made by ``make`` at commit 0e4b0b5,
+which has the deck, the cells and the figures of the run below, the
+operating point settled on the held outputs' metastable point in 235 of the
+343 transients at ff_cold and in none at tt and ss_hot. The deck of commit
+5b83c93, run in the folders of ``signoff sim signoff/column.toml comparator
+--schematic --corner tt,ss_hot,ff_cold --samples 0`` at commit f50d59e, did
+the same in 37 of 39 transients and gave the schematic offsets further down.
+At commit f50d59e the two ``signoff sim`` commands give −6.3 to +23.0 mV for
+the offset at ff_cold, +8.5 mV for the VCL comparator, 9.1 ns for
+decision_ns and 9.73 uA for supply_ua, and they keep every figure of the
+table at tt and ss_hot. On the schematic they give −1.1 mV, −1.3 mV and
+−0.7 mV for both comparators at tt, ss_hot and ff_cold, so the state of the
+held outputs moves each threshold by 0.6 mV to 1.2 mV.
+
+Over the 93 runs of the ``signoff sim`` at commit f50d59e, the bench takes
+0.72 of the CPU of the deck of commit 5b83c93. Each run was timed with
+``/usr/bin/time`` on a copy of its folder, beside the same run of the
+earlier deck on a second core, and the medians are given below with the
+earlier deck's in brackets. A second pass, on a faster period of the host,
+gave 0.70. Loading the kit and solving one operating point take 1.0 s to
+2.0 s of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CPU per run (s)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - mismatch sample, median of 30
+     - 12.7 (16.1)
+     - 12.4 (15.5)
+     - 12.9 (21.3)
+   * - without mismatch
+     - 15.5 (20.2)
+     - 15.6 (19.7)
+     - 14.7 (26.0)
+
 The search was checked against a second simulation. On the schematic at tt,
-20 mV in series with both search inputs moved the found thresholds by
-−20.2 mV and −20.0 mV, in two runs of ``coomcap.sim.comparator.simulate``
-with shifts of 0 and 0.020 V at commit 2c2e47b, whose cells are those of
-commit 4a5c8e6. ``tests/test_comparator.py`` runs the same cases and holds
-the move to 1 mV.
+20 mV in series with both search inputs moved both found thresholds by
+−20.0 mV, in two runs of ``coomcap.sim.comparator.simulate`` with shifts of
+0 and 0.020 V at commit f50d59e. ``tests/test_comparator.py`` runs the same
+cases and holds the move to 1 mV.
 
 The figures below come from ``signoff run signoff/column.toml``, run by
 ``make`` at commit 4a5c8e6 (``build/signoff/column/spec/comparator/``,
