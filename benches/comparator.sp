@@ -12,7 +12,8 @@ Offset, decision time and supply of comparator_pair
 * strobe, and the held output is read TDECIDE after the strobe edge. Eleven
 * bisection steps over +-204.8 mV leave a 0.2 mV bracket, whose centre is
 * echoed. A bracket that never moved off an end has not found the
-* threshold, and its row says so.
+* threshold, and its row says so. TDECIDE is 25 ns, and decision_ns is
+* 9.1 ns to 10.6 ns over the corners in the run named below.
 *
 * The decision time is taken at 1 mV past each instance's own threshold,
 * after a first strobe 50 mV on the other side, in both directions. The
@@ -26,28 +27,52 @@ Offset, decision time and supply of comparator_pair
 *
 * VSHIFT sits in series with both search inputs, so a known shift must move
 * the found thresholds by the same amount.
+*
+* CPU per run, median, from /usr/bin/time on copies of the run folders of
+* signoff sim signoff/column.toml comparator --corner tt,ss_hot,ff_cold
+* --samples 30 at f50d59e, each run beside the same run of the deck of
+* 5b83c93 (sign-off run at 0e4b0b5), which is in brackets:
+*
+*   run              tt             ss_hot         ff_cold
+*   mismatch, 30     12.7 (16.1) s  12.4 (15.5) s  12.9 (21.3) s
+*   no mismatch      15.5 (20.2) s  15.6 (19.7) s  14.7 (26.0) s
+*
+* Over the 93 runs this is 0.72 of the earlier deck's CPU, and 0.70 in a
+* second pass, whose host ran faster. Loading the kit and solving one
+* operating point take 1.0 s to 2.0 s of each run.
 
-.param vcl     = 0.525
-.param vch     = 0.675
-.param period  = 200n
-.param tstrobe = 100n
-.param tedge   = 0.5n
-.param tdecide = 80n
-.param vshift  = 0
-.param ibcmp   = 1u
+.param vcl          = 0.525
+.param vch          = 0.675
+.param period       = 200n
+.param tstrobe      = 100n
+.param tedge        = 0.5n
+.param tdecide      = 25n
+.param vshift       = 0
+.param ibcmp        = 1u
+.param search_steps = 11
+.param search_trtol = 14
 
 .option reltol=1e-4 vntol=1e-6 abstol=1e-13 method=gear
 
-* The held outputs are bistable while the strobe is low, so the operating
-* point is steered to one state.
-.nodeset v(ql_sl)=0 v(qh_sl)=0 v(ql_sh)=0 v(qh_sh)=0
+* The held outputs are bistable while the strobe is low. A nodeset let the
+* operating point settle on their metastable point at ff_cold, so each one
+* is held low while the operating point is solved and let go at time zero.
+.ic v(ql_sl)=0 v(qh_sl)=0 v(ql_sh)=0 v(qh_sh)=0
 
-.csparam vcl     = {vcl}
-.csparam vch     = {vch}
-.csparam tstrobe = {tstrobe}
-.csparam tdecide = {tdecide}
-.csparam period  = {period}
-.csparam mismatch = {MC_MM_SWITCH}
+* Preamplifier outputs near their level. Without this guess the Newton
+* iteration of the operating point fails at ff_cold, and the gmin stepping
+* that follows costs about as much as the search step's transient.
+.nodeset v(xsl.l_an)=0.74 v(xsl.l_ap)=0.74 v(xsl.h_an)=0.74 v(xsl.h_ap)=0.74
+.nodeset v(xsh.l_an)=0.74 v(xsh.l_ap)=0.74 v(xsh.h_an)=0.74 v(xsh.h_ap)=0.74
+
+.csparam vcl          = {vcl}
+.csparam vch          = {vch}
+.csparam tstrobe      = {tstrobe}
+.csparam tdecide      = {tdecide}
+.csparam period       = {period}
+.csparam mismatch     = {MC_MM_SWITCH}
+.csparam search_steps = {search_steps}
+.csparam search_trtol = {search_trtol}
 
 * ----------------------------------------------------------------------------
 * Supply and references
@@ -89,11 +114,16 @@ let tlong = 5n + period + tdecide
 * offset search of both instances at once
 * The rows are echoed without an equals sign, so they are not figures.
 * comparator_post.py reads them from the log.
+* The search runs at twice the default trtol. With search_steps = 17 on
+* copies of the same run folders (tt, ss_hot, ff_cold and samples 1 and 2
+* of each), trtol 14 moved each threshold by 0.016 mV or less against
+* trtol 7. The decision transients run at the default.
+option trtol=$&search_trtol
 let lo_l = -0.2048
 let hi_l = 0.2048
 let lo_h = -0.2048
 let hi_h = 0.2048
-repeat 11
+repeat $&search_steps
   let mid_l   = (lo_l + hi_l) / 2
   let mid_h   = (lo_h + hi_h) / 2
   let drive_l = vcl + mid_l
@@ -139,8 +169,11 @@ else
 end
 
 * decision time 1 mV past each threshold, and supply, without mismatch
+* Both transients end TDECIDE after the second strobe, so a decision that
+* is not held by the time the search reads it fails the run.
 echo sample $&mismatch
 if mismatch = 0
+option trtol=7
 let over_rise  = 1m
 let over_fall  = -1m
 let away_rise  = -51m
