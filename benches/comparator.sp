@@ -9,11 +9,13 @@ Offset, decision time and supply of comparator_pair
 * its mismatch over every step.
 *
 * Each search step is a fresh transient from the operating point with one
-* strobe, and the held output is read TDECIDE after the strobe edge. Eleven
-* bisection steps over +-204.8 mV leave a 0.2 mV bracket, whose centre is
-* echoed. A bracket that never moved off an end has not found the
-* threshold, and its row says so. TDECIDE is 25 ns, and decision_ns is
-* 9.1 ns to 10.6 ns over the corners in the run named below.
+* strobe, and the held output is read TDECIDE after the strobe edge. The
+* search steps out from zero until the decision flips and then bisects, to
+* the 0.2 mV bracket that eleven bisection steps over +-204.8 mV would
+* leave, and its centre is echoed. A search that finds no flip inside
+* +-204.8 mV has not found the threshold, and its row says so. TDECIDE is
+* 25 ns, and decision_ns is 9.1 ns to 10.6 ns over the corners in the run
+* named below.
 *
 * The decision time is taken at 1 mV past each instance's own threshold,
 * after a first strobe 50 mV on the other side, in both directions. The
@@ -49,7 +51,7 @@ Offset, decision time and supply of comparator_pair
 .param tdecide      = 25n
 .param vshift       = 0
 .param ibcmp        = 1u
-.param search_steps = 11
+.param search_steps = 16
 .param search_trtol = 14
 
 .option reltol=1e-4 vntol=1e-6 abstol=1e-13 method=gear
@@ -114,18 +116,41 @@ let tlong = 5n + period + tdecide
 * offset search of both instances at once
 * The rows are echoed without an equals sign, so they are not figures.
 * comparator_post.py reads them from the log.
-* The search runs at twice the default trtol. With search_steps = 17 on
-* copies of the same run folders (tt, ss_hot, ff_cold and samples 1 and 2
-* of each), trtol 14 moved each threshold by 0.016 mV or less against
-* trtol 7. The decision transients run at the default.
+* The search runs at twice the default trtol. A bisection of 17 steps, to a
+* 3.1 uV bracket, on copies of the same run folders (tt, ss_hot, ff_cold
+* and samples 1 and 2 of each, deck at f50d59e) moved each threshold by
+* 0.016 mV or less at trtol 14 against trtol 7. The decision transients run
+* at the default.
 option trtol=$&search_trtol
-let lo_l = -0.2048
-let hi_l = 0.2048
-let lo_h = -0.2048
-let hi_h = 0.2048
-repeat $&search_steps
-  let mid_l   = (lo_l + hi_l) / 2
-  let mid_h   = (lo_h + hi_h) / 2
+
+* Each search steps out from zero, 12.8 mV and then twice as far each time,
+* until its decision flips, and then bisects to a 0.2 mV bracket. Every
+* step lies on the 0.2 mV grid of a bisection over +-204.8 mV, so the
+* bracket is the one that such a bisection finds, in about eight steps
+* for a threshold inside 12.8 mV instead of eleven. A search that passes
+* 204.8 mV stops, and its row says it is unbracketed. The count of
+* transients is bounded by search_steps.
+let edge   = 0.2048
+let first  = edge / 16
+let finest = edge / 1024
+let lo_l = 0
+let hi_l = 0
+let lo_h = 0
+let hi_h = 0
+let have_lo_l = 0
+let have_hi_l = 0
+let have_lo_h = 0
+let have_hi_h = 0
+let mid_l = 0
+let mid_h = 0
+let done_l = 0
+let done_h = 0
+let count = 0
+while done_l = 0 | done_h = 0
+  let count = count + 1
+  if count > search_steps
+    break
+  end
   let drive_l = vcl + mid_l
   let drive_h = vch + mid_h
   alter vinl dc = $&drive_l
@@ -133,6 +158,9 @@ repeat $&search_steps
   tran 1n $&tread 0 2n
   let last  = length(time) - 1
   let limit = v(vdd)[last] / 2
+
+  * The decisions are shell variables, because vectors made in the
+  * transient's plot go with it.
   set above_l = 0
   set above_h = 0
   if v(ql_sl)[last] > limit
@@ -142,37 +170,110 @@ repeat $&search_steps
     set above_h = 1
   end
   destroy
-  if $above_l = 1
-    let hi_l = mid_l
-  else
-    let lo_l = mid_l
+
+  * VCL comparator
+  if done_l = 0
+    if $above_l = 1
+      let hi_l = mid_l
+      let have_hi_l = 1
+    else
+      let lo_l = mid_l
+      let have_lo_l = 1
+    end
+    if have_lo_l = 1 & have_hi_l = 1
+      let mid_l = (lo_l + hi_l) / 2
+      if hi_l - lo_l < 1.5 * finest
+        let done_l = 1
+      end
+    else
+      if have_hi_l = 1
+        let mid_l = 2 * hi_l
+        if hi_l = 0
+          let mid_l = -first
+        end
+      else
+        let mid_l = 2 * lo_l
+        if lo_l = 0
+          let mid_l = first
+        end
+      end
+      if abs(mid_l) > edge * 1.001
+        let done_l = 1
+      end
+    end
   end
-  if $above_h = 1
-    let hi_h = mid_h
-  else
-    let lo_h = mid_h
+
+  * VCH comparator
+  if done_h = 0
+    if $above_h = 1
+      let hi_h = mid_h
+      let have_hi_h = 1
+    else
+      let lo_h = mid_h
+      let have_lo_h = 1
+    end
+    if have_lo_h = 1 & have_hi_h = 1
+      let mid_h = (lo_h + hi_h) / 2
+      if hi_h - lo_h < 1.5 * finest
+        let done_h = 1
+      end
+    else
+      if have_hi_h = 1
+        let mid_h = 2 * hi_h
+        if hi_h = 0
+          let mid_h = -first
+        end
+      else
+        let mid_h = 2 * lo_h
+        if lo_h = 0
+          let mid_h = first
+        end
+      end
+      if abs(mid_h) > edge * 1.001
+        let done_h = 1
+      end
+    end
   end
+end
+
+* A side never reached stands at the edge, so that its row says unbracketed.
+if have_lo_l = 0
+  let lo_l = -edge
+end
+if have_hi_l = 0
+  let hi_l = edge
+end
+if have_lo_h = 0
+  let lo_h = -edge
+end
+if have_hi_h = 0
+  let hi_h = edge
 end
 let found_l  = vcl + (lo_l + hi_l) / 2
 let found_h  = vch + (lo_h + hi_h) / 2
 let offset_l = (lo_l + hi_l) / 2 * 1e3
 let offset_h = (lo_h + hi_h) / 2 * 1e3
-if lo_l = -0.2048 | hi_l = 0.2048
+echo search $&count transients
+let found = 1
+if done_l = 0 | lo_l = -edge | hi_l = edge
   echo threshold l unbracketed
+  let found = 0
 else
   echo threshold l $&offset_l
 end
-if lo_h = -0.2048 | hi_h = 0.2048
+if done_h = 0 | lo_h = -edge | hi_h = edge
   echo threshold h unbracketed
+  let found = 0
 else
   echo threshold h $&offset_h
 end
 
 * decision time 1 mV past each threshold, and supply, without mismatch
 * Both transients end TDECIDE after the second strobe, so a decision that
-* is not held by the time the search reads it fails the run.
+* is not held by the time the search reads it fails the run. Without both
+* thresholds there is nothing to time, and the rows above fail the run.
 echo sample $&mismatch
-if mismatch = 0
+if mismatch = 0 & found = 1
 option trtol=7
 let over_rise  = 1m
 let over_fall  = -1m

@@ -19,6 +19,8 @@ POST      = ROOT / "benches" / "comparator_post.py"
 CELL      = ROOT / "schematics" / "comparator_pair.spice"
 FAULT     = ROOT / "tests" / "faults" / "comparator_threshold.patch"
 SHIFT_V   = 0.020
+WIDE_V    = 0.120
+FAR_V     = -0.250
 
 
 def write_log(path, low=-3.0, high=2.0, delays=(10.0, 11.0, 2.0, 3.0), currents=(0.9, 3.4),
@@ -371,11 +373,19 @@ def runs(tmp_path_factory):
     cases = {
         "clean":   ([CELL], 0.0),
         "shifted": ([CELL], SHIFT_V),
+        "wide":    ([CELL], WIDE_V),
+        "far":     ([CELL], FAR_V),
         "faulted": ([faulted / "schematics" / "comparator_pair.spice"], 0.0),
     }
+
+    def run(name, cells, shift):
+        try:
+            return comparator.simulate(base / name, "tt", cells, shift)
+        except ValueError as error:
+            return error
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(comparator.simulate, base / name, "tt", cells, shift)
-                   for name, (cells, shift) in cases.items()}
+        futures = {name: pool.submit(run, name, cells, shift) for name, (cells, shift) in cases.items()}
     return {name: future.result() for name, future in futures.items()}
 
 
@@ -383,6 +393,19 @@ def test_known_shift_moves_both_thresholds(runs):
     for side in comparator.SIDES:
         moved = runs["shifted"][f"offset_{side}_mv"] - runs["clean"][f"offset_{side}_mv"]
         assert moved == pytest.approx(-SHIFT_V * 1e3, abs=1.0)
+
+
+def test_search_steps_out_past_a_hundred_millivolts(runs):
+    # The thresholds land between the fourth and the fifth step out, on the
+    # negative side, where the bisection has a 102.4 mV bracket to narrow.
+    for side in comparator.SIDES:
+        moved = runs["wide"][f"offset_{side}_mv"] - runs["clean"][f"offset_{side}_mv"]
+        assert moved == pytest.approx(-WIDE_V * 1e3, abs=1.0)
+
+
+def test_threshold_past_the_search_range_is_unbracketed(runs):
+    assert isinstance(runs["far"], ValueError)
+    assert "never found its threshold inside +-204.8 mV" in str(runs["far"])
 
 
 # The window's widest edge over the corners, -82 mV at ss_hot with the MOS
