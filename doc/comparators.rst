@@ -350,13 +350,15 @@ thresholds (unbuilt:bench:linearity).
 
 ``tests/faults/comparator_threshold.patch`` shrinks the reference device of
 the VCL comparator's preamplifier (XL_A2) from four fingers of 4 um to one
-finger of 1 um, which moves that comparator's threshold to +148.3 mV on the
+finger of 1 um, which moves that comparator's threshold to +146.9 mV on the
 schematic at tt (``coomcap.sim.comparator.simulate`` on the patched
-schematic at commit 2c2e47b). This is past the +75 mV of the redundancy
-window with ideal capacitors and past every positive window edge of the
-C–V study, the largest of which is +77 mV with linear capacitors (C–V study
-of the MOS capacitors, Section 6). A test applies it to a copy and runs the
-bench (``tests/test_comparator.py``). The specification asks DNL to catch it, so
+schematic, run by ``tests/test_comparator.py`` at commit f65a7c3). The deck
+of commit 2c2e47b, whose held outputs could start mid-rail, gave +148.3 mV.
+This is past the +75 mV of the redundancy window with ideal capacitors and
+past every window edge of the C–V study, the widest of which is −82 mV
+(C–V study of the MOS capacitors, Section 6). The test applies the patch to
+a copy, runs the bench and holds the threshold past 82 mV. The
+specification asks DNL to catch it, so
 its ``[[fault]]`` entry comes with the linearity bench, and
 ``unbuilt:fault:comparator_threshold`` stays listed.
 

@@ -155,13 +155,12 @@ are listed below.
      - Partly built. The loop steps each threshold in 1 mV steps at each
        corner with the fitted laws and records where missing codes begin
        (study run at ea1d18e, C–V study of the MOS capacitors, Section 6).
-       The comparator_threshold patch moves the VCL threshold to +148.3 mV
+       The comparator_threshold patch moves the VCL threshold to +146.9 mV
        on the schematic at tt, past the wider edge (Comparator pair,
-       Section 7, and ``signoff sim signoff/column.toml comparator
-       --schematic --corner tt`` on a copy of commit 3f455f3 with the patch
-       applied). A test applies the patch to a copy and finds that threshold
-       past 75 mV on the comparator bench. Not built: the column datasheet
-       that gives the edges (unbuilt:doc:datasheet), the ``[[fault]]`` entry
+       Section 7, from ``tests/test_comparator.py`` at commit f65a7c3). A
+       test applies the patch to a copy and holds that threshold past the
+       widest edge, 82 mV, on the comparator bench. Not built: the column
+       datasheet that gives the edges (unbuilt:doc:datasheet), the ``[[fault]]`` entry
        that must fail dnl (unbuilt:fault:comparator_threshold), and the
        forced calibration input (unbuilt:block:digital).
    * - R7. Amplifier offset moves the end codes
