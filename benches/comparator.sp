@@ -30,18 +30,11 @@ Offset, decision time and supply of comparator_pair
 * VSHIFT sits in series with both search inputs, so a known shift must move
 * the found thresholds by the same amount.
 *
-* CPU per run, median, from /usr/bin/time on copies of the run folders of
-* signoff sim signoff/column.toml comparator --corner tt,ss_hot,ff_cold
-* --samples 30 at f50d59e, each run beside the same run of the deck of
-* 5b83c93 (sign-off run at 0e4b0b5), which is in brackets:
-*
-*   run              tt             ss_hot         ff_cold
-*   mismatch, 30     12.7 (16.1) s  12.4 (15.5) s  12.9 (21.3) s
-*   no mismatch      15.5 (20.2) s  15.6 (19.7) s  14.7 (26.0) s
-*
-* Over the 93 runs this is 0.72 of the earlier deck's CPU, and 0.70 in a
-* second pass, whose host ran faster. Loading the kit and solving one
-* operating point take 1.0 s to 2.0 s of each run.
+* CPU per run, from /usr/bin/time on copies of the run folders of .ci/run
+* at e73d3b0, each beside its twin from .ci/run at 5b83c93 (the deck with
+* eleven bisection steps, read at 85 ns, in brackets): 11.7 s (21.8 s) for
+* a mismatch sample, the mean of 90, and 17.0 s (27.3 s) without mismatch,
+* the mean of 3. The two decision transients cost about 5 s of the latter.
 
 .param vcl          = 0.525
 .param vch          = 0.675

@@ -76,8 +76,13 @@ holds XB2 between the two tails, so that BP joins all three on one gate line.
 
 The comparator bench (``benches/comparator.sp``, post script
 ``benches/comparator_post.py``, logic in ``coomcap.sim.comparator``) finds each
-threshold by a binary search on VIN inside one run, one strobe per step, to
-0.2 mV, so each mismatch sample keeps its own offset. VIN comes from an ideal
+threshold inside one run, one strobe per step, so each mismatch sample keeps
+its own offset. The search steps out from zero by 12.8 mV, doubling each
+time, until the decision flips, and then bisects to a 0.2 mV bracket. Every
+step lies on the grid of an eleven-step bisection over ±204.8 mV, so the
+bracket is the one that such a bisection finds, in eight or nine transients
+for the thresholds of this cell instead of eleven. A search that finds no
+flip inside ±204.8 mV says so, and the run fails. VIN comes from an ideal
 source here. offset_mv is the worse of the two comparators, with its sign.
 decision_ns is the time from the strobe edge to the held output's 50 % point
 at 1 mV of overdrive, the slower of the two comparators and of both
@@ -88,66 +93,70 @@ Only the run without mismatch measures decision_ns and supply_ua.
 Each search step is a fresh transient, and its held output is read 25 ns
 after the strobe edge. The two transients of decision_ns end 25 ns after
 their second strobe, so a comparator whose decision is not held by then
-fails the run without mismatch. The held outputs are held low while each operating point is
-solved, as an earlier decision below the reference leaves them. The search
-runs at trtol 14 and the decision transients at the default of 7. In
-17-step searches on the extracted cell at the three corners, without
-mismatch and in samples 1 and 2, trtol 14 moved each threshold by 0.016 mV
-or less against trtol 7 (``search_steps = 17`` in copies of the run folders
-of ``signoff sim signoff/column.toml comparator --corner tt,ss_hot,ff_cold
---samples 30`` at commit f50d59e).
+fails the run without mismatch. The held outputs are held low while each
+operating point is solved, as an earlier decision below the reference leaves
+them. The search runs at trtol 14 and the decision transients at the default
+of 7. A bisection of 17 steps on the extracted cell at the three corners,
+without mismatch and in samples 1 and 2, moved each threshold by 0.016 mV or
+less at trtol 14 against trtol 7 (``search_steps = 17`` in copies of the run
+folders of ``signoff sim signoff/column.toml comparator --corner
+tt,ss_hot,ff_cold --samples 30`` at commit f50d59e).
 
 Up to commit 5b83c93 a nodeset steered the held outputs instead, and it did
-not always hold them. In the sign-off run made by ``make`` at commit 0e4b0b5,
-which has the deck, the cells and the figures of the run below, the
-operating point settled on the held outputs' metastable point in 235 of the
-343 transients at ff_cold and in none at tt and ss_hot. The deck of commit
-5b83c93, run in the folders of ``signoff sim signoff/column.toml comparator
---schematic --corner tt,ss_hot,ff_cold --samples 0`` at commit f50d59e, did
-the same in 37 of 39 transients and gave the schematic offsets further down.
-At commit f50d59e the two ``signoff sim`` commands give −6.3 to +23.0 mV for
-the offset at ff_cold, +8.5 mV for the VCL comparator, 9.1 ns for
-decision_ns and 9.73 uA for supply_ua, and they keep every figure of the
-table at tt and ss_hot. On the schematic they give −1.1 mV, −1.3 mV and
-−0.7 mV for both comparators at tt, ss_hot and ff_cold, so the state of the
-held outputs moves each threshold by 0.6 mV to 1.2 mV.
+not always hold them. In the sign-off run made by ``make`` at commit 0e4b0b5
+the operating point settled on the held outputs' metastable point in 235 of
+the 343 transients at ff_cold and in none at tt and ss_hot, and on the
+schematic in 37 of 39 transients (the deck of 5b83c93 in the folders of
+``signoff sim signoff/column.toml comparator --schematic --corner
+tt,ss_hot,ff_cold --samples 0`` at commit f50d59e). That run gave +8.3 mV for
+the VCL comparator at ff_cold, −6.1 mV to +23.2 mV for the offset, 9.0 ns for
+decision_ns and 7.02 uA for supply_ua there, against the figures below, and
+the same figures at tt and ss_hot. On the schematic the state of the held
+outputs moves each threshold by 0.6 mV to 1.2 mV.
 
-Over the 93 runs of the ``signoff sim`` at commit f50d59e, the bench takes
-0.72 of the CPU of the deck of commit 5b83c93. Each run was timed with
-``/usr/bin/time`` on a copy of its folder, beside the same run of the
-earlier deck on a second core, and the medians are given below with the
-earlier deck's in brackets. A second pass, on a faster period of the host,
-gave 0.70. Loading the kit and solving one operating point take 1.0 s to
-2.0 s of each run.
+The search was checked against a second simulation. On the schematic at tt,
+20 mV in series with both search inputs moved both found thresholds by
+−20.0 mV, and 120 mV moved them by −120.0 mV, in runs of
+``coomcap.sim.comparator.simulate`` by ``tests/test_comparator.py`` at commit
+f65a7c3, which holds each move to 1 mV. A shift of −250 mV puts both
+thresholds past the search range, and the run fails.
+
+The CPU of one run is given below. The run folders of two ``.ci/run`` on
+clean clones, one at commit 5b83c93 with the earlier deck and one at commit
+e73d3b0, were copied and each run was timed with ``/usr/bin/time``, six at a
+time on six cores of one host, each run beside its twin of the other deck.
+On that host the earlier deck took 21.9 s a run over its 93 runs, where the
+CI measurement that set the budget of 12 s a run found about 17 s, so the
+host runs about 1.3 times slower than that machine.
 
 .. list-table::
    :header-rows: 1
 
    * - CPU per run (s)
-     - tt
-     - ss_hot
-     - ff_cold
-   * - mismatch sample, median of 30
-     - 12.7 (16.1)
-     - 12.4 (15.5)
-     - 12.9 (21.3)
-   * - without mismatch
-     - 15.5 (20.2)
-     - 15.6 (19.7)
-     - 14.7 (26.0)
+     - earlier deck
+     - this deck
+   * - mismatch sample, mean of 90 (least to greatest)
+     - 21.8 (16.1 to 30.3)
+     - 11.7 (8.2 to 14.1)
+   * - without mismatch, mean of 3 (least to greatest)
+     - 27.3 (25.3 to 29.9)
+     - 17.0 (15.0 to 18.7)
+   * - all 93 runs, total
+     - 2042
+     - 1100
 
-The search was checked against a second simulation. On the schematic at tt,
-20 mV in series with both search inputs moved both found thresholds by
-−20.0 mV, in two runs of ``coomcap.sim.comparator.simulate`` with shifts of
-0 and 0.020 V at commit f50d59e. ``tests/test_comparator.py`` runs the same
-cases and holds the move to 1 mV.
+The bench takes 0.54 of the earlier deck's CPU. Its mean of 11.8 s a run
+meets the 12 s a run of the CI budget on this host, but the three runs
+without mismatch take 15.0 s to 18.7 s, about 11.6 s to 14.5 s on the
+machine of the budget, because their two decision transients cost about
+5 s. They are listed in ``signoff/pending``.
 
-The figures below come from ``signoff run signoff/column.toml``, run by
-``make`` at commit 4a5c8e6 (``build/signoff/column/spec/comparator/``,
-values in ``spec/values.csv``), on the extracted cell. The offset is
-mean ± 3 sigma of 30 mismatch samples at each corner. The nominal offsets,
-decision_ns and supply_ua are printed by the post script of each corner's run
-without mismatch.
+The figures below come from ``.ci/run`` on a clean clone at commit e73d3b0,
+held to two cores (``build/signoff/column/spec/comparator/``, values in
+``spec/values.csv``), on the extracted cell. The offset is mean ± 3 sigma of
+30 mismatch samples at each corner. The nominal offsets, decision_ns and
+supply_ua are printed by the post script of each corner's run without
+mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -159,11 +168,11 @@ without mismatch.
    * - offset_mv, mean ± 3 sigma of 30 samples
      - −6.3 to +23.0
      - −8.0 to +23.9
-     - −6.1 to +23.2
+     - −6.3 to +23.0
    * - offset, VCL comparator, no mismatch (mV)
      - +8.5
      - +8.3
-     - +8.3
+     - +8.5
    * - offset, VCH comparator, no mismatch (mV)
      - +3.1
      - +2.9
@@ -171,11 +180,11 @@ without mismatch.
    * - decision_ns
      - 9.8
      - 10.6
-     - 9.0
+     - 9.1
    * - supply_ua
      - 8.86
      - 8.30
-     - 7.02
+     - 9.73
 
 The offset holds the ±60 mV of comparator_offset, and mean + 3 sigma stays
 inside the 25 mV design target by 1.1 mV at ss_hot. About +8.5 mV of it is
@@ -188,9 +197,10 @@ differential output over 2 mV of input with STROBE low, and the static
 current that of one cell with STROBE low once a strobe has set its held
 outputs, IBIAS included. Both come from ``benches/kickback_study_bias.sp``
 with ``schematics/comparator_pair.spice``, run as Comparator kickback study,
-Section 3, describes. The nominal offsets
-come from ``signoff sim signoff/column.toml comparator --schematic --corner
-tt,ss_hot,ff_cold --samples 0`` and are found to the search's 0.2 mV.
+Section 3, describes. The nominal offsets come from ``signoff sim
+signoff/column.toml comparator --schematic --corner tt,ss_hot,ff_cold
+--samples 0`` at commit cdedc1b, whose deck holds the held outputs low in
+each operating point, and are found to the search's 0.2 mV.
 
 .. list-table::
    :header-rows: 1
@@ -212,13 +222,13 @@ tt,ss_hot,ff_cold --samples 0`` and are found to the search's 0.2 mV.
      - 4.19
      - 4.25
    * - offset, VCL comparator, no mismatch (mV)
-     - +0.1
-     - −0.3
-     - −0.1
+     - −1.1
+     - −1.3
+     - −0.7
    * - offset, VCH comparator, no mismatch (mV)
-     - −0.1
-     - −0.3
-     - −0.1
+     - −1.1
+     - −1.3
+     - −0.7
 
 The wiring capacitors of the extracted netlist of the sign-off run
 (``build/signoff/column/netlists/comparator_pair.spice``) were summed on each

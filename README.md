@@ -11,7 +11,7 @@ coomcap is a library of SKY130 layout primitives drawn in Python with `klayout.d
 
 ## 1. Cells and blocks
 
-The cells built so far are listed below. Every figure is from `make` at commit 0e4b0b5, which ran `signoff run` on both configurations (extracted netlists, corners tt, ss_hot and ff_cold, 30 fixed-seed mismatch samples where a row asks for them). The GDS of every cell at that commit is the same, layer by layer, as at 4a5c8e6.
+The cells built so far are listed below. Every figure is from `.ci/run` on a clean clone at commit e73d3b0, which ran `signoff run` on both configurations (extracted netlists, corners tt, ss_hot and ff_cold, 30 fixed-seed mismatch samples where a row asks for them). The GDS of every cell at that commit is the same, layer by layer, as at 4a5c8e6.
 
 | Cell | Contents | State | Headline figures |
 |---|---|---|---|
