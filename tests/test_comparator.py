@@ -273,34 +273,34 @@ def test_repeated_row_fails(tmp_path):
         comparator.figures(log)
 
 
-def test_decision_that_was_not_held_fails(tmp_path):
-    log = replaced(write_log(tmp_path / "run.log"), "decision h rise 2.0 1", "decision h rise 2.0 0.5")
-    with pytest.raises(ValueError, match="did not hold"):
-        comparator.figures(log)
+# A held decision ends within 10 % of VDD of its rail: the row's old end
+# is replaced by the given fraction of VDD.
+DECISION_ROWS = {
+    ("l", "rise"): ("decision l rise 10.0", "1"),
+    ("h", "rise"): ("decision h rise 2.0", "1"),
+    ("l", "fall"): ("decision l fall 11.0", "2.99e-05"),
+    ("h", "fall"): ("decision h fall 3.0", "2.99e-05"),
+}
 
 
-def test_falling_decision_held_at_the_low_level(tmp_path):
-    log = replaced(write_log(tmp_path / "run.log"), "decision l fall 11.0 2.99e-05", "decision l fall 11.0 0.09")
+@pytest.mark.parametrize("side, sense, end", [("l", "fall", 0.09), ("h", "fall", 0.09), ("l", "rise", 0.91),
+                                              ("h", "rise", 0.91)])
+def test_decision_just_inside_its_rail_holds(tmp_path, side, sense, end):
+    row, old = DECISION_ROWS[(side, sense)]
+    log = replaced(write_log(tmp_path / "run.log"), f"{row} {old}", f"{row} {end}")
     assert comparator.figures(log)["decision_ns"] == 11.0
 
 
-@pytest.mark.parametrize("side, row", [("l", "decision l fall 11.0"), ("h", "decision h fall 3.0")])
-@pytest.mark.parametrize("end", [0.11, 0.5, 1.0])
-def test_falling_decision_above_the_low_level_fails(tmp_path, side, row, end):
-    log = replaced(write_log(tmp_path / "run.log"), f"{row} 2.99e-05", f"{row} {end}")
-    with pytest.raises(ValueError, match=f"comparator {side} did not hold its fall decision"):
+@pytest.mark.parametrize("side, sense, end", [
+    ("l", "fall", 0.11), ("l", "fall", 0.5), ("l", "fall", 1.0),
+    ("h", "fall", 0.11), ("h", "fall", 0.5), ("h", "fall", 1.0),
+    ("l", "rise", 0.89), ("h", "rise", 0.5), ("h", "rise", 0.0),
+])
+def test_decision_that_was_not_held_fails(tmp_path, side, sense, end):
+    row, old = DECISION_ROWS[(side, sense)]
+    log = replaced(write_log(tmp_path / "run.log"), f"{row} {old}", f"{row} {end}")
+    with pytest.raises(ValueError, match=f"comparator {side} did not hold its {sense} decision"):
         comparator.figures(log)
-
-
-def test_rising_decision_just_below_the_high_level_fails(tmp_path):
-    log = replaced(write_log(tmp_path / "run.log"), "decision l rise 10.0 1", "decision l rise 10.0 0.89")
-    with pytest.raises(ValueError, match="comparator l did not hold its rise decision"):
-        comparator.figures(log)
-
-
-def test_rising_decision_just_above_the_high_level_holds(tmp_path):
-    log = replaced(write_log(tmp_path / "run.log"), "decision l rise 10.0 1", "decision l rise 10.0 0.91")
-    assert comparator.figures(log)["decision_ns"] == 11.0
 
 
 @pytest.mark.parametrize("currents", [(0.0, 3.4), (3.4, 0.0), (-0.9, 3.4)])
@@ -378,10 +378,13 @@ def runs(tmp_path_factory):
         "faulted": ([faulted / "schematics" / "comparator_pair.spice"], 0.0),
     }
 
+    # Only the search past its range is meant to fail, so only its error is kept.
     def run(name, cells, shift):
         try:
             return comparator.simulate(base / name, "tt", cells, shift)
         except ValueError as error:
+            if name != "far":
+                raise
             return error
 
     with ThreadPoolExecutor(max_workers=2) as pool:
