@@ -466,8 +466,8 @@ laws in the loop hold every one of the 27 points within 0.53 mV.
 5.3 Switch charge
 ~~~~~~~~~~~~~~~~~
 
-The extracted switches add 5.9 mV to 8.7 mV to every residue at every corner
-(``make study`` at commit ea1d18e, column ``inject`` of
+The extracted switches add 5.9 mV to 8.7 mV to every residue at each of the
+three corners (``make study`` at commit ea1d18e, column ``inject`` of
 ``build/study/equation3.txt``). When the PMOS top-plate switches open, X jumps
 by 13.6 mV to 15.5 mV (column ``held_mv`` of ``build/study/aphase.txt``), and
 that charge reaches VOUT in the amplify phase. The added error grows with D. At
@@ -480,7 +480,9 @@ specimen (two fingers of W = 2 um, L = 0.35 um) has 1.99 kohm at ss_hot, about
 a twentieth of the 40 kohm that the 10 ns sampling RC allows (devices bench in
 ``signoff run signoff/primitives.toml`` in ``make`` at commit 4a5c8e6, and
 Matched devices, switches, guard rings, Section 6), so a smaller top-plate
-switch is the first remedy.
+switch is the first remedy. At 85 °C and 1.425 V with tt and ff transistors,
+the off top-plate ``switch_p`` from T1 to VX conducts while the amplify phase
+lifts T1 above VDD, so the residue error that depends on D fails there.
 
 6. Redundancy window
 --------------------
@@ -581,4 +583,5 @@ The items below were not run in this study.
   column.
 - A capacitance error per unit in the cv bench of the primitive library. The
   model exists in ``coomcap.study.mismatch`` and is used by the ramp study.
-- The crossings of the specification's ranges.
+- The crossings other than 85 °C at 1.425 V. That crossing fails, as
+  Section 5.3 says.

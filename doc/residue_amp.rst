@@ -184,8 +184,9 @@ run. The mean and the sigma (with n − 1) of its 30 offset_mv figures are
 −0.11 mV and 2.78 mV, so mean ± 3 sigma lies at −8.46 mV and +8.23 mV, as the
 row amplifier_offset_mc prints. The threshold budget of the plan allows 20 mV
 of residue shift, or about 18 mV of offset (coomcap column ADC architecture,
-Section 8.2). The noise is about a fifth of the 0.586 mV input row before the
-halved first residue doubles it.
+Section 8.2). The input noise in the table is the open-loop input-referred
+noise integrated with a sharp cut-off at the A loop's unity-gain frequency,
+which is less than the noise that C1 samples.
 
 At OUT = 0.60 V and tt, gm2 times the output resistance,
 (gm6 ro6 (ro2 ‖ ro4)) ‖ (gm8 ro8 ro10), gives 66.2 dB from the operating point
@@ -198,14 +199,14 @@ tt`` at commit 3f455f3). The hand-gain unit test runs op.sp, passes its gain
 row through the bench's gain reader, and holds the calculated figure within
 3 dB of it.
 
-The gain at ss_hot is the narrowest margin, 1.4 dB at OUT = 0.92 V, where XM4
-and XM6 run out of headroom. Two changes that would speed up settling were
-tried with the 86 fF load, each in a scratch copy of commit 3f455f3 with the
-cells rebuilt, by ``signoff sim signoff/column.toml amplifier --corner
-ss_hot`` on the extracted cell. The first raised the bench's ibias parameter
-to 3 uA, so every branch carries 1.5 times its current. The second drew XCC at
-W = L = 12 um, about 0.3 pF. Their figures at ss_hot are listed below, with
-the cell as built from the run above.
+The gain at ss_hot is the narrowest margin of the three corners, 1.4 dB at
+OUT = 0.92 V, where XM4 and XM6 run out of headroom. Two changes that would
+speed up settling were tried with the 86 fF load, each in a scratch copy of
+commit 3f455f3 with the cells rebuilt, by ``signoff sim signoff/column.toml
+amplifier --corner ss_hot`` on the extracted cell. The first raised the bench's
+ibias parameter to 3 uA, so every branch carries 1.5 times its current. The
+second drew XCC at W = L = 12 um, about 0.3 pF. Their figures at ss_hot are
+listed below, with the cell as built from the run above.
 
 .. list-table::
    :header-rows: 1
@@ -316,6 +317,7 @@ The items below were not run.
   bench uses ideal switches and 86 fF for the rest of OUT's load.
 - Slew and settling of the H and S phases, and the amplifier's recovery from
   clipping.
-- The crossings of the specification's ranges.
+- The crossings other than 85 °C at 1.425 V. At that crossing the least gain
+  fails 60 dB at the top of the swing with ff and with fs transistors.
 - Offset at ss_hot and ff_cold.
 - The two changes of Section 4 at tt and ff_cold, and on the schematic.
